@@ -1,0 +1,83 @@
+"""Drawing helpers on the kit's layers, in integer nanometres."""
+
+import klayout.db as db
+
+from bijou.template import Box, default
+
+
+class Drawing:
+    """One cell being drawn: shapes go into `cell` of `layout` (database unit 1 nm)."""
+
+    def __init__(self, layout, cell, template=None):
+        self.layout = layout
+        self.cell = cell
+        self.template = template or default()
+        self.kit = self.template.kit
+        self.nets = {}
+
+    def layer(self, name):
+        number, datatype = self.kit.layer(name)
+        return self.layout.layer(number, datatype)
+
+    def box(self, name, x1, y1, x2, y2):
+        if x2 <= x1 or y2 <= y1:
+            raise ValueError(f"empty {name} box ({x1}, {y1}; {x2}, {y2})")
+        self.cell.shapes(self.layer(name)).insert(db.Box(x1, y1, x2, y2))
+        return Box(x1, y1, x2, y2)
+
+    def text(self, name, string, x, y):
+        self.cell.shapes(self.layer(name)).insert(db.Text(string, db.Trans(x, y)))
+
+    def metal(self, net, x1, y1, x2, y2):
+        """Metal1 of a net; a net that is a port gets its pin shapes from these in finish()."""
+        box = self.box("Metal1.drawing", x1, y1, x2, y2)
+        self.nets.setdefault(net, []).append(box)
+        return box
+
+    def finish(self, ports):
+        """Metal1 pin shapes over all the metal of each port, and one label on its first shape."""
+        for net in ports:
+            if net not in self.nets:
+                raise ValueError(f"port {net} has no Metal1")
+            for box in self.nets[net]:
+                self.box("Metal1.pin", box.x1, box.y1, box.x2, box.y2)
+            first = self.nets[net][0]
+            self.text("Metal1.text", net, (first.x1 + first.x2) // 2, (first.y1 + first.y2) // 2)
+
+    def contact_column(self, x, y1, y2, enclosure=None):
+        """As many contacts as fit, centred at x between y1 and y2 (the enclosing shape's edges).
+        Returns the span (bottom, top) of the contacts."""
+        t = self.template
+        enclosure = t.activ_enclosure if enclosure is None else enclosure
+        room = y2 - y1 - 2 * enclosure
+        pitch = t.contact + t.contact_space
+        count = (room + t.contact_space) // pitch
+        if count < 1:
+            raise ValueError(f"no contact fits between {y1} and {y2}")
+        span = count * pitch - t.contact_space
+        bottom = t.down(y1 + enclosure + (room - span) // 2)
+        half = t.contact // 2
+        for k in range(count):
+            self.box("Cont.drawing", x - half, bottom + k * pitch, x + half, bottom + k * pitch + t.contact)
+        return bottom, bottom + span
+
+    def row(self, sites, wells=True, implant=True):
+        """Boundary, rails with their pins, and the NWell and pSD bands of a row cell of `sites` sites."""
+        t = self.template
+        width = sites * t.site_width
+        half = t.rail_width // 2
+        self.box("prBoundary.boundary", 0, 0, width, t.height)
+        for net, y in (("VSS", 0), ("VDD", t.height)):
+            self.metal(net, 0, y - half, width, y + half)
+        top = t.height + t.well_overhang
+        if wells:
+            self.box("NWell.drawing", 0, t.nwell_edge, width, top)
+        if implant:
+            self.box("pSD.drawing", 0, t.nwell_edge, width, top)
+        return width
+
+    def well_labels(self, width):
+        """Net names for the bodies of a tapless cell: the NWell on VDD and the substrate on VSS."""
+        t = self.template
+        self.text("NWell.pin", "VDD", width // 2, (t.nwell_edge + t.height) // 2)
+        self.text("Substrate.text", "VSS", width // 2, t.nwell_edge // 2)

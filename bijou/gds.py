@@ -1,0 +1,57 @@
+"""Writes build/gds/CELL.gds for every cell of the table, from the PCells."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from bijou import ROOT
+from bijou.cells import CELLS
+from bijou.library import NAME, TECHNOLOGY, library
+from bijou.pcell import DBU
+
+
+def build(cell, layout=None):
+    """A static, flat copy of the cell's PCell variant, named as the cell."""
+    library()
+    layout = layout or db.Layout()
+    layout.dbu = DBU
+    layout.technology_name = TECHNOLOGY
+    variant = layout.create_cell(cell.pcell, NAME, cell.parameters)
+    if variant is None:
+        raise RuntimeError(f"PCell {cell.pcell} is not in the library {NAME}")
+    top = layout.create_cell(f"{cell.name}_static")
+    top.copy_tree(variant)
+    for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
+        if layout.is_valid_cell_index(index):
+            layout.delete_cell(index)
+    top.name = cell.name
+    return layout, top
+
+
+def write(cell, folder):
+    layout, top = build(cell)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{cell.name}.gds"
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    chosen = [cell for cell in CELLS if not args.cells or cell.name in args.cells]
+    missing = set(args.cells) - {cell.name for cell in chosen}
+    if missing:
+        parser.error(f"unknown cells: {' '.join(sorted(missing))}")
+    for cell in chosen:
+        print(write(cell, args.out))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

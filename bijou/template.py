@@ -1,0 +1,185 @@
+"""The row template: every dimension of the bijou row, derived from the kit's rule values.
+
+All lengths are integer nanometres, the database unit of the layouts. Only the two design
+choices below are typed in; everything else comes from the kit's rule file and technology LEF.
+"""
+
+import math
+from dataclasses import dataclass
+
+from bijou.kit import Kit, KitError
+
+# design choices
+TRACKS = 8             # Metal1 tracks per row
+NMOS_SHARE = 0.35      # share of a gate column given to the NMOS
+TAP_MARGIN_SITES = 1   # tap pitch kept this far inside the latch-up limit
+TAP_SITES = 2
+
+
+class TemplateError(Exception):
+    """A template value breaks a kit rule or a limit derived from one."""
+
+
+def nm(value_um):
+    return int(round(value_um * 1000))
+
+
+@dataclass(frozen=True)
+class Box:
+    x1: int
+    y1: int
+    x2: int
+    y2: int
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+
+class Template:
+    """Row dimensions in nm. rail_width and tap_pitch_sites may be given to try other values."""
+
+    def __init__(self, kit=None, rail_width=None, tap_pitch_sites=None):
+        self.kit = kit or Kit()
+        rule = lambda name: nm(self.kit.rule(name))
+        self.rule = rule
+
+        # grid and pitches
+        self.grid = rule("grid")
+        if self.grid <= 0:
+            raise TemplateError("the kit's grid is not positive")
+        self.track_pitch = nm(self.kit.pitch("Metal1", "HORIZONTAL"))
+        self.site_width = nm(self.kit.pitch("Metal2", "VERTICAL"))
+        self.height = TRACKS * self.track_pitch
+        self.tracks = [k * self.track_pitch for k in range(TRACKS + 1)]
+
+        # rails
+        self.rail_width_max = rule("M1_e_w")
+        self.rail_width = self.rail_width_max if rail_width is None else rail_width
+        self.check_rail(self.rail_width)
+
+        # vertical stack of a gate column
+        self.activ_margin = self.up(rule("Gat_c") + rule("Gat_b") / 2)
+        self.column = self.height - 2 * self.activ_margin - rule("NW_c") - rule("NW_d")
+        self.wn_max = self.down(NMOS_SHARE * self.column)
+        self.wp_max = self.column - self.wn_max
+        self.nmos_bottom = self.activ_margin
+        self.nmos_top = self.nmos_bottom + self.wn_max
+        self.nwell_edge = self.nmos_top + rule("NW_d")
+        self.pmos_bottom = self.nwell_edge + rule("NW_c")
+        self.pmos_top = self.height - self.activ_margin
+        self.well_overhang = self.up(max(rule("NW_c"), rule("pSD_c"), rule("pSD_i")) - self.activ_margin)
+
+        # sides of a cell: NWell and pSD stop at the cell edge
+        self.pmos_side = rule("NW_c")
+        self.nmos_side = self.up(rule("Act_b") / 2)
+
+        # devices and contacts
+        self.gate_length = rule("Gat_a")
+        self.contact = rule("Cnt_a")
+        self.contact_space = rule("Cnt_b")
+        self.activ_enclosure = rule("Cnt_c")
+        self.poly_enclosure = rule("Cnt_d")
+        self.contact_to_gate = rule("Cnt_f")
+        self.poly_contact_to_activ = rule("Cnt_e")
+        self.metal_endcap = rule("M1_c1")
+        self.metal_width = rule("M1_a")
+        self.metal_space = rule("M1_b")
+        self.poly_space = rule("Gat_b")
+        self.poly_endcap = rule("Gat_c")
+        self.poly_to_activ = rule("Gat_d")
+        self.diffusion = self.contact_to_gate + self.contact + self.activ_enclosure
+
+        # pins: a Via1 landing, with Metal1 endcaps across the pin and sides along it
+        self.via = rule("V1_a")
+        self.pin_width = self.via + 2 * rule("V1_c1")
+        self.via_pad = self.via + 2 * rule("V1_c")
+        self.site_centres = lambda sites: [self.site_width // 2 + k * self.site_width for k in range(sites)]
+
+        # tap ties
+        tap_width = TAP_SITES * self.site_width
+        self.ntap = Box(rule("NW_e"), self.nwell_edge + rule("NW_e"),
+                        tap_width - rule("NW_e"), self.height + self.well_overhang - rule("NW_e"))
+        island = self.up(rule("pSD_b") / 2)
+        self.ptap_psd = Box(island, island, tap_width - island, self.nwell_edge - rule("pSD_b"))
+        inset = rule("pSD_c1")
+        self.ptap = Box(self.ptap_psd.x1 + inset, self.ptap_psd.y1 + inset,
+                        self.ptap_psd.x2 - inset, self.ptap_psd.y2 - inset)
+        self.check_ties()
+
+        # tap pitch from LU.a and LU.b, measured from the tie Activ
+        reach = min(2 * rule("LU_a") + self.ntap.width, 2 * rule("LU_b") + self.ptap.width)
+        self.tap_pitch_limit = reach
+        self.tap_pitch_max_sites = reach // self.site_width
+        self.tap_pitch_sites = self.tap_pitch_max_sites - TAP_MARGIN_SITES if tap_pitch_sites is None else tap_pitch_sites
+        self.check_tap_pitch(self.tap_pitch_sites)
+
+    # rounding to the kit's grid
+    def up(self, value):
+        return int(math.ceil(value / self.grid - 1e-9)) * self.grid
+
+    def down(self, value):
+        return int(math.floor(value / self.grid + 1e-9)) * self.grid
+
+    # checks of values that may be given
+    def check_grid(self, name, value):
+        if value % self.grid:
+            raise TemplateError(f"{name} of {value} nm is off the {self.grid} nm grid")
+
+    def check_rail(self, width):
+        self.check_grid("rail width", width)
+        if width < self.rule("M1_a"):
+            raise TemplateError(f"rail width {width} nm is under M1.a ({self.rule('M1_a')} nm)")
+        if width > self.rail_width_max:
+            raise TemplateError(f"rail width {width} nm is wider than {self.rail_width_max} nm, "
+                                "where M1.e spacing would apply to the cells' own Metal1")
+        if width // 2 + self.rule("M1_b") + self.rule("M1_a") // 2 > self.track_pitch:
+            raise TemplateError(f"rail width {width} nm leaves no room for a wire on the first track")
+
+    def check_tap_pitch(self, sites):
+        if not isinstance(sites, int) or sites <= TAP_SITES:
+            raise TemplateError(f"tap pitch of {sites} sites is not a whole number of sites past the tap")
+        if sites * self.site_width > self.tap_pitch_limit:
+            raise TemplateError(f"tap pitch of {sites} sites ({sites * self.site_width} nm) is beyond the "
+                                f"latch-up limit of {self.tap_pitch_limit} nm from LU.a and LU.b")
+
+    def check_ties(self):
+        for name, box in (("ntap", self.ntap), ("ptap", self.ptap)):
+            if box.width < self.rule("Act_a") or box.height < self.rule("Act_a"):
+                raise TemplateError(f"{name} Activ {box} is under Act.a")
+        if self.nwell_edge - self.ptap.y2 < self.rule("NW_f"):
+            raise TemplateError("ptap Activ is closer to the NWell than NW.f")
+
+    def check_column(self, wn, wp):
+        if wn > self.wn_max:
+            raise TemplateError(f"NMOS width {wn} nm does not fit the column ({self.wn_max} nm)")
+        if wp > self.wp_max:
+            raise TemplateError(f"PMOS width {wp} nm does not fit the column ({self.wp_max} nm)")
+        self.check_grid("NMOS width", wn)
+        self.check_grid("PMOS width", wp)
+
+    def numbers(self):
+        """The template's numbers in um, for the documents and tests."""
+        names = ["grid", "track_pitch", "site_width", "height", "rail_width", "activ_margin", "column",
+                 "wn_max", "wp_max", "nwell_edge", "pmos_bottom", "pmos_top", "well_overhang",
+                 "pmos_side", "nmos_side", "pin_width", "tap_pitch_limit", "tap_pitch_max_sites",
+                 "tap_pitch_sites"]
+        return {name: getattr(self, name) for name in names}
+
+
+_default = None
+
+
+def default():
+    """The template of the installed kit, read once."""
+    global _default
+    if _default is None:
+        _default = Template()
+    return _default
+
+
+__all__ = ["Box", "Template", "TemplateError", "KitError", "default", "nm", "TRACKS", "TAP_SITES"]
