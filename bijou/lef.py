@@ -63,9 +63,12 @@ def labels(layout, cell, kit, name):
     if index is None:
         return []
     found = []
-    for shape in cell.shapes(index).each():
-        if shape.is_text():
-            found.append((shape.text.string, db.Point(shape.text.x, shape.text.y)))
+    shapes = cell.begin_shapes_rec(index)
+    while not shapes.at_end():
+        if shapes.shape().is_text():
+            text = shapes.shape().text.transformed(shapes.trans())
+            found.append((text.string, db.Point(text.x, text.y)))
+        shapes.next()
     return found
 
 

@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed twice before any cell was drawn. The first review worked ordinary operation,
+limits and mode changes, and the budgets, and reported ten faults, each shown with a failing case.
+A second review, by reading the plan and the specification, added cases 11 to 13. Every case is
+kept here with its fix and the test or run that covers it. Where the covering part is not built
+yet, the row names the build step of the plan that brings it, and signoff/pending holds the item.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - All NWells on the always-on VDD. At ss the gated PMOS junctions leak from the well into
+       VDDV, which settles near 0.7 V behind an off header, and sleep saves only 2.2 times.
+     - high
+     - Gated wells sit on their row's rail through bijou_tap; only the header and the flop keep
+       VDD wells, in an always-on column with a well break of at least NW.b1.
+     - Retention and leakage benches at tt and ss (build step 10); LVS of the routed block (step 5
+       and 7). Logic cells are tapless today (tests/test_template.py, test_tap_pitch_from_tie_activ
+       shows where the ties are).
+   * - 2
+     - An off header leaks about as much as the idle logic, so VDDV stays near 0.4 V at tt.
+     - high
+     - bijou_hdrsw_8 gets a weak NMOS from VDDV to VSS on SLEEP.
+     - Header bench and retention bench (build steps 7 and 10).
+   * - 3
+     - Full header compensation does not fit a row: one header for 8 switching cells would need a
+       22 um PMOS per cell.
+     - high
+     - Header count and k from a sweep; each gated cell takes the largest PMOS its columns hold; the
+       remaining penalty becomes the specification's figure in doc/header.rst.
+     - Header bench and its penalty row (build step 7).
+   * - 4
+     - The flow buffers the sleep port with a gated cell, the header becomes diode-connected, and
+       VDDV stays near 1 V in sleep.
+     - high
+     - DONT_BUFFER_PORTS = 1 and set_dont_touch on sleep, save and restore.
+     - A test of the routed netlist that only ports drive SLEEP, SAVE and RESTORE pins (build step 5).
+   * - 5
+     - The sizing test copied Example 2's numbers onto aoai211, whose pull-down then has twice the
+       reference fall resistance.
+     - high
+     - Example 2 is tested on its own network; aoai211 gets its own exact hand calculation.
+     - Sizing unit tests (build step 2).
+   * - 6
+     - Pins at site centres against Metal2 tracks at offset 0: every pin lies between two tracks.
+     - medium
+     - Pins are centred on site centres (0.24 + 0.48 k) and span two Metal1 tracks with room for a
+       Via1 pad on each; our own track script writes the Metal2 tracks at the site centres.
+     - tests/test_template.py, test_pins_on_site_centres; the track script and the first routed
+       block (build step 5).
+   * - 7
+     - With the NWell edge at 1.6 um a PMOS holds at most 1.18 um, so bijou_inv_1 cannot reach the
+       kit's drive in 3 sites.
+     - medium
+     - The NWell edge is at 1.35 um, derived in doc/template.rst, and a column holds Wn up to 0.77
+       and Wp up to 1.43 um. bijou_inv_1 uses Wn 0.74 and Wp 1.40 um in 3 sites.
+     - tests/test_template.py, test_column_holds_kit_inverter_sizes, test_nwell_edge_from_rules and
+       test_check_column_refuses_a_device_5nm_too_wide; tests/test_views.py,
+       test_inverter_layout_sizes_match_the_table and test_inverter_is_three_sites; the area goal
+       of bijou_inv_1 in `signoff run`.
+   * - 8
+     - A tap pitch one site past the limit does not trip the kit's LU.b, and the plan measured from
+       the tap's outline instead of its tie Activ.
+     - medium
+     - The pitch is derived from the tie Activ (40.48 um, kept at 83 sites); the template refuses a
+       pitch past the limit. Our own latch-up script will measure every portion of Activ on the
+       routed block.
+     - tests/test_template.py, test_tap_pitch_from_tie_activ,
+       test_tap_pitch_one_site_beyond_the_limit_is_refused and test_tap_pitch_at_the_limit_is_accepted;
+       the latch-up script and its tests (build step 5).
+   * - 9
+     - Yosys removes the header, whose only pin is an input.
+     - medium
+     - ``(* keep *)`` on the header instances.
+     - A test that counts headers in the synthesised netlist (build step 7).
+   * - 10
+     - The balloon's isolation gate is driven by SAVE_B from a gated inverter, which falls in
+       sleep and lets a stored 1 feed the collapsing VDDV.
+     - medium
+     - The SAVE_B and RESTORE_B inverters and the restore driver sit on the always-on supply.
+     - A schematic test that no gate in the balloon path is driven from VDDV; retention bench
+       (build steps 9 and 10).
+   * - 11
+     - A code bit held high through sleep reaches a transmission gate's source/drain in
+       bijou_mux2_1 or bijou_xor2_1. The TG's PMOS is in an NWell on VDDV, so the bit forward
+       biases its junction and turns the PMOS on as its gate drive collapses, holding VDDV up.
+     - high
+     - Every input of mux2 and xor2 that a port can reach must be a gate input (an input inverter
+       before the transmission gate). The leakage and retention benches run with the code held at
+       all ones through sleep.
+     - studies/sleep_code_input (a short ngspice run of the case); the cells' own tests (build
+       steps 6 and 8); leakage and retention benches with code at all ones (build step 10).
+   * - 12
+     - match has no isolation. On wake-up the slave latches power up in any state, the compare
+       sees equal values before RESTORE, and match can pulse high as VDDV rises.
+     - high
+     - An always-on clamp holds match low from before sleep rises until restore has fallen,
+       driven by the controller.
+     - The retention bench must check that match stays low throughout (build step 10).
+   * - 13
+     - The area goals bound area only. A core cell can meet its area goal by shrinking its output
+       devices, with an output resistance far above the kit cell's.
+     - medium
+     - Rise and fall output-resistance goals of at most 1.10 times the kit cell's belong beside
+       each area goal. They are the specification's to add; until then the item is on
+       signoff/pending and the area report prints the misses.
+     - The area report (build step 3); the goals once the specification holds them.

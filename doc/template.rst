@@ -1,0 +1,112 @@
+The bijou row
+=============
+
+A bijou row is 3.36 um high, eight Metal1 tracks of the kit's 0.42 um pitch, and is cut into
+sites of 0.48 um, the kit's Metal2 pitch. VSS runs along the bottom edge and VDD along the top,
+both on Metal1 and centred on the cell edge, so that flipped rows share them. The NMOS sit in
+the lower part of the row, the PMOS in an NWell that starts at 1.35 um and runs past the top
+edge into the flipped row above, where it joins that row's well. Logic cells have no well ties.
+bijou_tap ties the NWell to the VDD rail and the substrate to the VSS rail, and the flow places
+it in columns at a pitch derived from the kit's latch-up rules.
+
+Every number on this page is computed by ``bijou/template.py`` from the kit's rule file
+(``sg13g2_tech_default.json`` of the KLayout DRC decks) and the kit's technology LEF, read at run
+time. Only three design choices are typed in: eight tracks per row, the NMOS share of a gate
+column (0.35), and a margin of one site on the tap pitch. Lengths are in um; the layouts are drawn
+on the kit's 5 nm grid at a database unit of 1 nm.
+
+Row and site
+------------
+
+=====================  =======  ==================================================
+Item                   Value    Derivation
+=====================  =======  ==================================================
+Height                 3.36     8 x the Metal1 pitch (0.42, horizontal)
+Site (bijou_site)      0.48     the Metal2 pitch (vertical), SYMMETRY Y
+Rail width             0.30     M1.e's width limit (0.30); see below
+Signal pin width       0.29     Via1 (V1.a, 0.19) plus two endcaps (V1.c1, 0.05)
+Via1 pad height        0.21     Via1 plus two side enclosures (V1.c, 0.01)
+Pin centres            0.24 + 0.48 k   the site centres, where the Metal2 tracks are written
+=====================  =======  ==================================================
+
+The plan proposed 0.36 um rails. We take 0.30 um instead, the widest Metal1 that M1.e does not
+treat as wide. A wider rail would need 0.22 um (M1.e) rather than 0.18 um (M1.b) to any of the
+cell's own Metal1 running beside it for more than 1 um. It also leaves the first track free for a
+minimum Metal1 wire at M1.b. At the kit's 0.135 ohm per square (high corner) a rail is 0.22 ohm a
+site.
+
+Signal pins are vertical Metal1 bars of the pin width centred on a site centre. Each spans at
+least two Metal1 tracks with room for a Via1 pad on each, so the router can reach it from two
+Metal2 positions. Tracks 1 and 7 lie too close to the rails for a pad, so pins use tracks 2 to 6.
+
+Gate column
+-----------
+
+=========================  =======  ===================================================
+Item                       Value    Derivation
+=========================  =======  ===================================================
+Activ to row edge          0.27     Gat.c (0.18) + half of Gat.b (0.09), so poly end caps
+                                    of flipped rows keep Gat.b
+Gate column                2.20     3.36 - 2 x 0.27 - NW.c (0.31) - NW.d (0.31)
+Widest NMOS                0.77     0.35 of the column, on the grid
+Widest PMOS                1.43     the rest of the column
+NWell edge                 1.35     0.27 + 0.77 + NW.d
+PMOS Activ                 1.66 to 3.09
+NWell and pSD past the top 0.04     max(NW.c, pSD.c, pSD.i) - 0.27, so a cell alone encloses
+                                    its PMOS
+PMOS Activ to cell side    0.31     NW.c, because the NWell stops at the cell side
+NMOS Activ to cell side    0.105    half of Act.b, rounded up to the grid
+=========================  =======  ===================================================
+
+A column holds the kit inverter's sizes (Wn 0.74, Wp 1.12) and the balanced inverter at the
+saturation-current ratio of 1.89 (Wn 0.74, Wp 1.40), which bijou_inv_1 uses. pSD covers the
+NWell band from its edge, so N+ is every Activ below it, as in the kit. The pSD edge keeps pSD.i
+and pSD.j (0.30) to the gates on both sides.
+
+Tap and latch-up pitch
+----------------------
+
+bijou_tap is two sites wide. Its NWell tie is N+ Activ with no pSD over it, and its substrate tie
+is P+ Activ in a pSD island of its own.
+
+==================  ======================  =================================================
+Tie                 Activ (x, y)            Derivation
+==================  ======================  =================================================
+NWell tie (ntap)    0.24-0.72, 1.59-3.16    NW.e (0.24) inside the NWell, which ends at the
+                                            cell sides and 0.04 past the top edge
+pSD island          0.155-0.805, 0.155-1.04 half of pSD.b from the cell edges, so that two
+                                            taps side by side or above each other keep pSD.b;
+                                            pSD.b below the NWell band's pSD
+Substrate tie       0.185-0.775, 0.185-1.01 pSD.c1 (0.03) inside the island
+==================  ======================  =================================================
+
+The ties span the whole height of the PMOS and NMOS Activ of a logic cell (but for the top
+0.03 um of an NMOS at the widest size), so the latch-up distance is horizontal. LU.a and LU.b
+allow 20 um from any portion of P+ Activ in NWell to an NWell tie, and from any portion of N+
+Activ in PWell to a substrate tie. With tap columns at pitch P and a tie Activ of width a, the
+farthest point lies midway, (P - a) / 2 from both ties, so
+
+    P <= min(2 LU.a + a_ntap, 2 LU.b + a_ptap) = min(40.48, 40.59) = 40.48 um,
+
+which is 84 sites. The template keeps one site of margin and gives a pitch of 83 sites
+(39.84 um), with a tap column at each row end. ``Template(tap_pitch_sites=85)`` is refused.
+The kit's LU.b flags only a whole N+ polygon beyond the limit, so the routed block is also checked
+by our own latch-up script (step 5 of the plan).
+
+Wells of a tapless cell
+-----------------------
+
+A logic cell alone has an NWell and a substrate that no metal reaches. Its schematic puts the
+PMOS bodies on VDD and the NMOS bodies on VSS, as in the kit. Each logic cell therefore carries a
+text VDD on NWell.pin (31/2) over its NWell and a text VSS on Substrate.text (40/25) over its
+NMOS area. With these labels, ``signoff extract`` on bijou_inv_1 writes the PMOS with body VDD
+and the NMOS with body VSS, and ``signoff run --only drawn`` passes lvs, pex, lef and drc on it
+(signoff 1.6c, run on 2026-12-19). The same run on a copy without the two labels also passed
+lvs and pex with the same bodies, so this version of signoff names an untied well by itself;
+the plan's note that extraction fails without them came from an earlier run. We keep the labels
+because they state the body nets in the layout and do not depend on that inference. The labels
+sit inside the cell and are dropped when the flow flattens a block, where the wells take the net
+of their row's taps (VDD or VDDV).
+
+Fill cells carry the rails, the NWell band and the pSD band only. A lone bijou_fill_1 has an
+NWell 0.48 um wide, under NW.a (0.62), which is met once it stands in a row between other cells.

@@ -1,0 +1,68 @@
+import json
+import os
+from pathlib import Path
+
+import pytest
+
+import bijou.kit
+from bijou.cells import CELLS
+from bijou.gds import write
+from bijou.template import Template
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+@pytest.fixture(scope="session")
+def template():
+    return Template()
+
+
+@pytest.fixture(scope="session")
+def gds_folder(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("gds")
+    for cell in CELLS:
+        write(cell, folder)
+    return folder
+
+
+@pytest.fixture(scope="session")
+def kit_folder():
+    """The installed kit's own folder."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set")
+    return Path(root) / bijou.kit.KIT
+
+
+@pytest.fixture(scope="session")
+def rules(kit_folder):
+    """The kit's rule values in nm, read here without bijou.kit."""
+    table = json.loads((kit_folder / bijou.kit.RULE_FILE).read_text())["drc_rules"]
+    return {name: round(value * 1000) for name, value in table.items()
+            if isinstance(value, (int, float)) and not isinstance(value, bool)}
+
+
+@pytest.fixture
+def fake_kit(tmp_path, kit_folder):
+    """Builds a kit folder under tmp_path from the real kit's files.
+
+    Each of rules, layers and lef may be given as a path to use in place of the kit's file,
+    or as None to leave that file out. Returns the PDK root to give to Kit.
+    """
+    real = {"rules": kit_folder / bijou.kit.RULE_FILE,
+            "layers": kit_folder / bijou.kit.LAYER_FILE,
+            "lef": kit_folder / bijou.kit.TECH_LEF}
+    places = {"rules": bijou.kit.RULE_FILE, "layers": bijou.kit.LAYER_FILE, "lef": bijou.kit.TECH_LEF}
+
+    def build(**given):
+        folder = tmp_path / "pdk" / bijou.kit.KIT
+        for key, place in places.items():
+            source = given.get(key, real[key])
+            if source is None:
+                continue
+            target = folder / place
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.symlink_to(Path(source).resolve())
+        return tmp_path / "pdk"
+
+    return build

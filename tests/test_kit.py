@@ -1,0 +1,94 @@
+import json
+import re
+from pathlib import Path
+
+import pytest
+
+from bijou.kit import RULE_FILE, TECH_LEF, Kit, KitError
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        Kit()
+
+
+def test_missing_rule_file_fails(fake_kit):
+    with pytest.raises(KitError, match="rule file .* is missing"):
+        Kit(pdk_root=fake_kit(rules=None))
+
+
+def test_garbled_rule_file_fails(fake_kit):
+    with pytest.raises(KitError, match="rule file .* cannot be read"):
+        Kit(pdk_root=fake_kit(rules=CASES / "garbled_rules.json"))
+
+
+def test_rule_file_without_table_fails(fake_kit):
+    with pytest.raises(KitError, match="rule file .* cannot be read"):
+        Kit(pdk_root=fake_kit(rules=CASES / "rules_without_table.json"))
+
+
+def test_missing_rule_value_fails(tmp_path, fake_kit, kit_folder):
+    table = json.loads((kit_folder / RULE_FILE).read_text())
+    del table["drc_rules"]["M1_a"]
+    short = tmp_path / "short_rules.json"
+    short.write_text(json.dumps(table))
+    kit = Kit(pdk_root=fake_kit(rules=short))
+
+    assert kit.rule("M1_b") > 0
+    with pytest.raises(KitError, match="M1_a"):
+        kit.rule("M1_a")
+
+
+def test_rule_value_not_a_number_fails():
+    kit = Kit()
+    for value in ("0.16", None, True, [0.16]):
+        kit.rules["M1_a"] = value
+        with pytest.raises(KitError, match="M1_a .* not a number"):
+            kit.rule("M1_a")
+
+
+def test_missing_layer_file_fails(fake_kit):
+    with pytest.raises(KitError, match="layer file .* is missing"):
+        Kit(pdk_root=fake_kit(layers=None))
+
+
+def test_layer_file_without_layers_fails(fake_kit):
+    with pytest.raises(KitError, match="names no layers"):
+        Kit(pdk_root=fake_kit(layers=CASES / "empty_layers.lyp"))
+
+
+def lef_pitch(text, layer):
+    block = re.search(rf"^LAYER {layer}\s*$(.*?)^END {layer}\s*$", text, re.S | re.M).group(1)
+    pitch = float(re.search(r"^\s*PITCH\s+(\S+)\s*;", block, re.M).group(1))
+    direction = re.search(r"^\s*DIRECTION\s+(\S+)\s*;", block, re.M).group(1)
+    return pitch, direction
+
+
+def test_technology_lef_pitches(template, kit_folder):
+    kit = template.kit
+    text = (kit_folder / TECH_LEF).read_text()
+
+    pitch, direction = lef_pitch(text, "Metal1")
+    assert direction == "HORIZONTAL"
+    assert kit.pitch("Metal1", "HORIZONTAL") == pitch
+    pitch, direction = lef_pitch(text, "Metal2")
+    assert direction == "VERTICAL"
+    assert kit.pitch("Metal2", "VERTICAL") == pitch
+
+    with pytest.raises(KitError, match="runs horizontal"):
+        kit.pitch("Metal1", "VERTICAL")
+    with pytest.raises(KitError, match="runs vertical"):
+        kit.pitch("Metal2", "HORIZONTAL")
+
+
+def test_missing_technology_lef_fails(fake_kit):
+    with pytest.raises(KitError, match="technology LEF .* is missing"):
+        Kit(pdk_root=fake_kit(lef=None))

@@ -1,0 +1,66 @@
+# bijou-rows
+
+bijou is a standard-cell library for IHP SG13G2 on a row of 3.36 um, eight Metal1 tracks of
+0.42 um, on a site of 0.48 um (bijou_site). The kit's sg13g2_stdcell uses nine tracks (3.78 um),
+so a bijou cell of the same width is 11% smaller. The library's first user is a wake-up matcher
+for a sleeping sensor node, which is why it will carry a header switch and a retention flip-flop.
+
+Every cell is drawn by our own KLayout PCells in Python on the kit's layers, with a schematic
+written from the cell table, and signed off by the `signoff` command: the kit's DRC decks, LVS,
+extraction, abutment, LEF and logic against the transistors.
+
+## Cells
+
+| Cell | Function | Sites | Area (um2) | Nearest kit cell (um2) |
+|---|---|---|---|---|
+| bijou_inv_1 | Y = !A | 3 | 4.8384 | sg13g2_inv_1 (5.4432) |
+| bijou_tap | NWell tie to VDD, substrate tie to VSS | 2 | 3.2256 | none, the kit's cells are tapped |
+| bijou_fill_1 | rails and wells | 1 | 1.6128 | sg13g2_fill_1 (1.8144) |
+| bijou_fill_2 | rails and wells | 2 | 3.2256 | sg13g2_fill_2 (3.6288) |
+
+The areas are the `signoff run` figures of the run on 2026-12-19 (signoff 1.6c). Logic cells have
+no well ties, so every row needs bijou_tap at each end and every 83 sites (doc/template.rst).
+
+## Use
+
+On a fresh machine with the tools below, from the repository's root:
+
+    make            # builds the library views into build/ and runs the sign-off
+    make test       # the unit tests (pytest)
+
+`make refresh` rewrites the committed LEF, Verilog and CDL after a change to a cell; `signoff run`
+compares the committed views with the ones just built. To open the PCells in KLayout's GUI, start
+`klayout -e -rm bijou/library.py` and give the layout the sg13g2 technology; the library is called
+bijou.
+
+| Folder | Holds |
+|---|---|
+| bijou/ | the row template, drawing helpers, cell table, PCell library and the view writers |
+| cells/FUNCTION/ | each function's PCell source and its committed views (CDL, LEF, Verilog) |
+| lef/ | the site LEF |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| doc/ | the row template and the design review |
+| studies/ | short simulations behind design decisions |
+| tests/ | unit tests, their own inputs in tests/cases/ |
+
+## Tools it needs
+
+| Tool | Used for |
+|---|---|
+| `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending |
+| KLayout and its Python module `klayout` | PCells, GDS, LEF, the kit's DRC |
+| Magic, Netgen, ngspice | extraction, LVS and simulation, through `signoff` |
+| The IHP SG13G2 kit under $PDK_ROOT | rule values, layer names, technology LEF, device models |
+| Python 3.11 with pytest | the generators and the tests |
+
+CI (`.ci/run`) installs the Python packages into a venv from pyproject.toml, checks that the
+machine's tools and kit are there, runs `make test`, builds the library, runs `signoff run
+signoff/bijou.toml` whole and fails when it fails, prints signoff/pending and the wall time of
+each step.
+
+## State
+
+`signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt and logic pass
+for the four cells, and every other failure is on signoff/pending with its reason. The pending
+list also names every cell, bench, spec row and fault of the plan that is not built yet, and no
+release is cut while it holds a row.
