@@ -91,13 +91,16 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
    * - 11
      - A code bit held high through sleep reaches a transmission gate's source/drain in
        bijou_mux2_1 or bijou_xor2_1. The TG's PMOS is in an NWell on VDDV, so the bit forward
-       biases its junction and turns the PMOS on as its gate drive collapses, holding VDDV up.
+       biases its junction into the well and holds VDDV up. Driving the select from VDD does not
+       help, because the junction, not the channel, carries the current.
      - high
      - Every input of mux2 and xor2 that a port can reach must be a gate input (an input inverter
        before the transmission gate). The leakage and retention benches run with the code held at
        all ones through sleep.
-     - studies/sleep_code_input (a short ngspice run of the case); the cells' own tests (build
-       steps 6 and 8); leakage and retention benches with code at all ones (build step 10).
+     - studies/sleep_code_input/run.sh, run on 2026-12-19: the case holds, with VDDV settled at
+       0.328 V (tt) and 0.381 V (ss) and 25.5 uA drawn from the port at tt; with the bit on a gate
+       only, VDDV falls to 5.1 uV (tt) and 71 uV (ss). The cells' own tests (build steps 6 and 8);
+       leakage and retention benches with code at all ones (build step 10).
    * - 12
      - match has no isolation. On wake-up the slave latches power up in any state, the compare
        sees equal values before RESTORE, and match can pulse high as VDDV rises.
