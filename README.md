@@ -30,8 +30,8 @@ On a fresh machine with the tools below, from the repository's root:
 
 `make refresh` rewrites the committed LEF, Verilog and CDL after a change to a cell; `signoff run`
 compares the committed views with the ones just built. To open the PCells in KLayout's GUI, start
-`klayout -e -rm bijou/library.py` and give the layout the sg13g2 technology; the library is called
-bijou.
+`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
+layout the sg13g2 technology; the library is called bijou.
 
 | Folder | Holds |
 |---|---|
