@@ -12,6 +12,23 @@ from bijou.library import NAME, TECHNOLOGY, library
 from bijou.pcell import DBU
 
 
+def read_cell(gds, name, error=RuntimeError):
+    """The layout of a built GDS and its cell `name`; `error` is raised with the problem."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise error(f"GDS {gds} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as problem:
+        raise error(f"GDS {gds} cannot be read: {problem}") from None
+    if not layout.has_cell(name):
+        raise error(f"GDS {gds} has no cell {name}")
+    if abs(layout.dbu - DBU) > 1e-12:
+        raise error(f"GDS {gds} has a database unit of {layout.dbu} um, not {DBU}")
+    return layout, layout.cell(name)
+
+
 def build(cell, layout=None):
     """A static, flat copy of the cell's PCell variant, named as the cell."""
     library()

@@ -7,6 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bijou import ROOT
+from bijou import gds as gds_file
 from bijou.cells import CELLS
 from bijou.template import default
 
@@ -34,19 +35,7 @@ def site_lef(template=None):
 
 
 def read_cell(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LefError(f"GDS {gds} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise LefError(f"GDS {gds} cannot be read: {problem}") from None
-    if not layout.has_cell(name):
-        raise LefError(f"GDS {gds} has no cell {name}")
-    if abs(layout.dbu - 0.001) > 1e-12:
-        raise LefError(f"GDS {gds} has a database unit of {layout.dbu} um, not 0.001")
-    return layout, layout.cell(name)
+    return gds_file.read_cell(gds, name, LefError)
 
 
 def region(layout, cell, kit, name):

@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed twice before any cell was drawn. The first review worked ordinary operation,
-limits and mode changes, and the budgets, and reported ten faults, each shown with a failing case.
-A second review, by reading the plan and the specification, added cases 11 to 13. Every case is
+Two design reviews of the plan came before any cell was drawn. The first worked ordinary
+operation, limits and mode changes, and the budgets, and reported ten faults, each shown with a
+failing case. The second, made by reading the plan and the specification, added cases 11 to 13. Every case is
 kept here with its fix and the test or run that covers it. Where the covering part is not built
 yet, the row names the build step of the plan that brings it, and signoff/pending holds the item.
 

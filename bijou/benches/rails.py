@@ -11,8 +11,8 @@ import klayout.db as db
 
 from bijou import ROOT
 from bijou.cells import cell as table_entry
+from bijou.gds import read_cell
 from bijou.kit import KitError
-from bijou.pcell import DBU
 from bijou.template import TemplateError, default
 
 EXTRACT_FILE = "libs.tech/magic/ihp-sg13g2-extract.tech"
@@ -107,20 +107,7 @@ def read_ports(netlist, name):
 
 # layout
 def load(gds, name):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise MeasureError(f"GDS {gds} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise MeasureError(f"GDS {gds} cannot be read: {problem}") from None
-    if abs(layout.dbu - DBU) > 1e-12:
-        raise MeasureError(f"GDS {gds} has a database unit of {layout.dbu} um, not {DBU}")
-    top = layout.cell(name)
-    if top is None:
-        raise MeasureError(f"GDS {gds} has no cell {name}")
-    return layout, top
+    return read_cell(gds, name, MeasureError)
 
 
 def shapes(layout, top, kit, name):
