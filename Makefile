@@ -1,11 +1,12 @@
-# bijou-rows: library views, sign-off and tests
+# bijou-rows: library views, characterisation, sign-off and tests
 PYTHON ?= python3
 CONFIG := signoff/bijou.toml
 VIEWS := build/views
+JOBS ?= $(shell nproc)
 
-.PHONY: all library gds views refresh signoff test clean
+.PHONY: all library gds views extract liberty refresh bench signoff test clean
 
-all: library signoff
+all: library liberty signoff
 
 library: gds views
 
@@ -18,13 +19,23 @@ views: gds
 	$(PYTHON) -m bijou.verilog --out $(VIEWS)/verilog
 	$(PYTHON) -m bijou.lef --gds build/gds --out $(VIEWS)/lef
 
+extract: gds
+	signoff extract $(CONFIG)
+
+liberty: extract
+	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib
+
 # rewrite the committed views after a change to a cell
-refresh: gds
+refresh: extract
+	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out lib
 	$(PYTHON) -m bijou.schematic
 	$(PYTHON) -m bijou.verilog
 	$(PYTHON) -m bijou.lef --gds build/gds
 
-signoff: library
+bench: extract
+	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib --report reports/characterisation.txt
+
+signoff: library liberty
 	signoff run $(CONFIG)
 
 test:

@@ -198,9 +198,6 @@ def size(network, reference, header=None):
         if not free:
             continue
         left = budget - sum(1 / sizes[name] for name in path if name in sizes)
-        if left <= 0:
-            raise ValueError(f"path {'-'.join(path)} already exceeds the reference resistance "
-                             f"through its sized devices")
         for name in free:
             sizes[name] = len(free) / left
     return sizes

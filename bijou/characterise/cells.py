@@ -1,0 +1,100 @@
+"""Characterisation of one cell at one corner: its arcs, pin capacitances and leakage."""
+
+import itertools
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from bijou.characterise import logic, spice
+from bijou.characterise.conditions import LOADS_PF, SLEWS_NS
+
+SECONDS_TO_NS = 1e9
+FARADS_TO_PF = 1e12
+JOULES_TO_PJ = 1e12
+WATTS_TO_PW = 1e12
+
+
+@dataclass
+class Timing:
+    arc: logic.Arc
+    cell_rise: list
+    cell_fall: list
+    rise_transition: list
+    fall_transition: list
+    rise_power: list
+    fall_power: list
+
+
+@dataclass
+class Result:
+    cell: str
+    corner: object
+    timings: list = field(default_factory=list)
+    capacitance: dict = field(default_factory=dict)       # pin: (rise, fall) in pF
+    leakage: list = field(default_factory=list)           # (state, pW)
+    runs: int = 0
+
+
+def tables_of(points, arc, vdd):
+    """Delay, transition and energy tables of one side state, from the parsed points."""
+    rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
+
+    def table(index, scale=1.0, less=None):
+        return [[points[row, column][index] * scale - (less(column) if less else 0) for column in columns] for row in rows]
+
+    # figures of a point: d1 d2 s1 s2 q1 q2 e1 e2 y1 y2; window 1 is the input's rise
+    load_energy = lambda column: LOADS_PF[column] * vdd * vdd   # pF V^2 = pJ
+    drawn = -vdd * JOULES_TO_PJ
+    first = {"delay": table(0, SECONDS_TO_NS), "slew": table(2, SECONDS_TO_NS)}
+    second = {"delay": table(1, SECONDS_TO_NS), "slew": table(3, SECONDS_TO_NS)}
+    if arc.sense == "negative_unate":
+        fall, rise = first, second
+        fall_power, rise_power = table(6, drawn), table(7, drawn, load_energy)
+    else:
+        rise, fall = first, second
+        rise_power, fall_power = table(6, drawn, load_energy), table(7, drawn)
+    return {"cell_rise": rise["delay"], "cell_fall": fall["delay"], "rise_transition": rise["slew"],
+            "fall_transition": fall["slew"], "rise_power": rise_power, "fall_power": fall_power}
+
+
+def input_capacitance(points, vdd):
+    """Charge over swing at the fastest slew and lightest load, (rise, fall) in pF."""
+    values = points[0, 0]
+    return -values[4] / vdd * FARADS_TO_PF, values[5] / vdd * FARADS_TO_PF
+
+
+def characterise_arc(cell, netlist, corner, arc, folder):
+    """Worst over the arc's side states; returns (Timing, capacitance, runs)."""
+    per_side, capacitances = [], []
+    for index, side in enumerate(arc.sides):
+        name = f"{arc.input}_{arc.output}_{index}"
+        output = spice.run(spice.arc_deck(cell.name, netlist, corner, arc, side), Path(folder) / name, name)
+        points = spice.parse_points(output, corner.vdd, f"{cell.name} {name} at {corner.name}")
+        per_side.append(tables_of(points, arc, corner.vdd))
+        capacitances.append(input_capacitance(points, corner.vdd))
+    worst = {key: logic.worst([tables[key] for tables in per_side]) for key in per_side[0]}
+    rise = max(value[0] for value in capacitances)
+    fall = max(value[1] for value in capacitances)
+    return Timing(arc, **worst), (rise, fall), len(arc.sides)
+
+
+def characterise(cell, netlist, corner, folder):
+    """The cell's arcs, capacitances and leakage at one corner."""
+    result = Result(cell.name, corner)
+    if not Path(netlist).is_file():
+        raise spice.SpiceError(f"netlist {netlist} is missing")
+    for arc in logic.arcs(cell.inputs, cell.outputs, cell.logic):
+        timing, capacitance, runs = characterise_arc(cell, netlist, corner, arc, folder)
+        result.timings.append(timing)
+        result.runs += runs
+        old = result.capacitance.get(arc.input, (0.0, 0.0))
+        result.capacitance[arc.input] = (max(old[0], capacitance[0]), max(old[1], capacitance[1]))
+    states = [tuple(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
+    output = spice.run(spice.leakage_deck(cell.name, netlist, corner, cell.inputs, states), Path(folder) / "leakage", "leakage")
+    currents = spice.parse_states(output, len(states), 1 + len(cell.inputs), f"{cell.name} leakage at {corner.name}")
+
+    # power delivered by every source: the supply and each input held high
+    for state, (supply, *inputs) in zip(states, currents):
+        delivered = -supply * corner.vdd - sum(current * level * corner.vdd for current, (_, level) in zip(inputs, state))
+        result.leakage.append((state, delivered * WATTS_TO_PW))
+    result.runs += 1
+    return result

@@ -1,0 +1,192 @@
+"""ngspice decks for one arc of one cell at one corner, and their runs."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from bijou.characterise.conditions import (DELAY_THRESHOLD, LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS,
+                                           ramp_ns)
+
+KIT = "ihp-sg13g2"
+START_NS = 0.1
+SETTLED = 0.01   # share of the supply an output may still be from its rail at the end of a window
+
+
+class SpiceError(Exception):
+    """A deck cannot be written, or ngspice did not give every figure."""
+
+
+def kit_folder():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set")
+    folder = Path(root) / KIT / "libs.tech" / "ngspice"
+    if not (folder / "models" / "cornerMOSlv.lib").is_file():
+        raise SpiceError(f"the kit's ngspice models are missing under {folder}")
+    return folder
+
+
+def models(corner):
+    return [f".lib {kit_folder() / 'models' / 'cornerMOSlv.lib'} mos_{corner.process}",
+            f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
+def ports(netlist, cell):
+    """Port order of the cell's subcircuit in an extracted netlist."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SpiceError(f"netlist {netlist} is missing")
+    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return [word for word in words[2:] if "=" not in word]
+    raise SpiceError(f"netlist {netlist} has no subcircuit {cell}")
+
+
+def node(port):
+    return port.lower()
+
+
+def instance(cell, netlist):
+    return [f".include {Path(netlist).resolve()}",
+            f"xdut {' '.join(node(port) for port in ports(netlist, cell))} {cell}",
+            "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
+
+
+def timing(slew, load):
+    """Edge times of one table point, in ns: ramp, first edge, second edge, end, longest step."""
+    ramp = ramp_ns(slew)
+    settle = 1.0 + ramp + 25.0 * load
+    second = START_NS + ramp + settle
+    end = second + ramp + settle
+    step = max(1e-4, max(ramp / 4, 0.005 + load) / 80)
+    return ramp, START_NS, second, end, step
+
+
+def arc_deck(cell, netlist, corner, arc, side):
+    """One ngspice deck that sweeps every slew and load of the table for one arc and side state.
+
+    The input rises at the first edge and falls at the second; the output answers each in turn.
+    """
+    vdd = corner.vdd
+    first_out, second_out = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
+    pin, out = node(arc.input), node(arc.output)
+    lines = [f"bijou {cell} {arc.input} to {arc.output} at {corner.name}", *models(corner), *instance(cell, netlist)]
+    lines += [f"v{node(name)} {node(name)} 0 {level * vdd:g}" for name, level in side]
+    lines += [f".param ramp=1n first=1n second=2n",
+              f"vin {pin} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} {{second+ramp}} 0)",
+              f"cload {out} 0 1f",
+              ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16",
+              ".control", "set num_threads=1"]
+    half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd
+
+    def slew(edge, name):
+        start, stop = (low, high) if edge == "rise" else (high, low)
+        return f"meas tran {name} trig v({out}) val={start:g} {edge}=1 targ v({out}) val={stop:g} {edge}=1"
+
+    for row, slew_ns in enumerate(SLEWS_NS):
+        for column, load_pf in enumerate(LOADS_PF):
+            ramp, first, second, end, step = timing(slew_ns, load_pf)
+            lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam first={first:.6g}n", f"alterparam second={second:.6g}n",
+                      "reset", f"alter cload {load_pf:.6g}p",
+                      f"tran {step / 10:.6g}n {end:.6g}n 0 {step:.6g}n",
+                      f"meas tran d1 trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} {first_out}=1",
+                      f"meas tran d2 trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} {second_out}=1",
+                      slew(first_out, "s1"), slew(second_out, "s2"),
+                      f"meas tran q1 integ i(vin) from={first:.6g}n to={second:.6g}n",
+                      f"meas tran q2 integ i(vin) from={second:.6g}n to={end:.6g}n",
+                      f"meas tran e1 integ i(vvdd) from={first:.6g}n to={second:.6g}n",
+                      f"meas tran e2 integ i(vvdd) from={second:.6g}n to={end:.6g}n",
+                      f"meas tran y1 find v({out}) at={second:.6g}n",
+                      f"meas tran y2 find v({out}) at={end - step:.6g}n",
+                      f"echo point {row} {column} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&e1 $&e2 $&y1 $&y2",
+                      "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def leakage_deck(cell, netlist, corner, inputs, states):
+    """One deck with an operating point for each input state."""
+    lines = [f"bijou {cell} leakage at {corner.name}", *models(corner), *instance(cell, netlist)]
+    lines += [f".param level_{node(pin)}=0" for pin in inputs]
+    lines += [f"v{node(pin)} {node(pin)} 0 {{level_{node(pin)}}}" for pin in inputs]
+    lines += [".control", "set num_threads=1"]
+    for index, state in enumerate(states):
+        lines += [f"alterparam level_{node(pin)}={level * corner.vdd:g}" for pin, level in state]
+        currents = " ".join(f"$&i(v{node(pin)})" for pin in inputs)
+        lines += ["reset", "op", f"echo state {index} $&i(vvdd) {currents}".rstrip(), "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(deck, folder, name):
+    """Runs ngspice on the deck in its own folder and returns its output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit = kit_folder() / ".spiceinit"
+    if not spiceinit.is_file():
+        raise SpiceError(f"{spiceinit} is missing")
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    (folder / f"{name}.sp").write_text(deck)
+    environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(output)
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice failed on {folder / name}.sp (exit {result.returncode}); see {name}.log")
+    return output
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise SpiceError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def parse_points(output, vdd, where="ngspice"):
+    """{(row, column): the ten figures of a point}, every point of the table present and settled."""
+    points = {}
+    for line in output.splitlines():
+        words = line.split()
+        if not words or words[0] != "point":
+            continue
+        if len(words) != 13:
+            raise SpiceError(f"{where}: a table point lacks figures: {line.strip()!r}")
+        row, column = int(words[1]), int(words[2])
+        values = [number(word, where) for word in words[3:]]
+        if (row, column) in points:
+            raise SpiceError(f"{where}: point {row} {column} appears twice")
+        points[row, column] = values
+    missing = [(row, column) for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF))
+               if (row, column) not in points]
+    if missing:
+        raise SpiceError(f"{where}: {len(missing)} table points are missing, the first at slew {missing[0][0]} load {missing[0][1]}")
+    for (row, column), values in points.items():
+        first, second = values[8], values[9]
+        if min(abs(first), abs(first - vdd)) > SETTLED * vdd or min(abs(second), abs(second - vdd)) > SETTLED * vdd:
+            raise SpiceError(f"{where}: the output had not settled at slew {row} load {column}")
+    return points
+
+
+def parse_states(output, count, sources, where="ngspice"):
+    """Currents of each leakage state, in A (negative: delivered by the source), one per source."""
+    found = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words[:1] == ["state"]:
+            if len(words) != 2 + sources:
+                raise SpiceError(f"{where}: a leakage state lacks its currents: {line.strip()!r}")
+            found[int(words[1])] = [number(word, where) for word in words[2:]]
+    missing = [index for index in range(count) if index not in found]
+    if missing:
+        raise SpiceError(f"{where}: leakage states {missing} are missing")
+    return [found[index] for index in range(count)]
