@@ -1,6 +1,7 @@
 """Characterisation of one cell at one corner: its arcs, pin capacitances and leakage."""
 
 import itertools
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -63,14 +64,17 @@ def input_capacitance(points, vdd):
 
 
 def characterise_arc(cell, netlist, corner, arc, folder):
-    """Worst over the arc's side states; returns (Timing, capacitance, runs)."""
-    per_side, capacitances = [], []
-    for index, side in enumerate(arc.sides):
+    """Worst over the arc's side states, each simulated in its own run; returns (Timing, capacitance, runs)."""
+
+    def side_run(index, side):
         name = f"{arc.input}_{arc.output}_{index}"
         output = spice.run(spice.arc_deck(cell.name, netlist, corner, arc, side), Path(folder) / name, name)
-        points = spice.parse_points(output, corner.vdd, f"{cell.name} {name} at {corner.name}")
-        per_side.append(tables_of(points, arc, corner.vdd))
-        capacitances.append(input_capacitance(points, corner.vdd))
+        return spice.parse_points(output, corner.vdd, f"{cell.name} {name} at {corner.name}")
+
+    with ThreadPoolExecutor(max_workers=len(arc.sides)) as pool:
+        every = list(pool.map(side_run, range(len(arc.sides)), arc.sides))
+    per_side = [tables_of(points, arc, corner.vdd) for points in every]
+    capacitances = [input_capacitance(points, corner.vdd) for points in every]
     worst = {key: logic.worst([tables[key] for tables in per_side]) for key in per_side[0]}
     rise = max(value[0] for value in capacitances)
     fall = max(value[1] for value in capacitances)
@@ -82,8 +86,11 @@ def characterise(cell, netlist, corner, folder):
     result = Result(cell.name, corner)
     if not Path(netlist).is_file():
         raise spice.SpiceError(f"netlist {netlist} is missing")
-    for arc in logic.arcs(cell.inputs, cell.outputs, cell.logic):
-        timing, capacitance, runs = characterise_arc(cell, netlist, corner, arc, folder)
+    arcs = logic.arcs(cell.inputs, cell.outputs, cell.logic)
+    with ThreadPoolExecutor(max_workers=max(1, len(arcs))) as pool:
+        done = list(pool.map(lambda arc: characterise_arc(cell, netlist, corner, arc, folder), arcs))
+    for timing, capacitance, runs in done:
+        arc = timing.arc
         result.timings.append(timing)
         result.runs += runs
         old = result.capacitance.get(arc.input, (0.0, 0.0))

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from pathlib import Path
 
 from bijou.characterise.conditions import (DELAY_THRESHOLD, LOADS_PF, SLEW_LOWER, SLEW_UPPER, SLEWS_NS,
@@ -13,6 +14,17 @@ from bijou.characterise.conditions import (DELAY_THRESHOLD, LOADS_PF, SLEW_LOWER
 KIT = "ihp-sg13g2"
 START_NS = 0.1
 SETTLED = 0.01   # share of the supply an output may still be from its rail at the end of a window
+
+
+# ngspice runs at once, each one thread; set by the command's --jobs
+lanes = threading.BoundedSemaphore(1)
+
+
+def set_jobs(count):
+    global lanes
+    if count < 1:
+        raise ValueError("the job count is one or more")
+    lanes = threading.BoundedSemaphore(count)
 
 
 class SpiceError(Exception):
@@ -133,8 +145,9 @@ def run(deck, folder, name):
     shutil.copyfile(spiceinit, folder / ".spiceinit")
     (folder / f"{name}.sp").write_text(deck)
     environment = dict(os.environ, PDK=KIT, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True)
+    with lanes:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
     if result.returncode != 0:

@@ -25,11 +25,13 @@ no well ties, so every row needs bijou_tap at each end and every 83 sites (doc/t
 
 On a fresh machine with the tools below, from the repository's root:
 
-    make            # builds the library views into build/ and runs the sign-off
+    make            # builds the library views and Liberty into build/ and runs the sign-off
     make test       # the unit tests (pytest)
 
-`make refresh` rewrites the committed LEF, Verilog and CDL after a change to a cell; `signoff run`
-compares the committed views with the ones just built. To open the PCells in KLayout's GUI, start
+`make refresh` rewrites the committed Liberty, LEF, Verilog and CDL after a change to a cell;
+`signoff run` compares the committed views with the ones just built. `make liberty` characterises
+the cells at both corners (doc/characterisation.rst) and `make bench` records how long that takes in
+reports/characterisation.txt. To open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
 layout the sg13g2 technology; the library is called bijou.
 
@@ -38,6 +40,7 @@ layout the sg13g2 technology; the library is called bijou.
 | bijou/ | the row template, drawing helpers, cell table, PCell library and the view writers |
 | cells/FUNCTION/ | each function's PCell source and its committed views (CDL, LEF, Verilog) |
 | lef/ | the site LEF |
+| lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the row template and the design review |
 | studies/ | short simulations behind design decisions |
@@ -52,6 +55,11 @@ layout the sg13g2 technology; the library is called bijou.
 | Magic, Netgen, ngspice | extraction, LVS and simulation, through `signoff` |
 | The IHP SG13G2 kit under $PDK_ROOT | rule values, layer names, technology LEF, device models |
 | Python 3.11 with pytest | the generators and the tests |
+| liberty-parser (PyPI) | reading Liberty: the kit's, for comparisons, and ours, for the specify delays and the tests |
+
+We write Liberty as plain text from our own small writer, because liberty-parser, the package the
+plan suggests, reads Liberty well but gives no control of the layout of the tables when writing.
+It is the project's Liberty reader.
 
 CI (`.ci/run`) installs the Python packages into a venv from pyproject.toml, checks that the
 machine's tools and kit are there, runs `make test`, builds the library, runs `signoff run
@@ -60,7 +68,8 @@ each step.
 
 ## State
 
-`signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt and logic pass
-for the four cells, and every other failure is on signoff/pending with its reason. The pending
+`signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt, spec, logic,
+liberty and arcs pass for the four cells, and every other failure is on signoff/pending with its
+reason. The pending
 list also names every cell, bench, spec row and fault of the plan that is not built yet, and no
 release is cut while it holds a row.
