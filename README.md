@@ -57,9 +57,9 @@ layout the sg13g2 technology; the library is called bijou.
 | Python 3.11 with pytest | the generators and the tests |
 | liberty-parser (PyPI) | reading Liberty: the kit's, for comparisons, and ours, for the specify delays and the tests |
 
-We write Liberty as plain text from our own small writer, because liberty-parser, the package the
-plan suggests, reads Liberty well but gives no control of the layout of the tables when writing.
-It is the project's Liberty reader.
+Liberty is written as plain text by our own small writer (bijou/characterise/liberty.py), so that
+its header, tables and first line are laid out as we state them. liberty-parser, the package that
+the issue names, is the project's Liberty reader.
 
 CI (`.ci/run`) installs the Python packages into a venv from pyproject.toml, checks that the
 machine's tools and kit are there, runs `make test`, builds the library, runs `signoff run
