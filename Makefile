@@ -4,7 +4,7 @@ CONFIG := signoff/bijou.toml
 VIEWS := build/views
 JOBS ?= $(shell nproc)
 
-.PHONY: all library gds views extract liberty refresh bench signoff test clean
+.PHONY: all library gds views extract liberty refresh bench drive signoff test clean
 
 all: library liberty signoff
 
@@ -34,6 +34,9 @@ refresh: extract
 
 bench: extract
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib --report reports/characterisation.txt
+
+drive:
+	$(PYTHON) -m bijou.drive
 
 signoff: library liberty
 	signoff run $(CONFIG)

@@ -1,8 +1,10 @@
 """The cell table: every cell of the library, its ports, function and device sizes."""
 
 from dataclasses import dataclass, field
+from fractions import Fraction
 
 from bijou import ROOT
+from bijou.sizing import parse, size, to_width
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -38,11 +40,31 @@ class Cell:
         return self.folder / f"{self.name}.{suffix}"
 
 
-# Device sizes in nm. bijou_inv_1 keeps the kit inverter's NMOS and a PMOS balanced at the
-# saturation-current ratio of 1.89 from the plan's measured facts, until the sizing module
-# replaces this table.
+# The reference inverter keeps the kit inverter's NMOS. Its PMOS follows from the saturation
+# current ratio at the typical corner, measured by benches/n_p.sp (doc/sizing.rst).
+REFERENCE_NMOS = 740
+SATURATION_RATIO = Fraction("1.89")
+
+
+def reference_sizes():
+    """W/L of the reference inverter's pull-down (n) and pull-up (p)."""
+    n = Fraction(REFERENCE_NMOS, LENGTH)
+    return n, SATURATION_RATIO * n
+
+
+def network_widths(pull_down, pull_up):
+    """Widths in nm of every device of a gate, each network sized by its worst path."""
+    n, p = reference_sizes()
+    widths = {name: to_width(value, LENGTH) for name, value in size(parse(pull_down, "N"), n).items()}
+    widths.update({name: to_width(value, LENGTH) for name, value in size(parse(pull_up, "P"), p).items()})
+    return widths
+
+
+INVERTER = network_widths("A", "A")
+
+# device widths in nm, and the width in sites
 SIZES = {
-    "bijou_inv_1": {"wn": 740, "wp": 1400, "sites": 3},
+    "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "sites": 3},
 }
 
 CELLS = [

@@ -1,6 +1,7 @@
 """Writes cells/FUNCTION/CELL.v, functional models from the cell table."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -33,16 +34,39 @@ def read_library(path=TYPICAL):
         raise VerilogError(f"Liberty {path} cannot be read: {problem}") from None
 
 
+def figures(table, key, path):
+    """Rows of a Liberty array.
+
+    The rows are split here because liberty-parser's get_array reads an empty figure as -1.
+    """
+    rows = table[key]
+    if not isinstance(rows, list) or not rows:
+        raise VerilogError(f"{path}: a table has no {key}")
+    found = []
+    for row in rows:
+        try:
+            values = [float(word) for word in str(getattr(row, "value", row)).split(",")]
+        except ValueError:
+            raise VerilogError(f"{path}: {key} ({row}) has a figure that is not a number") from None
+        if not all(math.isfinite(value) for value in values):
+            raise VerilogError(f"{path}: {key} ({row}) has a figure that is not finite")
+        found.append(values)
+    return found
+
+
 def table_entry(group, name, path):
     """The entry of a timing table at the specify point, checked against the library's axes."""
     tables = group.get_groups(name)
     if len(tables) != 1:
         raise VerilogError(f"{path}: a timing group has {len(tables)} {name} tables")
     table = tables[0]
-    slews, loads = list(table.get_array("index_1")[0]), list(table.get_array("index_2")[0])
+    slews, loads = figures(table, "index_1", path)[0], figures(table, "index_2", path)[0]
     if [round(value, 6) for value in slews] != list(SLEWS_NS) or [round(value, 6) for value in loads] != list(LOADS_PF):
         raise VerilogError(f"{path}: {name} has other axes than the library's")
-    return float(table.get_array("values")[SPECIFY_SLEW][SPECIFY_LOAD])
+    values = figures(table, "values", path)
+    if len(values) != len(SLEWS_NS) or any(len(row) != len(LOADS_PF) for row in values):
+        raise VerilogError(f"{path}: {name} is not {len(SLEWS_NS)} by {len(LOADS_PF)}")
+    return values[SPECIFY_SLEW][SPECIFY_LOAD]
 
 
 def delays(library, cell, path=TYPICAL):

@@ -35,7 +35,9 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        22 um PMOS per cell.
      - high
      - Header count and k from a sweep; each gated cell takes the largest PMOS its columns hold; the
-       remaining penalty becomes the specification's figure in doc/header.rst.
+       remaining penalty becomes the specification's figure in doc/header.rst. With bijou_inv_1's
+       1.40 um PMOS the case is harder than the plan's 22 um: one hdrsw_8 shared by 8 loads gives
+       1.18 um each, weaker than the PMOS alone, so the sizing module refuses it (doc/sizing.rst).
      - Header bench and its penalty row (build step 7).
    * - 4
      - The flow buffers the sleep port with a gated cell, the header becomes diode-connected, and
@@ -48,7 +50,7 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        reference fall resistance.
      - high
      - Example 2 is tested on its own network; aoai211 gets its own exact hand calculation.
-     - Sizing unit tests (build step 2).
+     - tests/test_sizing.py, test_example_2_pdn_and_pun and test_aoai211_hand_calculation.
    * - 6
      - Pins at site centres against Metal2 tracks at offset 0: every pin lies between two tracks.
      - medium
@@ -65,7 +67,9 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - tests/test_template.py, test_column_holds_kit_inverter_sizes, test_nwell_edge_from_rules and
        test_check_column_refuses_a_device_5nm_too_wide; tests/test_views.py,
        test_inverter_layout_sizes_match_the_table and test_inverter_is_three_sites; the area goal
-       of bijou_inv_1 in `signoff run`.
+       of bijou_inv_1 in `signoff run`; the n and p bench (benches/n_p.sp), whose saturation ratio
+       of 1.89 at tt sets the PMOS (doc/sizing.rst); reports/drive.txt, where bijou_inv_1's output
+       resistance is 0.76 (rise) and 0.88 (fall) times sg13g2_inv_1's.
    * - 8
      - A tap pitch one site past the limit does not trip the kit's LU.b, and the plan measured from
        the tap's outline instead of its tie Activ.

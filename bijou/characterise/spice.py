@@ -174,7 +174,11 @@ def parse_points(output, vdd, where="ngspice"):
             continue
         if len(words) != 13:
             raise SpiceError(f"{where}: a table point lacks figures: {line.strip()!r}")
+        if not (words[1].isdigit() and words[2].isdigit()):
+            raise SpiceError(f"{where}: a table point has no row and column: {line.strip()!r}")
         row, column = int(words[1]), int(words[2])
+        if row >= len(SLEWS_NS) or column >= len(LOADS_PF):
+            raise SpiceError(f"{where}: point {row} {column} lies outside the table")
         values = [number(word, where) for word in words[3:]]
         if (row, column) in points:
             raise SpiceError(f"{where}: point {row} {column} appears twice")

@@ -1,0 +1,132 @@
+Transistor sizing
+=================
+
+Every logic cell is sized against the reference inverter, bijou_inv_1. We follow Digital CMOS
+Logic Circuits, Transistor Sizing, where a conducting device is a resistance proportional to its
+L/W. Devices in series then add their L/W, so the equivalent W/L of a series chain is the
+reciprocal of the sum of the reciprocals, and devices in parallel add their W/L directly. Every
+path that can conduct from the output to its rail must conduct at least as well as the matching
+device of the reference inverter, whose W/L is n for the pull-down network (PDN) and p for the
+pull-up network (PUN). A network is only as fast as its worst path, so each device is sized by
+the worst path it lies on.
+
+``bijou/sizing.py`` holds a network as a tree of series and parallel devices, written as text
+such as ``A (B + C D)`` (juxtaposition is series, ``+`` is parallel). ``paths()`` lists every
+conducting path from the output to the rail, and ``size()`` takes them longest first. The
+devices of the longest path share its resistance equally. On a shorter path, the devices that a
+longer path has sized keep their W/L, and the free ones share what is left. The sizes come out as
+exact fractions, and ``to_width()`` turns a W/L into a width at L = 0.13 um, rounded up to the
+kit's 5 nm grid.
+
+Worked examples
+---------------
+
+The module reproduces the worked examples of the notes exactly, and one hand calculation of our
+own for aoai211.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Case
+     - Result
+     - Test (tests/test_sizing.py)
+   * - Two devices of W/L 4
+     - 2 in series, 8 in parallel
+     - test_series_and_parallel_of_four
+   * - Example 2, Y = !(A + B(C + D)), n = 1.5, p = 5
+     - PDN: QNB, QNC and QND 3, QNA 1.5. PUN: QPA, QPC and QPD 15, QPB 7.5
+     - test_example_2_pdn_and_pun
+   * - aoai211, Y = !(A(B + CD)), n = 1.5, p = 5
+     - PDN: QNA, QNC and QND 4.5, QNB 2.25. PUN: QPA 5, QPB, QPC and QPD 10
+     - test_aoai211_hand_calculation
+
+In Example 2 the worst PDN path is QNB with QNC or QND, two in series, so those three get
+2n = 3 and QNA alone gets n. The worst PUN path is QPA, QPC and QPD, three in series at 3p = 15
+each, and QPB then has to bring the path QPA and QPB to p with QPA fixed at 15, which gives 7.5.
+
+aoai211 is the dual gate, and its worst paths fall elsewhere. Its PDN is A (B + C D), whose worst
+path A, C, D is three in series, so QNA, QNC and QND get 3n = 4.5. The path A, B then needs
+1/(1/1.5 - 1/4.5) = 2.25 for QNB. Its PUN is A + B (C + D), where B with C and B with D are two
+in series at 2p = 10 each, and QPA alone gets p = 5. The test also checks that every path of the
+result conducts exactly like the reference.
+
+Measured n and p
+----------------
+
+The notes take p = n μn/μp. We measure that ratio on the kit's sg13_lv_nmos and sg13_lv_pmos in
+ngspice, both at W = 1 um and L = 0.13 um, with the bench deck ``benches/n_p.sp``. One operating
+point gives two figures:
+
+- ``ratio_linear``, the notes' own model: each device at \|Vgs\| = VDD and \|Vds\| = 50 mV,
+  R = Vds / Id, and the ratio R_p / R_n.
+- ``ratio_saturation``: each device at \|Vgs\| = \|Vds\| = VDD, and the ratio Id_n / Id_p.
+
+``signoff`` runs the deck at every corner of the specification (``signoff sim signoff/bijou.toml
+n_p --corner CORNER`` prints it while working). ``python3 -m bijou.devices`` runs the same deck
+outside the sign-off, with the kit's models (cornerMOSlv.lib, mos_tt or mos_ss), one ngspice run
+per corner in build/devices/CORNER/, and prints the table below. It refuses a ratio below 1,
+which only swapped devices give. tests/test_devices.py measures the linear ratio a second way,
+from the slope of a DC sweep of Vds from 0 to 50 mV, and requires the two to agree within 3%.
+
+The figures below are from the run of ``python3 -m bijou.devices`` on 2026-12-19 with ngspice-45.
+``signoff sim`` gave the same figures to five digits.
+
+================  =========  =========  =======  =======  ============  ===========  ===========  ================
+Corner            In, lin    Ip, lin    R_n      R_p      ratio_linear  In, sat      Ip, sat      ratio_saturation
+                  (uA)       (uA)       (ohm)    (ohm)                  (uA)         (uA)
+================  =========  =========  =======  =======  ============  ===========  ===========  ================
+typ_1p20V_25C     68.447     25.330     730.5    1973.9   2.702         401.14       211.70       1.895
+slow_1p08V_125C   43.976     17.159     1137.0   2914.0   2.563         216.79       121.30       1.787
+================  =========  =========  =======  =======  ============  ===========  ===========  ================
+
+Which ratio the sizes use
+-------------------------
+
+The sizes use the saturation ratio at the typical corner, to three digits: 1.89. The linear ratio
+is the notes' model, but it cannot be used for bijou_inv_1 in 3 sites. A gate column is 2.20 um
+high, and beside the kit's NMOS width of 0.74 um it holds a PMOS of at most 1.43 um
+(doc/template.rst), so no ratio above 1.43 / 0.74 = 1.93 fits. The linear ratio of 2.70 would
+need Wp = 2.00 um (design review, case 7). The saturation ratio is also the closer model of a
+switching edge, because the device that pulls the output through the first half of its swing
+sees a large Vds for most of that time.
+
+The bench also runs bijou_inv_1 itself (from its extracted netlist under ``signoff``, from the
+cell table under ``bijou.devices``), each side alone with its output held at the other rail. Its
+pull-up current is 1.017 times its pull-down current at typ_1p20V_25C (294.8 against 290.0 uA)
+and 1.077 times at slow_1p08V_125C (168.1 against 156.0 uA).
+
+The sign-off holds two rows on the bench. ``n_p_ratio_saturation`` must lie within 5% of 1.89
+(1.7955 to 1.9845). ``n_p_ratio_linear`` must be at least 2.3, the plan's bound above which a
+balanced bijou_inv_1 does not fit 3 sites, so the reason for not using it stays true while the
+models change. Note that the slow corner's saturation ratio of 1.787 lies 5.4% below 1.89, so the
+first row does not hold at slow_1p08V_125C as written.
+
+The reference inverter
+----------------------
+
+======  ============  =======  ==========================================================
+Device  Model         W (um)   Derivation
+======  ============  =======  ==========================================================
+MN      sg13_lv_nmos  0.74     the kit's sg13g2_inv_1 NMOS, so n = 0.74 / 0.13 = 5.69
+MP      sg13_lv_pmos  1.40     1.89 x 0.74 = 1.3986, rounded up to the 5 nm grid
+======  ============  =======  ==========================================================
+
+Both devices are 0.13 um long. The unrounded ratio of 1.8949 would give 1.405 um, which fits the
+column as well. Every other cell takes n = 0.74 / 0.13 and p = 1.89 n as its references
+(``reference_sizes()`` in bijou/cells.py), and its widths are rounded up to the grid and to finger
+widths that fit the row.
+
+Header switch
+-------------
+
+A header in the pull-up path of a gated cell is one more series device on every PUN path. Shared
+by k cells that switch together, a header of W/L h counts as h / k, and ``size(network, p,
+header=(h, k))`` sizes the PUN with it (test_header_adds_a_series_device). A header weaker than
+the reference on its own is refused, since no device size would reach p
+(test_header_too_weak_is_refused). Full compensation is out of reach in the row. One bijou_hdrsw_8
+of about 9.4 um (8 fingers of 1.18 um) shared by 8 cells gives 1.18 um for each, already less
+than bijou_inv_1's 1.40 um PMOS, so ``size()`` refuses it. At k = 4 the inverter's PMOS would
+need 3.445 um. The plan's figure of about 22 um for 8 loads was worked with the kit inverter's
+1.12 um PMOS. The number of headers and k therefore come from a sweep, each gated cell takes the
+largest PMOS its columns hold, and the header bench measures the delay penalty that remains.

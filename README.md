@@ -31,7 +31,9 @@ On a fresh machine with the tools below, from the repository's root:
 `make refresh` rewrites the committed Liberty, LEF, Verilog and CDL after a change to a cell;
 `signoff run` compares the committed views with the ones just built. `make liberty` characterises
 the cells at both corners (doc/characterisation.rst) and `make bench` records how long that takes in
-reports/characterisation.txt. To open the PCells in KLayout's GUI, start
+reports/characterisation.txt. `make drive` writes reports/drive.txt, where bijou_inv_1's output
+resistance and FO4 delay stand beside sg13g2_inv_1's, read from both typical Liberty files at the
+same slew and loads. To open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
 layout the sg13g2 technology; the library is called bijou.
 
@@ -42,7 +44,9 @@ layout the sg13g2 technology; the library is called bijou.
 | lef/ | the site LEF |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | the row template and the design review |
+| doc/ | the row template, sizing, characterisation and the design review |
+| benches/ | sign-off benches written as ngspice decks |
+| reports/ | short generated reports: characterisation time, drive against the kit |
 | studies/ | short simulations behind design decisions |
 | tests/ | unit tests, their own inputs in tests/cases/ |
 
