@@ -71,7 +71,7 @@ class Drawing:
             self.metal(net, 0, y - half, width, y + half)
         top = t.height + t.well_overhang
         if wells:
-            self.box("NWell.drawing", 0, t.nwell_edge, width, top)
+            self.box("NWell.drawing", -t.well_side_overhang, t.nwell_edge, width + t.well_side_overhang, top)
         if implant:
             self.box("pSD.drawing", 0, t.nwell_edge, width, top)
         return width

@@ -74,8 +74,10 @@ class Template:
         self.pmos_top = self.height - self.activ_margin
         self.well_overhang = self.up(max(rule("NW_c"), rule("pSD_c"), rule("pSD_i")) - self.activ_margin)
 
-        # sides of a cell: NWell and pSD stop at the cell edge
-        self.pmos_side = rule("NW_c")
+        # sides of a cell: pSD stops at the cell edge and the NWell runs past it, so that a PMOS
+        # needs only its pSD enclosure to the side and NW.c is met by the NWell beyond
+        self.pmos_side = max(rule("pSD_c"), self.up(rule("Act_b") / 2))
+        self.well_side_overhang = rule("NW_c") - self.pmos_side
         self.nmos_side = self.up(rule("Act_b") / 2)
 
         # devices and contacts
@@ -166,7 +168,7 @@ class Template:
         """The template's numbers in um, for the documents and tests."""
         names = ["grid", "track_pitch", "site_width", "height", "rail_width", "activ_margin", "column",
                  "wn_max", "wp_max", "nwell_edge", "pmos_bottom", "pmos_top", "well_overhang",
-                 "pmos_side", "nmos_side", "pin_width", "tap_pitch_limit", "tap_pitch_max_sites",
+                 "pmos_side", "well_side_overhang", "nmos_side", "pin_width", "tap_pitch_limit", "tap_pitch_max_sites",
                  "tap_pitch_sites"]
         return {name: getattr(self, name) for name in names}
 

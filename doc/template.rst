@@ -54,7 +54,8 @@ NWell edge                 1.35     0.27 + 0.77 + NW.d
 PMOS Activ                 1.66 to 3.09
 NWell and pSD past the top 0.04     max(NW.c, pSD.c, pSD.i) - 0.27, so a cell alone encloses
                                     its PMOS
-PMOS Activ to cell side    0.31     NW.c, because the NWell stops at the cell side
+PMOS Activ to cell side    0.18     pSD.c, because pSD stops at the cell side
+NWell past the cell sides  0.13     NW.c - 0.18, so that a PMOS at 0.18 from the side keeps NW.c
 NMOS Activ to cell side    0.105    half of Act.b, rounded up to the grid
 =========================  =======  ===================================================
 
@@ -72,8 +73,8 @@ is P+ Activ in a pSD island of its own.
 ==================  ======================  =================================================
 Tie                 Activ (x, y)            Derivation
 ==================  ======================  =================================================
-NWell tie (ntap)    0.24-0.72, 1.59-3.16    NW.e (0.24) inside the NWell, which ends at the
-                                            cell sides and 0.04 past the top edge
+NWell tie (ntap)    0.24-0.72, 1.59-3.16    NW.e (0.24) inside the cell sides, the NWell
+                                            edge and the NWell's top 0.04 past the top edge
 pSD island          0.155-0.805, 0.155-1.04 half of pSD.b from the cell edges, so that two
                                             taps side by side or above each other keep pSD.b;
                                             pSD.b below the NWell band's pSD
@@ -108,5 +109,10 @@ because they state the body nets in the layout and do not depend on that inferen
 sit inside the cell and are dropped when the flow flattens a block, where the wells take the net
 of their row's taps (VDD or VDDV).
 
-Fill cells carry the rails, the NWell band and the pSD band only. A lone bijou_fill_1 has an
-NWell 0.48 um wide, under NW.a (0.62), which is met once it stands in a row between other cells.
+Fill cells carry the rails, the NWell band and the pSD band only.
+
+The NWell runs 0.13 um past both sides of every cell, where it overlaps the well of the cell next
+to it. A gate of four fingers (bijou_inv_4) needs 2.34 um of Activ, which fits six sites only with
+the PMOS 0.18 um from the cell sides. The tap's NWell tie stays 0.24 um inside its own cell, so the
+pSD of a logic cell beside it keeps pSD.d1 (0.03). Where a gated well must be parted from an
+always-on one, the well break counts the 0.13 um on each side.
