@@ -62,16 +62,26 @@ def network_widths(pull_down, pull_up):
 
 INVERTER = network_widths("A", "A")
 
-# device widths in nm, and the width in sites
+# device widths in nm of one finger, fingers, and the width in sites
 SIZES = {
-    "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "sites": 3},
+    "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
+    "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
 }
+
+
+def fingers(name, drain, gate, source, body, model, width, count):
+    """One device of the cell table for each finger of a device."""
+    return tuple((f"{name}{index}", drain, gate, source, body, model, width) for index in range(count))
 
 CELLS = [
     Cell("bijou_inv_1", "inv", {"drive": 1}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
          devices=(("MN", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_inv_1"]["wn"]),
                   ("MP", "Y", "A", "VDD", "VDD", PMOS, SIZES["bijou_inv_1"]["wp"])),
          description="Inverter"),
+    Cell("bijou_inv_4", "inv", {"drive": 4}, 6, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
+         devices=fingers("MN", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_inv_4"]["wn"], 4)
+         + fingers("MP", "Y", "A", "VDD", "VDD", PMOS, SIZES["bijou_inv_4"]["wp"], 4),
+         description="Inverter, four times the drive of bijou_inv_1"),
     Cell("bijou_tap", "tap", {}, 2, description="NWell and substrate tie"),
     Cell("bijou_fill_1", "fill", {"sites": 1}, 1, description="Fill, one site"),
     Cell("bijou_fill_2", "fill", {"sites": 2}, 2, description="Fill, two sites"),
