@@ -26,11 +26,12 @@ liberty: extract
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib
 
 # rewrite the committed views after a change to a cell
-refresh: extract
-	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out lib
+refresh: gds
 	$(PYTHON) -m bijou.schematic
-	$(PYTHON) -m bijou.verilog
 	$(PYTHON) -m bijou.lef --gds build/gds
+	signoff extract $(CONFIG)
+	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out lib
+	$(PYTHON) -m bijou.verilog
 
 bench: extract
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib --report reports/characterisation.txt

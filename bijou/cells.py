@@ -66,12 +66,25 @@ INVERTER = network_widths("A", "A")
 SIZES = {
     "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
     "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
+    "bijou_buf_2": {"wn_input": INVERTER["NA"], "wp_input": INVERTER["PA"],
+                    "wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 2, "sites": 5},
 }
 
 
 def fingers(name, drain, gate, source, body, model, width, count):
     """One device of the cell table for each finger of a device."""
     return tuple((f"{name}{index}", drain, gate, source, body, model, width) for index in range(count))
+
+
+def buffer_devices(name):
+    """An input inverter onto `inner`, then one output device pair per finger."""
+    size = SIZES[name]
+    devices = [("MN0", "inner", "A", "VSS", "VSS", NMOS, size["wn_input"]),
+               ("MP0", "inner", "A", "VDD", "VDD", PMOS, size["wp_input"])]
+    for finger in range(1, size["fingers"] + 1):
+        devices += [(f"MN{finger}", "X", "inner", "VSS", "VSS", NMOS, size["wn"]),
+                    (f"MP{finger}", "X", "inner", "VDD", "VDD", PMOS, size["wp"])]
+    return tuple(devices)
 
 CELLS = [
     Cell("bijou_inv_1", "inv", {"drive": 1}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
@@ -82,6 +95,8 @@ CELLS = [
          devices=fingers("MN", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_inv_4"]["wn"], 4)
          + fingers("MP", "Y", "A", "VDD", "VDD", PMOS, SIZES["bijou_inv_4"]["wp"], 4),
          description="Inverter, four times the drive of bijou_inv_1"),
+    Cell("bijou_buf_2", "buf", {"drive": 2}, 5, inputs=("A",), outputs=("X",), logic={"X": "A"},
+         devices=buffer_devices("bijou_buf_2"), description="Buffer, output stage of two fingers"),
     Cell("bijou_tap", "tap", {}, 2, description="NWell and substrate tie"),
     Cell("bijou_fill_1", "fill", {"sites": 1}, 1, description="Fill, one site"),
     Cell("bijou_fill_2", "fill", {"sites": 2}, 2, description="Fill, two sites"),
