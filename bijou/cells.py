@@ -5,6 +5,7 @@ from fractions import Fraction
 
 from bijou import ROOT
 from bijou.sizing import parse, size, to_width
+from bijou.template import default
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -27,6 +28,10 @@ class Cell:
     @property
     def pcell(self):
         return f"bijou_{self.function}"
+
+    @property
+    def drive(self):
+        return self.parameters.get("drive", 1)
 
     @property
     def folder(self):
@@ -61,13 +66,30 @@ def network_widths(pull_down, pull_up):
 
 
 INVERTER = network_widths("A", "A")
+NAND2 = network_widths("A B", "A + B")
+NOR2 = network_widths("A + B", "A B")
+
+# One finger holds at most the template's widest device, and two fingers of a series device do
+# not fit four sites, so a device that the worst-path method makes wider is drawn one finger wide.
+FINGER_NMOS = default().wn_max
+FINGER_PMOS = default().wp_max
+
+# The diode-connected device of a tie cell only sinks the leakage of the output device's gate,
+# so it is the narrowest Activ that holds a contact.
+DIODE = 300
 
 # device widths in nm of one finger, fingers, and the width in sites
+# bijou_nand2_1: series NMOS 1480 by the method, drawn 770; PMOS 1400, drawn 1400
+# bijou_nor2_1: NMOS 740, drawn 740; series PMOS 2800 by the method, drawn 1430
 SIZES = {
     "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
     "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
     "bijou_buf_2": {"wn_input": INVERTER["NA"], "wp_input": INVERTER["PA"],
                     "wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 2, "sites": 5},
+    "bijou_nand2_1": {"wn": min(NAND2["NA"], FINGER_NMOS), "wp": min(NAND2["PA"], FINGER_PMOS), "sites": 4},
+    "bijou_nor2_1": {"wn": min(NOR2["NA"], FINGER_NMOS), "wp": min(NOR2["PA"], FINGER_PMOS), "sites": 4},
+    "bijou_tiehi": {"wn": DIODE, "wp": INVERTER["PA"], "sites": 3},
+    "bijou_tielo": {"wn": INVERTER["NA"], "wp": DIODE, "sites": 3},
 }
 
 
@@ -97,6 +119,26 @@ CELLS = [
          description="Inverter, four times the drive of bijou_inv_1"),
     Cell("bijou_buf_2", "buf", {"drive": 2}, 5, inputs=("A",), outputs=("X",), logic={"X": "A"},
          devices=buffer_devices("bijou_buf_2"), description="Buffer, output stage of two fingers"),
+    Cell("bijou_nand2_1", "nand2", {"drive": 1}, 4, inputs=("A", "B"), outputs=("Y",), logic={"Y": "!(A & B)"},
+         devices=(("MN0", "stack", "A", "VSS", "VSS", NMOS, SIZES["bijou_nand2_1"]["wn"]),
+                  ("MN1", "Y", "B", "stack", "VSS", NMOS, SIZES["bijou_nand2_1"]["wn"]),
+                  ("MP0", "Y", "A", "VDD", "VDD", PMOS, SIZES["bijou_nand2_1"]["wp"]),
+                  ("MP1", "Y", "B", "VDD", "VDD", PMOS, SIZES["bijou_nand2_1"]["wp"])),
+         description="Two-input NAND"),
+    Cell("bijou_nor2_1", "nor2", {"drive": 1}, 4, inputs=("A", "B"), outputs=("Y",), logic={"Y": "!(A | B)"},
+         devices=(("MN0", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_nor2_1"]["wn"]),
+                  ("MN1", "Y", "B", "VSS", "VSS", NMOS, SIZES["bijou_nor2_1"]["wn"]),
+                  ("MP0", "stack", "A", "VDD", "VDD", PMOS, SIZES["bijou_nor2_1"]["wp"]),
+                  ("MP1", "Y", "B", "stack", "VDD", PMOS, SIZES["bijou_nor2_1"]["wp"])),
+         description="Two-input NOR"),
+    Cell("bijou_tiehi", "tie", {"level": 1}, 3, outputs=("HI",), logic={"HI": "1"},
+         devices=(("MN", "hold", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tiehi"]["wn"]),
+                  ("MP", "HI", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tiehi"]["wp"])),
+         description="Constant 1"),
+    Cell("bijou_tielo", "tie", {"level": 0}, 3, outputs=("LO",), logic={"LO": "0"},
+         devices=(("MN", "LO", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tielo"]["wn"]),
+                  ("MP", "hold", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tielo"]["wp"])),
+         description="Constant 0"),
     Cell("bijou_tap", "tap", {}, 2, description="NWell and substrate tie"),
     Cell("bijou_fill_1", "fill", {"sites": 1}, 1, description="Fill, one site"),
     Cell("bijou_fill_2", "fill", {"sites": 2}, 2, description="Fill, two sites"),

@@ -75,30 +75,49 @@ def one(groups, what):
     return groups[0]
 
 
+def attribute(group, name, where):
+    """One attribute of a Liberty group, or None.
+
+    liberty-parser's own lookup stops on an assertion when the attribute is repeated.
+    """
+    values = group.get_attributes(name)
+    if len(values) > 1:
+        raise DriveError(f"{where} has {len(values)} {name} attributes, not one")
+    return values[0] if values else None
+
+
 def array(table, key, where):
     """Rows of figures of a Liberty array.
 
     The rows are split here because liberty-parser's get_array reads an empty figure as -1.
     """
-    rows = table[key]
+    rows = attribute(table, key, where)
     if not isinstance(rows, list) or not rows:
         raise DriveError(f"{where} has no {key}")
     text = [str(getattr(row, "value", row)).replace("\\\n", "") for row in rows]
     return [[number(word, f"{where} {key}") for word in row.split(",")] for row in text]
 
 
-def read_table(timing, name, where):
-    """A delay or transition table on the library's own axes."""
+def read_grid(timing, name, where):
+    """A delay or transition table on its own axes: input slews, loads, and rows by slew of entries by load."""
     table = one(timing.get_groups(name), f"{where} {name}")
     slews, loads = array(table, "index_1", f"{where} {name}"), array(table, "index_2", f"{where} {name}")
     values = array(table, "values", f"{where} {name}")
     if len(slews) != 1 or len(loads) != 1:
         raise DriveError(f"{where} {name} has an axis of more than one row")
     slews, loads = slews[0], loads[0]
+    if any(low >= high for axis in (slews, loads) for low, high in zip(axis, axis[1:])):
+        raise DriveError(f"{where} {name} has an axis that does not rise")
+    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+        raise DriveError(f"{where} {name} is not {len(slews)} by {len(loads)}")
+    return slews, loads, values
+
+
+def read_table(timing, name, where):
+    """A delay or transition table on the library's own axes."""
+    slews, loads, values = read_grid(timing, name, where)
     if [round(value, 6) for value in slews] != list(SLEWS_NS) or [round(value, 6) for value in loads] != list(LOADS_PF):
         raise DriveError(f"{where} {name} has other axes than the library's")
-    if len(values) != len(SLEWS_NS) or any(len(row) != len(LOADS_PF) for row in values):
-        raise DriveError(f"{where} {name} is not {len(SLEWS_NS)} by {len(LOADS_PF)}")
     return values
 
 

@@ -104,8 +104,11 @@ class Template:
 
         # tap ties
         tap_width = TAP_SITES * self.site_width
+        # The NWell tie stops below a pSD band along the tap's top edge, so that the pSD of every
+        # cell runs unbroken along the shared rail of two flipped rows.
+        self.tap_psd_bottom = self.height + self.well_overhang - 2 * rule("pSD_a")
         self.ntap = Box(rule("NW_e"), self.nwell_edge + rule("NW_e"),
-                        tap_width - rule("NW_e"), self.height + self.well_overhang - rule("NW_e"))
+                        tap_width - rule("NW_e"), self.tap_psd_bottom - rule("pSD_d1"))
         island = self.up(rule("pSD_b") / 2)
         self.ptap_psd = Box(island, island, tap_width - island, self.nwell_edge - rule("pSD_b"))
         inset = rule("pSD_c1")
@@ -114,8 +117,15 @@ class Template:
         self.check_ties()
 
         # tap pitch from LU.a and LU.b, measured from the tie Activ
-        reach = min(2 * rule("LU_a") + self.ntap.width, 2 * rule("LU_b") + self.ptap.width)
-        self.tap_pitch_limit = reach
+        # The farthest Activ lies midway between two tap columns, and above or below its tie by
+        # the part of the device column that the tie does not span.
+        def reach(limit, tie, bottom, top):
+            rise = max(0, top - tie.y2, tie.y1 - bottom)
+            return 2 * self.down(math.sqrt(limit * limit - rise * rise)) + tie.width
+
+        self.tap_pitch_limit = min(reach(rule("LU_a"), self.ntap, self.pmos_bottom, self.pmos_top),
+                                   reach(rule("LU_b"), self.ptap, self.nmos_bottom, self.nmos_top))
+        reach = self.tap_pitch_limit
         self.tap_pitch_max_sites = reach // self.site_width
         self.tap_pitch_sites = self.tap_pitch_max_sites - TAP_MARGIN_SITES if tap_pitch_sites is None else tap_pitch_sites
         self.check_tap_pitch(self.tap_pitch_sites)

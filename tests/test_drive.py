@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 from liberty.parser import parse_liberty
@@ -190,8 +191,8 @@ def test_garbled_liberty_fails(tmp_path, kit_liberty):
     text = OURS.read_text()
     garbled = tmp_path / "bijou_typ_1p20V_25C.lib"
     for changed in (text[:len(text) // 2],
-                    text.replace("capacitance : 0.00343691;", "capacitance : abc;"),
-                    text.replace('"0.0564064, 0.184819,', '"0.0564064, ,', 1),
+                    re.sub(r"(\n\s*capacitance : )[^;]+;", r"\1abc;", text, count=1),
+                    re.sub(r'(values \( \\\n\s*"[^,]+, )[^,]+,', r"\1 ,", text, count=1),
                     text.replace("index_2 (\"0.001, 0.0234", "index_2 (\"0.002, 0.0234")):
         assert changed != text
         garbled.write_text(changed)

@@ -139,8 +139,17 @@ def test_pins_on_site_centres(template, gds_folder, kit_folder):
 
 # tap pitch
 
-def tap_pitch_limit(template, rules):
-    return min(2 * rules["LU_a"] + template.ntap.width, 2 * rules["LU_b"] + template.ptap.width)
+def reach(limit, tie_bottom, tie_top, tie_width, bottom, top, grid):
+    """Pitch at which the farthest device Activ, midway and beyond the tie's height, is at the limit."""
+    rise = max(0, top - tie_top, tie_bottom - bottom)
+    return 2 * (math.floor(math.sqrt(limit ** 2 - rise ** 2) / grid) * grid) + tie_width
+
+
+def tap_pitch_limit(template, rules, ntap=None, ptap=None):
+    ntap = ntap or (template.ntap.y1, template.ntap.y2, template.ntap.width)
+    ptap = ptap or (template.ptap.y1, template.ptap.y2, template.ptap.width)
+    return min(reach(rules["LU_a"], *ntap, template.pmos_bottom, template.pmos_top, rules["grid"]),
+               reach(rules["LU_b"], *ptap, template.nmos_bottom, template.nmos_top, rules["grid"]))
 
 
 def test_tap_pitch_from_tie_activ(template, rules, gds_folder):
@@ -157,7 +166,7 @@ def test_tap_pitch_from_tie_activ(template, rules, gds_folder):
     assert ntap == db.Box(template.ntap.x1, template.ntap.y1, template.ntap.x2, template.ntap.y2)
     assert ptap == db.Box(template.ptap.x1, template.ptap.y1, template.ptap.x2, template.ptap.y2)
 
-    limit = min(2 * rules["LU_a"] + ntap.width(), 2 * rules["LU_b"] + ptap.width())
+    limit = tap_pitch_limit(template, rules, (ntap.bottom, ntap.top, ntap.width()), (ptap.bottom, ptap.top, ptap.width()))
     assert template.tap_pitch_limit == limit
     assert template.tap_pitch_sites == limit // template.site_width - 1
 

@@ -50,7 +50,7 @@ def test_garbled_liberty_fails(tmp_path):
 
     # the entry of the specify point, empty or not a number
     text = TYPICAL.read_text()
-    start = text.index("cell_rise (delay_7x7)")
+    start = text.index("cell_rise (delay_7x7_x1)")
     rows = text.index("values (", start)
     row = text.index('"', text.index("\n", rows) + 1)
     for index in range(SPECIFY_SLEW):
@@ -84,7 +84,7 @@ def test_liberty_without_the_cell_fails(tmp_path):
 ])
 def test_liberty_with_other_axes_fails(tmp_path, axis, old, new):
     text = TYPICAL.read_text()
-    start = text.index("cell_rise (delay_7x7)")
+    start = text.index("cell_rise (delay_7x7_x1)")
     line_start = text.index(f"{axis} (", start)
     line_end = text.index("\n", line_start)
     line = text[line_start:line_end]

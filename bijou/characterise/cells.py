@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bijou.characterise import logic, spice
-from bijou.characterise.conditions import LOADS_PF, SLEWS_NS
+from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, loads_for
 
 SECONDS_TO_NS = 1e9
 FARADS_TO_PF = 1e12
@@ -33,17 +33,18 @@ class Result:
     capacitance: dict = field(default_factory=dict)       # pin: (rise, fall) in pF
     leakage: list = field(default_factory=list)           # (state, pW)
     runs: int = 0
+    loads: tuple = LOADS_PF
 
 
-def tables_of(points, arc, vdd):
+def tables_of(points, arc, vdd, loads=LOADS_PF):
     """Delay, transition and energy tables of one side state, from the parsed points."""
-    rows, columns = range(len(SLEWS_NS)), range(len(LOADS_PF))
+    rows, columns = range(len(SLEWS_NS)), range(len(loads))
 
     def table(index, scale=1.0, less=None):
         return [[points[row, column][index] * scale - (less(column) if less else 0) for column in columns] for row in rows]
 
     # figures of a point: d1 d2 s1 s2 q1 q2 e1 e2 y1 y2; window 1 is the input's rise
-    load_energy = lambda column: LOADS_PF[column] * vdd * vdd   # pF V^2 = pJ
+    load_energy = lambda column: loads[column] * vdd * vdd   # pF V^2 = pJ
     drawn = -vdd * JOULES_TO_PJ
     first = {"delay": table(0, SECONDS_TO_NS), "slew": table(2, SECONDS_TO_NS)}
     second = {"delay": table(1, SECONDS_TO_NS), "slew": table(3, SECONDS_TO_NS)}
@@ -63,17 +64,17 @@ def input_capacitance(points, vdd):
     return -values[4] / vdd * FARADS_TO_PF, values[5] / vdd * FARADS_TO_PF
 
 
-def characterise_arc(cell, netlist, corner, arc, folder):
+def characterise_arc(cell, netlist, corner, arc, folder, loads=LOADS_PF):
     """Worst over the arc's side states, each simulated in its own run; returns (Timing, capacitance, runs)."""
 
     def side_run(index, side):
         name = f"{arc.input}_{arc.output}_{index}"
-        output = spice.run(spice.arc_deck(cell.name, netlist, corner, arc, side), Path(folder) / name, name)
+        output = spice.run(spice.arc_deck(cell.name, netlist, corner, arc, side, loads), Path(folder) / name, name)
         return spice.parse_points(output, corner.vdd, f"{cell.name} {name} at {corner.name}")
 
     with ThreadPoolExecutor(max_workers=len(arc.sides)) as pool:
         every = list(pool.map(side_run, range(len(arc.sides)), arc.sides))
-    per_side = [tables_of(points, arc, corner.vdd) for points in every]
+    per_side = [tables_of(points, arc, corner.vdd, loads) for points in every]
     capacitances = [input_capacitance(points, corner.vdd) for points in every]
     worst = {key: logic.worst([tables[key] for tables in per_side]) for key in per_side[0]}
     rise = max(value[0] for value in capacitances)
@@ -83,12 +84,12 @@ def characterise_arc(cell, netlist, corner, arc, folder):
 
 def characterise(cell, netlist, corner, folder):
     """The cell's arcs, capacitances and leakage at one corner."""
-    result = Result(cell.name, corner)
+    result = Result(cell.name, corner, loads=loads_for(cell.drive))
     if not Path(netlist).is_file():
         raise spice.SpiceError(f"netlist {netlist} is missing")
     arcs = logic.arcs(cell.inputs, cell.outputs, cell.logic)
     with ThreadPoolExecutor(max_workers=max(1, len(arcs))) as pool:
-        done = list(pool.map(lambda arc: characterise_arc(cell, netlist, corner, arc, folder), arcs))
+        done = list(pool.map(lambda arc: characterise_arc(cell, netlist, corner, arc, folder, result.loads), arcs))
     for timing, capacitance, runs in done:
         arc = timing.arc
         result.timings.append(timing)

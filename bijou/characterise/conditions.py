@@ -53,6 +53,12 @@ def corner(name, path=LIMITS):
     raise ConditionsError(f"no corner {name} in {path}")
 
 
+def loads_for(drive=1):
+    """Load axis of a cell: the lightest load, then the others scaled by the cell's drive, as the
+    kit scales its own tables."""
+    return (LOADS_PF[0],) + tuple(round(load * drive, 6) for load in LOADS_PF[1:])
+
+
 def ramp_ns(slew_ns):
     """Full length of a straight input ramp whose 20 to 80% time is the slew."""
     return slew_ns / (SLEW_UPPER - SLEW_LOWER)

@@ -79,7 +79,7 @@ def timing(slew, load):
     return ramp, START_NS, second, end, step
 
 
-def arc_deck(cell, netlist, corner, arc, side):
+def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF):
     """One ngspice deck that sweeps every slew and load of the table for one arc and side state.
 
     The input rises at the first edge and falls at the second; the output answers each in turn.
@@ -101,7 +101,7 @@ def arc_deck(cell, netlist, corner, arc, side):
         return f"meas tran {name} trig v({out}) val={start:g} {edge}=1 targ v({out}) val={stop:g} {edge}=1"
 
     for row, slew_ns in enumerate(SLEWS_NS):
-        for column, load_pf in enumerate(LOADS_PF):
+        for column, load_pf in enumerate(loads):
             ramp, first, second, end, step = timing(slew_ns, load_pf)
             lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam first={first:.6g}n", f"alterparam second={second:.6g}n",
                       "reset", f"alter cload {load_pf:.6g}p",

@@ -16,6 +16,9 @@ class Tap(BijouCell):
         strap = t.contact // 2
         x = width // 2
 
+        # pSD band along the top edge, over no Activ
+        drawing.box("pSD.drawing", 0, t.tap_psd_bottom, width, t.height + t.well_overhang)
+
         # NWell tie
         ntap = t.ntap
         drawing.box("Activ.drawing", ntap.x1, ntap.y1, ntap.x2, ntap.y2)
