@@ -4,7 +4,7 @@ CONFIG := signoff/bijou.toml
 VIEWS := build/views
 JOBS ?= $(shell nproc)
 
-.PHONY: all library gds views extract liberty refresh bench drive signoff test clean
+.PHONY: all library gds views extract liberty refresh bench drive area datasheets signoff test clean
 
 all: library liberty signoff
 
@@ -38,6 +38,13 @@ bench: extract
 
 drive:
 	$(PYTHON) -m bijou.drive
+
+# exits 2 when a cell misses its kit twin's area or drive
+area:
+	$(PYTHON) -m bijou.area
+
+datasheets: gds
+	$(PYTHON) -m bijou.datasheet
 
 signoff: library liberty
 	signoff run $(CONFIG)

@@ -396,7 +396,7 @@ def main(argv=None):
     missed = [miss for row in found for miss in misses(row)]
     for miss in missed:
         print(f"miss: {miss}")
-    return 0
+    return 2 if missed else 0
 
 
 if __name__ == "__main__":

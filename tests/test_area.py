@@ -197,13 +197,13 @@ def test_area_above_the_kit_cell_is_a_miss():
     assert "5.4433" in found and "5.4432" in found
 
 
-def test_misses_are_listed_and_the_report_still_passes(tmp_path, kit_files):
+def test_misses_are_listed_and_the_report_exits_two(tmp_path, kit_files):
     kit_lef = tmp_path / "sg13g2_stdcell.lef"
     kit_text = kit_files["kit_lef"].read_text()
     start = kit_text.index("MACRO sg13g2_inv_1\n")
     kit_lef.write_text(kit_text[:start] + kit_text[start:].replace("SIZE 1.44 BY 3.78", "SIZE 0.96 BY 3.78", 1))
     code, out = run(tmp_path, kit_files, kit_lef=kit_lef)
-    assert code == 0
+    assert code == 2
     misses = out.read_text().split("Misses: ")[1].splitlines()
     assert misses[0] == "1"
     assert misses[1].strip() == "bijou_inv_1: area 4.8384 um2 is above sg13g2_inv_1's 3.6288 um2"
