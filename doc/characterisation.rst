@@ -34,9 +34,11 @@ Internal energy                energy from VDD over each edge; the load's C V^2 
                                rise of the output only, where the supply charges it
 =============================  ====================================================================
 
-The axes are the kit's (slews 0.0186 to 2.5074 ns, loads 0.001 to 0.3 pF), so that our tables and
-sg13g2_stdcell's can be read at the same points. max_capacitance is the last load and
-max_transition the last slew.
+The axes are the kit's, so that our tables and sg13g2_stdcell's can be read at the same points.
+Slews run from 0.0186 to 2.5074 ns. Loads run from 0.001 to 0.3 pF at drive 1, and as in the kit
+every load but the first grows with the drive (bijou_inv_4 runs to 1.2 pF, bijou_buf_2 to 0.6 pF),
+with a table template for each drive. max_capacitance is the cell's last load and max_transition
+the last slew.
 
 Every run has its own folder under build/characterise/CORNER/CELL/, with a copy of the kit's
 .spiceinit and ``set num_threads=1``. The runs are spread over the cores by a count
@@ -46,9 +48,11 @@ Budget
 ------
 
 ``make bench`` writes reports/characterisation.txt. Its run of 2026-12-19 on 8 cores with 8 jobs
-characterised bijou_inv_1 at both corners in 10.2 s, in 4 ngspice runs (one arc run and one
-leakage run per corner). An arc run of inv_1 takes about 10 s, almost all of it in the 49
-transients. The work grows with the number of arc side states times the corners. The plan's
-cells other than the flop have about 27 arc side states at a corner (aoai211 alone has 10), so
-about 55 arc runs for two corners. At 10 s each on 8 jobs that is near 70 s, well inside the
-plan's 15 minutes, and larger netlists or the fast corner leave room.
+characterised the seven logic cells of build step 3 at both corners in 42.5 s, in 28 ngspice runs
+(14 arc runs, one for each arc side state and corner, and 14 leakage runs). An arc run takes
+10 to 40 s, almost all of it in the 49 transients, and the heavy loads of the larger drives take
+longest. The work grows with the number of arc side states times the corners, and the wall time
+with the longest of them once the jobs outnumber the runs. The plan's cells other than the flop
+have about 27 arc side states at a corner (aoai211 alone has 10), so about 55 arc runs for two
+corners, near 5 minutes of runs in all, or a little over a minute on 8 jobs. That is well inside
+the plan's 15 minutes, and leaves room for the flop and the fast corner.

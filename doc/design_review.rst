@@ -56,8 +56,8 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - medium
      - Pins are centred on site centres (0.24 + 0.48 k) and span two Metal1 tracks with room for a
        Via1 pad on each; our own track script writes the Metal2 tracks at the site centres.
-     - tests/test_template.py, test_pins_on_site_centres; the track script and the first routed
-       block (build step 5).
+     - tests/test_template.py, test_pins_on_site_centres, for every cell with a signal pin; the
+       track script and the first routed block (build step 5).
    * - 7
      - With the NWell edge at 1.6 um a PMOS holds at most 1.18 um, so bijou_inv_1 cannot reach the
        kit's drive in 3 sites.
@@ -119,4 +119,6 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - Rise and fall output-resistance goals of at most 1.10 times the kit cell's belong beside
        each area goal. They are the specification's to add; until then the item is on
        signoff/pending and the area report prints the misses.
-     - The area report (build step 3); the goals once the specification holds them.
+     - bijou/area.py and tests/test_area.py: reports/area.txt lists each cell's output resistance
+       beside its kit twin's and lists every miss (none in the run of 2026-12-19); the goals once
+       the specification holds them.

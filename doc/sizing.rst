@@ -117,6 +117,27 @@ column as well. Every other cell takes n = 0.74 / 0.13 and p = 1.89 n as its ref
 (``reference_sizes()`` in bijou/cells.py), and its widths are rounded up to the grid and to finger
 widths that fit the row.
 
+Cells whose worst path does not fit a column
+--------------------------------------------
+
+A gate column holds an NMOS of at most 0.77 um and a PMOS of at most 1.43 um, and two fingers of a
+series device do not fit the four sites of the kit's nand2_1 and nor2_1. Where the method asks for
+more, the device is drawn one finger wide at the column's limit, and the cell table records both
+widths.
+
+=============  =============  =====================  =======  ===========================================
+Cell           Device         Method (um)            Drawn    Drive (reports/area.txt, run of 2026-12-19)
+=============  =============  =====================  =======  ===========================================
+bijou_nand2_1  series NMOS    1.48                   0.77     fall 3.895 kohm, 1.76 times bijou_inv_1's,
+                                                              0.93 times sg13g2_nand2_1's
+bijou_nor2_1   series PMOS    2.80                   1.43     rise 4.523 kohm, 2.01 times bijou_inv_1's,
+                                                              0.78 times sg13g2_nor2_1's
+=============  =============  =====================  =======  ===========================================
+
+Both cells still meet the drive of their kit twins at a smaller area, so the area goals hold at
+equal drive. The shortfall against the reference inverter stays on signoff/pending. A cell of
+drive 2 would take two fingers per series device.
+
 Header switch
 -------------
 

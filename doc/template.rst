@@ -73,24 +73,33 @@ is P+ Activ in a pSD island of its own.
 ==================  ======================  =================================================
 Tie                 Activ (x, y)            Derivation
 ==================  ======================  =================================================
-NWell tie (ntap)    0.24-0.72, 1.59-3.16    NW.e (0.24) inside the cell sides, the NWell
-                                            edge and the NWell's top 0.04 past the top edge
+NWell tie (ntap)    0.24-0.72, 1.59-2.75    NW.e (0.24) inside the cell sides and the NWell
+                                            edge, pSD.d1 (0.03) below the tap's pSD band
+pSD band            0-0.96, 2.78-3.40       twice pSD.a below the top of the pSD (0.04 past
+                                            the top edge), so that the band of the row is
+                                            unbroken along the VDD rail, above a tap too
 pSD island          0.155-0.805, 0.155-1.04 half of pSD.b from the cell edges, so that two
                                             taps side by side or above each other keep pSD.b;
                                             pSD.b below the NWell band's pSD
 Substrate tie       0.185-0.775, 0.185-1.01 pSD.c1 (0.03) inside the island
 ==================  ======================  =================================================
 
-The ties span the whole height of the PMOS and NMOS Activ of a logic cell (but for the top
-0.03 um of an NMOS at the widest size), so the latch-up distance is horizontal. LU.a and LU.b
-allow 20 um from any portion of P+ Activ in NWell to an NWell tie, and from any portion of N+
-Activ in PWell to a substrate tie. With tap columns at pitch P and a tie Activ of width a, the
-farthest point lies midway, (P - a) / 2 from both ties, so
+The tap carries the pSD band along its top edge, like every other cell. Without it, a tap in one
+row and a cell diagonally across the VDD rail in the flipped row left the two 0.04 um overhangs of
+pSD touching along an 80 nm neck, under pSD.a, which the abutment check found. The NWell tie
+therefore stops at 2.75 um and does not reach the top 0.34 um of a PMOS at the widest size.
 
-    P <= min(2 LU.a + a_ntap, 2 LU.b + a_ptap) = min(40.48, 40.59) = 40.48 um,
+LU.a and LU.b allow 20 um from any portion of P+ Activ in NWell to an NWell tie, and from any
+portion of N+ Activ in PWell to a substrate tie. With tap columns at pitch P and a tie Activ of
+width a, the farthest point lies midway between two taps, and above or below the tie by the part
+h of the device column that the tie does not span (0.34 um for the NWell tie, 0.03 um for the
+substrate tie), so
 
-which is 84 sites. The template keeps one site of margin and gives a pitch of 83 sites
-(39.84 um), with a tap column at each row end. ``Template(tap_pitch_sites=85)`` is refused.
+    P <= min(2 sqrt(LU.a^2 - h_n^2) + a_ntap, 2 sqrt(LU.b^2 - h_p^2) + a_ptap) = min(40.47, 40.58) um,
+
+with each square root rounded down to the grid, which is 84 sites. The template keeps one site of
+margin and gives a pitch of 83 sites (39.84 um), with a tap column at each row end.
+``Template(tap_pitch_sites=85)`` is refused.
 The kit's LU.b flags only a whole N+ polygon beyond the limit, so the routed block is also checked
 by our own latch-up script (step 5 of the plan).
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bijou.cells import SIZES
+from bijou.cells import CELLS, SIZES
 from bijou.kit import KIT, RULE_FILE, TECH_LEF, KitError
 from bijou.template import Template, TemplateError
 
@@ -113,8 +113,9 @@ def test_check_column_refuses_a_device_5nm_too_wide(template, rules):
 
 # pins
 
-def test_pins_on_site_centres(template, gds_folder, kit_folder):
-    layout, cell = layout_of(gds_folder, "bijou_inv_1")
+@pytest.mark.parametrize("entry", [entry for entry in CELLS if entry.inputs or entry.outputs], ids=lambda entry: entry.name)
+def test_pins_on_site_centres(template, gds_folder, kit_folder, entry):
+    layout, cell = layout_of(gds_folder, entry.name)
     kit = template.kit
     site = lef_pitch(kit_folder, "Metal2")
     track = lef_pitch(kit_folder, "Metal1")
@@ -125,7 +126,7 @@ def test_pins_on_site_centres(template, gds_folder, kit_folder):
     half = template.pin_width // 2
     pad = template.via_pad // 2
 
-    for net in ("A", "Y"):
+    for net in entry.inputs + entry.outputs:
         pin = db.Region([polygon for polygon in pins.each() if polygon.inside(labels[net])])
         assert pin.count() == 1, f"label {net} is on {pin.count()} pin shapes"
         bars = []

@@ -14,12 +14,20 @@ extraction, abutment, LEF and logic against the transistors.
 | Cell | Function | Sites | Area (um2) | Nearest kit cell (um2) |
 |---|---|---|---|---|
 | bijou_inv_1 | Y = !A | 3 | 4.8384 | sg13g2_inv_1 (5.4432) |
+| bijou_inv_4 | Y = !A, four fingers | 6 | 9.6768 | sg13g2_inv_4 (10.8864) |
+| bijou_buf_2 | X = A, output of two fingers | 5 | 8.064 | sg13g2_buf_2 (9.072) |
+| bijou_nand2_1 | Y = !(A & B) | 4 | 6.4512 | sg13g2_nand2_1 (7.2576) |
+| bijou_nor2_1 | Y = !(A \| B) | 4 | 6.4512 | sg13g2_nor2_1 (7.2576) |
+| bijou_tiehi | HI = 1 | 3 | 4.8384 | sg13g2_tiehi (7.2576) |
+| bijou_tielo | LO = 0 | 3 | 4.8384 | sg13g2_tielo (7.2576) |
 | bijou_tap | NWell tie to VDD, substrate tie to VSS | 2 | 3.2256 | none, the kit's cells are tapped |
 | bijou_fill_1 | rails and wells | 1 | 1.6128 | sg13g2_fill_1 (1.8144) |
 | bijou_fill_2 | rails and wells | 2 | 3.2256 | sg13g2_fill_2 (3.6288) |
 
-The areas are the `signoff run` figures of the run on 2026-12-19 (signoff 1.6c). Logic cells have
-no well ties, so every row needs bijou_tap at each end and every 83 sites (doc/template.rst).
+The areas are the `signoff run` figures of the run on 2026-12-19 (signoff 1.6c). At equal drive
+every logic cell's output resistance is at most its kit twin's (reports/area.txt of the same
+day). Logic cells have no well ties, so every row needs bijou_tap at each end and every 83 sites
+(doc/template.rst). Each cell has a datasheet with its layout beside its views in cells/FUNCTION/.
 
 ## Use
 
@@ -33,7 +41,8 @@ On a fresh machine with the tools below, from the repository's root:
 the cells at both corners (doc/characterisation.rst) and `make bench` records how long that takes in
 reports/characterisation.txt. `make drive` writes reports/drive.txt, where bijou_inv_1's output
 resistance and FO4 delay stand beside sg13g2_inv_1's, read from both typical Liberty files at the
-same slew and loads. To open the PCells in KLayout's GUI, start
+same slew and loads. `make area` writes reports/area.txt, each cell's area and drive beside its
+nearest kit cell, with a list of misses, and `make datasheets` writes one page per cell. To open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
 layout the sg13g2 technology; the library is called bijou.
 
@@ -72,8 +81,8 @@ each step.
 
 ## State
 
-`signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt, spec, logic,
-liberty and arcs pass for the four cells, and every other failure is on signoff/pending with its
+`signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty,
+arcs and faults pass for the ten cells, and every other failure is on signoff/pending with its
 reason. The pending
 list also names every cell, bench, spec row and fault of the plan that is not built yet, and no
 release is cut while it holds a row.
