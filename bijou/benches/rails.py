@@ -11,6 +11,7 @@ import klayout.db as db
 
 from bijou import ROOT
 from bijou.cells import cell as table_entry
+from bijou.characterise import spice
 from bijou.gds import read_cell
 from bijou.kit import KitError
 from bijou.template import TemplateError, default
@@ -94,15 +95,10 @@ def milliohm(path, words):
 # extracted netlist
 def read_ports(netlist, name):
     """Ports of the cell's subcircuit in the netlist that the sign-off extracted from the layout."""
-    netlist = Path(netlist)
-    if not netlist.is_file():
-        raise MeasureError(f"netlist {netlist} is missing")
-    text = re.sub(r"\n\+", " ", netlist.read_text(errors="replace"))
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            return [word for word in words[2:] if "=" not in word]
-    raise MeasureError(f"netlist {netlist} has no subcircuit {name}")
+    try:
+        return spice.ports(netlist, name)
+    except spice.SpiceError as problem:
+        raise MeasureError(str(problem)) from None
 
 
 # layout
