@@ -1,13 +1,10 @@
 """Writes cells/FUNCTION/CELL.v, functional models from the cell table."""
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
-
-from bijou import ROOT
+from bijou import ROOT, drive
 from bijou.cells import CELLS
 from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, loads_for
 
@@ -28,47 +25,20 @@ class VerilogError(Exception):
 
 
 def read_library(path=TYPICAL):
-    path = Path(path)
-    if not path.is_file():
-        raise VerilogError(f"Liberty {path} is missing")
     try:
-        return parse_liberty(path.read_text())
-    except Exception as problem:
-        raise VerilogError(f"Liberty {path} cannot be read: {problem}") from None
-
-
-def figures(table, key, path):
-    """Rows of a Liberty array.
-
-    The rows are split here because liberty-parser's get_array reads an empty figure as -1.
-    """
-    rows = table[key]
-    if not isinstance(rows, list) or not rows:
-        raise VerilogError(f"{path}: a table has no {key}")
-    found = []
-    for row in rows:
-        try:
-            values = [float(word) for word in str(getattr(row, "value", row)).split(",")]
-        except ValueError:
-            raise VerilogError(f"{path}: {key} ({row}) has a figure that is not a number") from None
-        if not all(math.isfinite(value) for value in values):
-            raise VerilogError(f"{path}: {key} ({row}) has a figure that is not finite")
-        found.append(values)
-    return found
+        return drive.read_library(path)
+    except drive.DriveError as problem:
+        raise VerilogError(str(problem)) from None
 
 
 def table_entry(group, name, path, axis=LOADS_PF):
     """The entry of a timing table at the specify point, checked against the cell's axes."""
-    tables = group.get_groups(name)
-    if len(tables) != 1:
-        raise VerilogError(f"{path}: a timing group has {len(tables)} {name} tables")
-    table = tables[0]
-    slews, loads = figures(table, "index_1", path)[0], figures(table, "index_2", path)[0]
+    try:
+        slews, loads, values = drive.read_grid(group, name, str(path))
+    except drive.DriveError as problem:
+        raise VerilogError(str(problem)) from None
     if [round(value, 6) for value in slews] != list(SLEWS_NS) or [round(value, 6) for value in loads] != list(axis):
         raise VerilogError(f"{path}: {name} has other axes than the library's")
-    values = figures(table, "values", path)
-    if len(values) != len(SLEWS_NS) or any(len(row) != len(axis) for row in values):
-        raise VerilogError(f"{path}: {name} is not {len(SLEWS_NS)} by {len(axis)}")
     return values[SPECIFY_SLEW][SPECIFY_LOAD]
 
 
