@@ -76,6 +76,12 @@ class Drawing:
             self.box("pSD.drawing", 0, t.nwell_edge, width, top)
         return width
 
+    def logic_row(self, sites):
+        """The row of a tapless logic cell, with its well labels; returns its width and site centres."""
+        width = self.row(sites)
+        self.well_labels(width)
+        return width, self.template.site_centres(sites)
+
     def well_labels(self, width):
         """Net names for the bodies of a tapless cell: the NWell on VDD and the substrate on VSS."""
         t = self.template

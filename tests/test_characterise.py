@@ -245,7 +245,7 @@ def second_simulation(folder, netlist, slew_ns, load_pf):
     folder.mkdir(parents=True)
     shutil.copyfile(kit / ".spiceinit", folder / ".spiceinit")
     start, ramp, stop = 0.5, slew_ns / 0.6, 12.0
-    deck = [f"bijou_inv_1 at one table point",
+    deck = ["bijou_inv_1 at one table point",
             f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_tt", ".temp 25",
             f".include {netlist}",
             "xdut a y vdd vss bijou_inv_1", f"vsupply vdd 0 {VDD}", "vground vss 0 0",

@@ -13,7 +13,7 @@ import klayout.db as db
 from bijou import ROOT
 from bijou.cells import CELLS
 from bijou.characterise import cells as characterisation
-from bijou.characterise import conditions, liberty, logic, spice
+from bijou.characterise import conditions, liberty, spice
 from bijou.gds import read_cell
 from bijou.template import default
 

@@ -89,7 +89,7 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF):
     pin, out = node(arc.input), node(arc.output)
     lines = [f"bijou {cell} {arc.input} to {arc.output} at {corner.name}", *models(corner), *instance(cell, netlist)]
     lines += [f"v{node(name)} {node(name)} 0 {level * vdd:g}" for name, level in side]
-    lines += [f".param ramp=1n first=1n second=2n",
+    lines += [".param ramp=1n first=1n second=2n",
               f"vin {pin} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} {{second+ramp}} 0)",
               f"cload {out} 0 1f",
               ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16",

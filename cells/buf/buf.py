@@ -23,9 +23,7 @@ class Buffer(BijouCell):
         if (size["wn_input"], size["wp_input"]) != (wn, wp):
             raise ValueError("the input and output stages share one diffusion, so they are drawn at one width")
         t.check_column(wn, wp)
-        width = drawing.row(size["sites"])
-        drawing.well_labels(width)
-        centres = t.site_centres(size["sites"])
+        width, centres = drawing.logic_row(size["sites"])
         half = t.contact // 2
         pin_half = t.pin_width // 2
         poly_half = half + t.poly_enclosure

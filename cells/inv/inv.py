@@ -26,9 +26,7 @@ class Inverter(BijouCell):
         t = drawing.template
         wn, wp = size["wn"], size["wp"]
         sites = size["sites"]
-        width = drawing.row(sites)
-        drawing.well_labels(width)
-        centres = t.site_centres(sites)
+        width, centres = drawing.logic_row(sites)
 
         # diffusion around one gate on the middle site
         gate = centres[1]
@@ -82,9 +80,7 @@ class Inverter(BijouCell):
         """
         t = drawing.template
         wn, wp, count, sites = size["wn"], size["wp"], size["fingers"], size["sites"]
-        width = drawing.row(sites)
-        drawing.well_labels(width)
-        centres = t.site_centres(sites)
+        width, centres = drawing.logic_row(sites)
         strap = t.contact // 2
         half_contact = t.contact // 2
 

@@ -20,9 +20,7 @@ class Nand2(BijouCell):
         wn, wp = size["wn"], size["wp"]
         t.check_column(wn, wp)
         sites = size["sites"]
-        width = drawing.row(sites)
-        drawing.well_labels(width)
-        centres = t.site_centres(sites)
+        width, centres = drawing.logic_row(sites)
         half_gate = t.gate_length // 2
         half_pin = t.pin_width // 2
         strap = t.contact // 2

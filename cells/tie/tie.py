@@ -22,9 +22,7 @@ class Tie(BijouCell):
         wn, wp = size["wn"], size["wp"]
         t.check_column(wn, wp)
         sites = size["sites"]
-        width = drawing.row(sites)
-        drawing.well_labels(width)
-        centres = t.site_centres(sites)
+        width, centres = drawing.logic_row(sites)
         high = self.level == 1
         output = "HI" if high else "LO"
         strap = t.contact // 2
