@@ -49,10 +49,11 @@ Budget
 
 ``make bench`` writes reports/characterisation.txt. Its run of 2026-12-19 on 8 cores with 8 jobs
 characterised the seven logic cells of build step 3 at both corners in 42.5 s, in 28 ngspice runs
-(14 arc runs, one for each arc side state and corner, and 14 leakage runs). An arc run takes
-10 to 40 s, almost all of it in the 49 transients, and the heavy loads of the larger drives take
-longest. The work grows with the number of arc side states times the corners, and the wall time
+(14 arc runs, one for each arc side state and corner, and 14 leakage runs). Timed alone on the
+same day at the typical corner, the arc run of bijou_inv_1 took 11 s, bijou_nand2_1's 27 s and
+bijou_inv_4's 44 s, almost all of it in the 49 transients; the heavy loads of the larger drives
+take longest. The work grows with the number of arc side states times the corners, and the wall time
 with the longest of them once the jobs outnumber the runs. The plan's cells other than the flop
 have about 27 arc side states at a corner (aoai211 alone has 10), so about 55 arc runs for two
-corners, near 5 minutes of runs in all, or a little over a minute on 8 jobs. That is well inside
+corners. At 30 s each that is about half an hour of runs, or about four minutes on 8 jobs. That is well inside
 the plan's 15 minutes, and leaves room for the flop and the fast corner.
