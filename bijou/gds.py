@@ -12,6 +12,10 @@ from bijou.library import NAME, TECHNOLOGY, library
 from bijou.pcell import DBU
 
 
+class BuildError(Exception):
+    """A PCell did not draw its cell."""
+
+
 def read_cell(gds, name, error=RuntimeError):
     """The layout of a built GDS and its cell `name`; `error` is raised with the problem."""
     gds = Path(gds)
@@ -37,7 +41,13 @@ def build(cell, layout=None):
     layout.technology_name = TECHNOLOGY
     variant = layout.create_cell(cell.pcell, NAME, cell.parameters)
     if variant is None:
-        raise RuntimeError(f"PCell {cell.pcell} is not in the library {NAME}")
+        raise BuildError(f"{cell.name}: PCell {cell.pcell} is not in the library {NAME}")
+
+    # KLayout catches an exception raised in a PCell's produce and leaves its message as a text
+    # on the error layer, so the build looks there rather than trusting the empty cell.
+    errors = [shape.text_string for shape in variant.shapes(layout.error_layer()).each() if shape.is_text()]
+    if errors:
+        raise BuildError(f"{cell.name}: {errors[0].splitlines()[0]}")
     top = layout.create_cell(f"{cell.name}_static")
     top.copy_tree(variant)
     for index in [c.cell_index() for c in layout.each_cell() if c.cell_index() != top.cell_index()]:
@@ -48,9 +58,14 @@ def build(cell, layout=None):
 
 
 def write(cell, folder):
-    layout, top = build(cell)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{cell.name}.gds"
+    """Writes the cell's GDS; a cell that cannot be drawn leaves no GDS, not even an old one."""
+    path = Path(folder) / f"{cell.name}.gds"
+    try:
+        layout, top = build(cell)
+    except BuildError:
+        path.unlink(missing_ok=True)
+        raise
+    path.parent.mkdir(parents=True, exist_ok=True)
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
@@ -66,8 +81,17 @@ def main(argv=None):
     missing = set(args.cells) - {cell.name for cell in chosen}
     if missing:
         parser.error(f"unknown cells: {' '.join(sorted(missing))}")
+    failed = 0
     for cell in chosen:
-        print(write(cell, args.out))
+        try:
+            print(write(cell, args.out))
+        except BuildError as problem:
+            print(f"gds: {problem}", file=sys.stderr)
+            failed += 1
+    if failed:
+        print(f"gds: {failed} of {len(chosen)} cells could not be drawn", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

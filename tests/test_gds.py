@@ -1,0 +1,40 @@
+import pytest
+
+import bijou.cells
+import bijou.gds
+from bijou.cells import NMOS, PMOS, Cell
+from bijou.gds import BuildError, main, write
+
+
+@pytest.fixture
+def oversized(monkeypatch):
+    """An inverter whose NMOS is wider than a gate column holds; its variant is drawn nowhere else."""
+    name = "bijou_inv_3"
+    monkeypatch.setitem(bijou.cells.SIZES, name, {"wn": 900, "wp": 1400, "fingers": 1, "sites": 3})
+    cell = Cell(name, "inv", {"drive": 3}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
+                devices=(("MN", "Y", "A", "VSS", "VSS", NMOS, 900), ("MP", "Y", "A", "VDD", "VDD", PMOS, 1400)))
+    return cell
+
+
+def test_a_pcell_error_stops_the_cell(oversized, tmp_path):
+    stale = tmp_path / "bijou_inv_3.gds"
+    stale.write_text("an older build")
+    with pytest.raises(BuildError, match=r"bijou_inv_3: TemplateError: NMOS width 900 nm does not fit"):
+        write(oversized, tmp_path)
+    assert not stale.exists()
+
+
+def test_the_gds_step_exits_non_zero_and_names_the_cell(oversized, tmp_path, monkeypatch, capsys):
+    good = bijou.cells.cell("bijou_fill_1")
+    monkeypatch.setattr(bijou.gds, "CELLS", [good, oversized])
+    assert main(["--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "bijou_inv_3" in error and "does not fit the column" in error
+    assert (tmp_path / "bijou_fill_1.gds").is_file()
+    assert not (tmp_path / "bijou_inv_3.gds").exists()
+
+
+def test_the_gds_step_passes_on_good_cells(tmp_path, monkeypatch):
+    monkeypatch.setattr(bijou.gds, "CELLS", [bijou.cells.cell("bijou_fill_2")])
+    assert main(["--out", str(tmp_path)]) == 0
+    assert (tmp_path / "bijou_fill_2.gds").is_file()
