@@ -1,16 +1,28 @@
 # bijou-rows: library views, characterisation, sign-off and tests
-PYTHON ?= python3
 CONFIG := signoff/bijou.toml
 VIEWS := build/views
 JOBS ?= $(shell nproc)
+
+# The project's own Python environment, made from pyproject.toml on first use. Its bin folder
+# goes first on PATH, because the sign-off runs the bench commands as python3.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+INSTALLED := $(VENV)/installed
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all library gds views extract liberty refresh bench drive area datasheets signoff test clean
 
 all: library liberty signoff
 
+$(INSTALLED): pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
 library: gds views
 
-gds:
+gds: $(INSTALLED)
 	$(PYTHON) -m bijou.gds --out build/gds
 
 # views rebuilt into build/, which the sign-off compares with the committed ones
@@ -19,8 +31,12 @@ views: gds
 	$(PYTHON) -m bijou.verilog --out $(VIEWS)/verilog
 	$(PYTHON) -m bijou.lef --gds build/gds --out $(VIEWS)/lef
 
+# the kit cells that the drive benches simulate beside ours
+KIT_TWINS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1
+
 extract: gds
 	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(KIT_TWINS)
 
 liberty: extract
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib
@@ -36,20 +52,21 @@ refresh: gds
 bench: extract
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib --report reports/characterisation.txt
 
-drive:
+drive: $(INSTALLED)
 	$(PYTHON) -m bijou.drive
 
 # exits 2 when a cell misses its kit twin's area or drive
-area:
+area: $(INSTALLED)
 	$(PYTHON) -m bijou.area
 
 datasheets: gds
 	$(PYTHON) -m bijou.datasheet
 
-signoff: library liberty
+# signs off what was last built; `make` builds first
+signoff: $(INSTALLED)
 	signoff run $(CONFIG)
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -36,6 +36,13 @@ On a fresh machine with the tools below, from the repository's root:
     make            # builds the library views and Liberty into build/ and runs the sign-off
     make test       # the unit tests (pytest)
 
+Both commands first make the project's own Python environment, build/venv, with `python3 -m venv`
+and install into it, from pyproject.toml, the packages that the project imports (klayout,
+liberty-parser) and pytest. Later runs reuse it, and a change to pyproject.toml installs again.
+Every step then runs inside it, the sign-off's bench commands too, since make puts build/venv/bin
+first on PATH. Nothing is installed outside build/, and `make clean` removes it all. `make signoff`
+alone signs off what the last `make` built.
+
 `make refresh` rewrites the committed Liberty, LEF, Verilog and CDL after a change to a cell;
 `signoff run` compares the committed views with the ones just built. `make liberty` characterises
 the cells at both corners (doc/characterisation.rst) and `make bench` records how long that takes in
@@ -74,10 +81,10 @@ Liberty is written as plain text by our own small writer (bijou/characterise/lib
 its header, tables and first line are laid out as we state them. liberty-parser, the package that
 the issue names, is the project's Liberty reader.
 
-CI (`.ci/run`) installs the Python packages into a venv from pyproject.toml, checks that the
-machine's tools and kit are there, runs `make test`, builds the library, runs `signoff run
-signoff/bijou.toml` whole and fails when it fails, prints signoff/pending and the wall time of
-each step.
+CI (`.ci/run`) checks that the machine's tools and kit are there, then runs the commands above:
+`make test`, then the steps of `make` one by one (`make library`, `make liberty`, `make signoff`),
+so that `signoff run signoff/bijou.toml` runs whole on what was just built and CI fails when it
+fails. It prints signoff/pending and the wall time of each step.
 
 ## State
 
