@@ -46,9 +46,10 @@ class Cell:
 
 
 # The reference inverter keeps the kit inverter's NMOS. Its PMOS follows from the saturation
-# current ratio at the typical corner, measured by benches/n_p.sp (doc/sizing.rst).
+# current ratio measured by benches/n_p.sp, taken as the geometric mean of the typical (1.895)
+# and the slow corner (1.787) to three digits, so that both corners lie within 3% of it.
 REFERENCE_NMOS = 740
-SATURATION_RATIO = Fraction("1.89")
+SATURATION_RATIO = Fraction("1.84")
 
 
 def reference_sizes():
@@ -79,8 +80,8 @@ FINGER_PMOS = default().wp_max
 DIODE = 300
 
 # device widths in nm of one finger, fingers, and the width in sites
-# bijou_nand2_1: series NMOS 1480 by the method, drawn 770; PMOS 1400, drawn 1400
-# bijou_nor2_1: NMOS 740, drawn 740; series PMOS 2800 by the method, drawn 1430
+# bijou_nand2_1: series NMOS 1480 by the method, drawn 770; PMOS 1365, drawn 1365
+# bijou_nor2_1: NMOS 740, drawn 740; series PMOS 2725 by the method, drawn 1430
 SIZES = {
     "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
     "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},

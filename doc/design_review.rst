@@ -36,7 +36,7 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - high
      - Header count and k from a sweep; each gated cell takes the largest PMOS its columns hold; the
        remaining penalty becomes the specification's figure in doc/header.rst. With bijou_inv_1's
-       1.40 um PMOS the case is harder than the plan's 22 um: one hdrsw_8 shared by 8 loads gives
+       1.365 um PMOS the case is harder than the plan's 22 um: one hdrsw_8 shared by 8 loads gives
        1.18 um each, weaker than the PMOS alone, so the sizing module refuses it (doc/sizing.rst).
      - Header bench and its penalty row (build step 7).
    * - 4
@@ -63,13 +63,13 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        kit's drive in 3 sites.
      - medium
      - The NWell edge is at 1.35 um, derived in doc/template.rst, and a column holds Wn up to 0.77
-       and Wp up to 1.43 um. bijou_inv_1 uses Wn 0.74 and Wp 1.40 um in 3 sites.
+       and Wp up to 1.43 um. bijou_inv_1 uses Wn 0.74 and Wp 1.365 um in 3 sites.
      - tests/test_template.py, test_column_holds_kit_inverter_sizes, test_nwell_edge_from_rules and
        test_check_column_refuses_a_device_5nm_too_wide; tests/test_views.py,
        test_inverter_layout_sizes_match_the_table and test_inverter_is_three_sites; the area goal
        of bijou_inv_1 in `signoff run`; the n and p bench (benches/n_p.sp), whose saturation ratio
-       of 1.89 at tt sets the PMOS (doc/sizing.rst); reports/drive.txt (run of 2026-12-19), where
-       bijou_inv_1's output resistance is 0.76 (rise) and 0.88 (fall) times sg13g2_inv_1's.
+       of 1.84, the geometric mean of tt and ss, sets the PMOS (doc/sizing.rst); reports/drive.txt (run of 2026-12-20), where
+       bijou_inv_1's output resistance is 0.78 (rise) and 0.88 (fall) times sg13g2_inv_1's.
    * - 8
      - A tap pitch one site past the limit does not trip the kit's LU.b, and the plan measured from
        the tap's outline instead of its tie Activ.

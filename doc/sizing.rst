@@ -83,7 +83,13 @@ slow_1p08V_125C   43.976     17.159     1137.0   2914.0   2.563         216.79  
 Which ratio the sizes use
 -------------------------
 
-The sizes use the saturation ratio at the typical corner, to three digits: 1.89. The linear ratio
+The sizes use the saturation ratio, taken as the geometric mean of its two corners to three
+digits: the square root of 1.895 x 1.787 is 1.840. Both corners then lie within 3% of the ratio
+that the sizes use (1.895 is 3.0% above 1.84 and 1.787 is 2.9% below), so the ``n_p_ratio_saturation``
+row below holds at both. Until 2026-12-19 the sizes took the typical corner's 1.89 alone, and the
+slow corner's 1.787 lay 5.4% below it, outside the row's band of 5%. We moved the sizes to the
+ratio that both corners hold rather than widen the band, which took every PMOS of the library
+from 1.40 to 1.365 um and recharacterised every cell. The linear ratio
 is the notes' model, but it cannot be used for bijou_inv_1 in 3 sites. A gate column is 2.20 um
 high, and beside the kit's NMOS width of 0.74 um it holds a PMOS of at most 1.43 um
 (doc/template.rst), so no ratio above 1.43 / 0.74 = 1.93 fits. The linear ratio of 2.70 would
@@ -93,14 +99,14 @@ sees a large Vds for most of that time.
 
 The bench also runs bijou_inv_1 itself (from its extracted netlist under ``signoff``, from the
 cell table under ``bijou.devices``), each side alone with its output held at the other rail. Its
-pull-up current is 1.017 times its pull-down current at typ_1p20V_25C (294.8 against 290.0 uA)
-and 1.077 times at slow_1p08V_125C (168.1 against 156.0 uA).
+pull-up current is 0.992 times its pull-down current at typ_1p20V_25C (287.5 against 290.0 uA)
+and 1.051 times at slow_1p08V_125C (164.0 against 156.0 uA), in the run of ``python3 -m
+bijou.devices`` on 2026-12-20.
 
-The sign-off holds two rows on the bench. ``n_p_ratio_saturation`` must lie within 5% of 1.89
-(1.7955 to 1.9845). ``n_p_ratio_linear`` must be at least 2.3, the plan's bound above which a
-balanced bijou_inv_1 does not fit 3 sites, so the reason for not using it stays true while the
-models change. Note that the slow corner's saturation ratio of 1.787 lies 5.4% below 1.89, so the
-first row does not hold at slow_1p08V_125C as written.
+The sign-off holds two rows on the bench. ``n_p_ratio_saturation`` must lie within 5% of 1.84
+(1.748 to 1.932) at both corners. ``n_p_ratio_linear`` must be at least 2.3, the plan's bound above
+which a balanced bijou_inv_1 does not fit 3 sites, so the reason for not using it stays true while
+the models change.
 
 The reference inverter
 ----------------------
@@ -109,11 +115,10 @@ The reference inverter
 Device  Model         W (um)   Derivation
 ======  ============  =======  ==========================================================
 MN      sg13_lv_nmos  0.74     the kit's sg13g2_inv_1 NMOS, so n = 0.74 / 0.13 = 5.69
-MP      sg13_lv_pmos  1.40     1.89 x 0.74 = 1.3986, rounded up to the 5 nm grid
+MP      sg13_lv_pmos  1.365    1.84 x 0.74 = 1.3616, rounded up to the 5 nm grid
 ======  ============  =======  ==========================================================
 
-Both devices are 0.13 um long. The unrounded ratio of 1.8949 would give 1.405 um, which fits the
-column as well. Every other cell takes n = 0.74 / 0.13 and p = 1.89 n as its references
+Both devices are 0.13 um long. Every other cell takes n = 0.74 / 0.13 and p = 1.84 n as its references
 (``reference_sizes()`` in bijou/cells.py), and its widths are rounded up to the grid and to finger
 widths that fit the row.
 
@@ -147,7 +152,7 @@ header=(h, k))`` sizes the PUN with it (test_header_adds_a_series_device). A hea
 the reference on its own is refused, since no device size would reach p
 (test_header_too_weak_is_refused). Full compensation is out of reach in the row. One bijou_hdrsw_8
 of about 9.4 um (8 fingers of 1.18 um) shared by 8 cells gives 1.18 um for each, already less
-than bijou_inv_1's 1.40 um PMOS, so ``size()`` refuses it. At k = 4 the inverter's PMOS would
-need 3.445 um. The plan's figure of about 22 um for 8 loads was worked with the kit inverter's
+than bijou_inv_1's 1.365 um PMOS, so ``size()`` refuses it. At k = 4 the inverter's PMOS would
+need 3.22 um. The plan's figure of about 22 um for 8 loads was worked with the kit inverter's
 1.12 um PMOS. The number of headers and k therefore come from a sweep, each gated cell takes the
 largest PMOS its columns hold, and the header bench measures the delay penalty that remains.

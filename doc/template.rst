@@ -60,7 +60,7 @@ NMOS Activ to cell side    0.105    half of Act.b, rounded up to the grid
 =========================  =======  ===================================================
 
 A column holds the kit inverter's sizes (Wn 0.74, Wp 1.12) and the balanced inverter at the
-saturation-current ratio of 1.89 (Wn 0.74, Wp 1.40), which bijou_inv_1 uses. pSD covers the
+saturation-current ratio of 1.84 (Wn 0.74, Wp 1.365), which bijou_inv_1 uses. pSD covers the
 NWell band from its edge, so N+ is every Activ below it, as in the kit. The pSD edge keeps pSD.i
 and pSD.j (0.30) to the gates on both sides.
 

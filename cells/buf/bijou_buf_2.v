@@ -10,7 +10,7 @@ module bijou_buf_2 (A, X, VDD, VSS);
   assign X = A;
 
   specify
-    (A => X) = (0.135, 0.137);
+    (A => X) = (0.136, 0.137);
   endspecify
 endmodule
 `endcelldefine

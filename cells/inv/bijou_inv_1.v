@@ -10,7 +10,7 @@ module bijou_inv_1 (A, Y, VDD, VSS);
   assign Y = !A;
 
   specify
-    (A => Y) = (0.102, 0.104);
+    (A => Y) = (0.103, 0.104);
   endspecify
 endmodule
 `endcelldefine

@@ -10,7 +10,7 @@ module bijou_inv_4 (A, Y, VDD, VSS);
   assign Y = !A;
 
   specify
-    (A => Y) = (0.100, 0.102);
+    (A => Y) = (0.102, 0.102);
   endspecify
 endmodule
 `endcelldefine

@@ -11,8 +11,8 @@ module bijou_nand2_1 (A, B, Y, VDD, VSS);
   assign Y = !(A & B);
 
   specify
-    (A => Y) = (0.106, 0.150);
-    (B => Y) = (0.104, 0.149);
+    (A => Y) = (0.108, 0.149);
+    (B => Y) = (0.106, 0.148);
   endspecify
 endmodule
 `endcelldefine
