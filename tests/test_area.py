@@ -244,3 +244,45 @@ def test_table_short_of_the_loads_or_the_slew_fails():
         area.resistance(other)
     with pytest.raises(area.AreaError):
         straight(2.0, [4 * load for load in LOADS_PF]).point(SLEWS_NS[1], LOADS_PF[1])
+
+
+
+# side by side simulation
+def simulated_of(ours_rise, ours_fall, kit_rise, kit_fall, name="bijou_made_up"):
+    def figures(rise, fall):
+        return {"rise": area.Worst("A->Y", rise), "fall": area.Worst("A->Y", fall)}
+    return area.Simulated(name, "sg13g2_made_up", figures(ours_rise, ours_fall), figures(kit_rise, kit_fall))
+
+
+def test_simulated_drive_just_past_the_bound_is_a_miss():
+    assert area.simulated_misses(simulated_of(2.0, 2.0, 2.0, 2.0)) == []
+    for ours, expected in ((2.0 * 1.0999, 0), (2.0 * 1.1001, 1)):
+        for rise, fall in ((ours, 2.0), (2.0, ours)):
+            found = area.simulated_misses(simulated_of(rise, fall, 2.0, 2.0))
+            assert len(found) == expected
+            if expected:
+                assert f"simulated {'rise' if rise > fall else 'fall'}" in found[0] and "1.100" in found[0]
+
+
+def test_report_keeps_the_liberty_and_the_simulated_ratio_apart():
+    row = row_of(2.0, 2.0, 2.5, 2.2)
+    text = area.report([row], ["a", "b"], [simulated_of(2.0, 2.4, 2.0, 2.0)])
+    assert "reads both resistances from Liberty" in text and "simulates our cell and the kit cell side by side" in text
+    lines = text.split("Simulated side by side")[1].splitlines()
+    (rise,) = [line for line in lines if line.startswith("bijou_made_up  rise")]
+    (fall,) = [line for line in lines if line.startswith("bijou_made_up  fall")]
+    assert rise.split()[-2:] == ["1.000", "1.250"]    # ours over kit, kit Liberty over kit simulated
+    assert fall.split()[-2:] == ["1.200", "1.100"]
+    (miss,) = [line for line in text.splitlines() if "bijou_made_up: simulated" in line]
+    assert "fall" in miss
+
+    assert "not run" in area.report([row], ["a", "b"])
+    with pytest.raises(area.AreaError):
+        area.report([row], ["a", "b"], [simulated_of(2.0, 2.0, 2.0, 2.0, "bijou_other")])
+
+
+def test_simulation_without_extracted_netlists_fails(tmp_path, kit_files):
+    out = tmp_path / "area.txt"
+    arguments = ["--kit", str(kit_files["kit"]), "--kit-lef", str(kit_files["kit_lef"]), "--out", str(out),
+                 "--extracted", str(tmp_path / "missing"), "--work", str(tmp_path / "work"), "bijou_inv_1"]
+    assert area.main(arguments) == 1 and not out.exists()

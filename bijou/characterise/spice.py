@@ -14,6 +14,7 @@ from bijou.characterise.conditions import (DELAY_THRESHOLD, LOADS_PF, SLEW_LOWER
 KIT = "ihp-sg13g2"
 START_NS = 0.1
 SETTLED = 0.01   # share of the supply an output may still be from its rail at the end of a window
+SETTLE_NS_PER_PF = 25.0   # window after an edge, beyond 1 ns and the ramp
 
 
 # ngspice runs at once, each one thread; set by the command's --jobs
@@ -69,25 +70,28 @@ def instance(cell, netlist):
             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
 
 
-def timing(slew, load):
+def timing(slew, load, settle_ns_per_pf=SETTLE_NS_PER_PF):
     """Edge times of one table point, in ns: ramp, first edge, second edge, end, longest step."""
     ramp = ramp_ns(slew)
-    settle = 1.0 + ramp + 25.0 * load
+    settle = 1.0 + ramp + settle_ns_per_pf * load
     second = START_NS + ramp + settle
     end = second + ramp + settle
     step = max(1e-4, max(ramp / 4, 0.005 + load) / 80)
     return ramp, START_NS, second, end, step
 
 
-def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF):
+def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, header=None,
+             settle_ns_per_pf=SETTLE_NS_PER_PF):
     """One ngspice deck that sweeps every slew and load of the table for one arc and side state.
 
     The input rises at the first edge and falls at the second; the output answers each in turn.
+    A header file, where given, stands in for the corner's model lines.
     """
     vdd = corner.vdd
     first_out, second_out = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
     pin, out = node(arc.input), node(arc.output)
-    lines = [f"bijou {cell} {arc.input} to {arc.output} at {corner.name}", *models(corner), *instance(cell, netlist)]
+    setup = [f".include {Path(header).resolve()}"] if header else models(corner)
+    lines = [f"bijou {cell} {arc.input} to {arc.output} at {corner.name}", *setup, *instance(cell, netlist)]
     lines += [f"v{node(name)} {node(name)} 0 {level * vdd:g}" for name, level in side]
     lines += [".param ramp=1n first=1n second=2n",
               f"vin {pin} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} {{second+ramp}} 0)",
@@ -100,9 +104,9 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF):
         start, stop = (low, high) if edge == "rise" else (high, low)
         return f"meas tran {name} trig v({out}) val={start:g} {edge}=1 targ v({out}) val={stop:g} {edge}=1"
 
-    for row, slew_ns in enumerate(SLEWS_NS):
+    for row, slew_ns in enumerate(slews):
         for column, load_pf in enumerate(loads):
-            ramp, first, second, end, step = timing(slew_ns, load_pf)
+            ramp, first, second, end, step = timing(slew_ns, load_pf, settle_ns_per_pf)
             lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam first={first:.6g}n", f"alterparam second={second:.6g}n",
                       "reset", f"alter cload {load_pf:.6g}p",
                       f"tran {step / 10:.6g}n {end:.6g}n 0 {step:.6g}n",
@@ -165,7 +169,7 @@ def number(text, where):
     return value
 
 
-def parse_points(output, vdd, where="ngspice"):
+def parse_points(output, vdd, where="ngspice", slews=SLEWS_NS, loads=LOADS_PF):
     """{(row, column): the ten figures of a point}, every point of the table present and settled."""
     points = {}
     for line in output.splitlines():
@@ -177,13 +181,13 @@ def parse_points(output, vdd, where="ngspice"):
         if not (words[1].isdigit() and words[2].isdigit()):
             raise SpiceError(f"{where}: a table point has no row and column: {line.strip()!r}")
         row, column = int(words[1]), int(words[2])
-        if row >= len(SLEWS_NS) or column >= len(LOADS_PF):
+        if row >= len(slews) or column >= len(loads):
             raise SpiceError(f"{where}: point {row} {column} lies outside the table")
         values = [number(word, where) for word in words[3:]]
         if (row, column) in points:
             raise SpiceError(f"{where}: point {row} {column} appears twice")
         points[row, column] = values
-    missing = [(row, column) for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF))
+    missing = [(row, column) for row in range(len(slews)) for column in range(len(loads))
                if (row, column) not in points]
     if missing:
         raise SpiceError(f"{where}: {len(missing)} table points are missing, the first at slew {missing[0][0]} load {missing[0][1]}")
