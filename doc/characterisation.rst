@@ -44,6 +44,41 @@ Every run has its own folder under build/characterise/CORNER/CELL/, with a copy 
 .spiceinit and ``set num_threads=1``. The runs are spread over the cores by a count
 (``--jobs``, from ``make``'s JOBS, by default the number of cores).
 
+Drive against the kit
+---------------------
+
+Each core cell with a kit twin has a bench drive_CELL (bijou/benches/drive.py) that simulates
+our extracted cell and the kit cell, extracted the same way by ``signoff extract``, side by side in
+one run at each corner. Both get the characteriser's straight input ramp at 0.3294 ns and the same
+two loads of the cell's own load axis (0.039 and 0.18 pF at drive 1). The output resistance is the
+slope of the 50% delay between those loads, and for each edge the worst arc and side state is
+taken on both sides. The specification bounds ``rise_over_kit`` and ``fall_over_kit`` at 1.10. The
+kit's published Liberty is read too and printed beside the simulation, for the record only.
+
+The figures below are from ``signoff run signoff/bijou.toml --only spec`` on 2026-12-20, in kohm.
+
+=========  ===============  ====================  ====================  =====  =====
+Cell       Corner           Rise, ours / kit      Fall, ours / kit      Rise   Fall
+                                                                        ratio  ratio
+=========  ===============  ====================  ====================  =====  =====
+inv_1      typ_1p20V_25C    2.296 / 2.760         2.209 / 2.210         0.832  1.000
+inv_1      slow_1p08V_125C  3.566 / 4.318         3.667 / 3.666         0.826  1.000
+inv_4      typ_1p20V_25C    0.574 / 0.690         0.553 / 0.553         0.832  1.000
+inv_4      slow_1p08V_125C  0.891 / 1.079         0.916 / 0.916         0.826  1.000
+buf_2      typ_1p20V_25C    1.133 / 1.376         1.096 / 1.096         0.824  1.000
+buf_2      slow_1p08V_125C  1.782 / 2.159         1.834 / 1.835         0.826  0.999
+nand2_1    typ_1p20V_25C    2.295 / 2.761         3.895 / 4.069         0.831  0.957
+nand2_1    slow_1p08V_125C  3.567 / 4.318         6.461 / 6.756         0.826  0.956
+nor2_1     typ_1p20V_25C    4.523 / 5.742         2.209 / 2.209         0.788  1.000
+nor2_1     slow_1p08V_125C  7.120 / 9.039         3.669 / 3.667         0.788  1.001
+=========  ===============  ====================  ====================  =====  =====
+
+The fall ratios sit at 1.00 because our NMOS widths are the kit's (nand2_1 draws 0.77 um against the
+kit's 0.74). The rise ratios of 0.79 to 0.83 come from the wider PMOS. Read from the two Liberty
+files instead, as the first drive table of reports/area.txt does, our cells would look 1 to 15%
+better, because the kit's published tables are that much slower than its own cells in ngspice
+(the table's last column, ``make area`` on 2026-12-20). The signed-off ratio is the simulated one.
+
 Budget
 ------
 

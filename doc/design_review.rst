@@ -116,9 +116,11 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - The area goals bound area only. A core cell can meet its area goal by shrinking its output
        devices, with an output resistance far above the kit cell's.
      - medium
-     - Rise and fall output-resistance goals of at most 1.10 times the kit cell's belong beside
-       each area goal. They are the specification's to add; until then the item is on
-       signoff/pending and the area report prints the misses.
-     - bijou/area.py and tests/test_area.py: reports/area.txt lists each cell's output resistance
-       beside its kit twin's and lists every miss (none in the run of 2026-12-19); the goals once
-       the specification holds them.
+     - The specification now holds a rise and a fall row of at most 1.10 times the kit cell's
+       output resistance beside each area goal. The drive_CELL benches measure them with our
+       cell and its kit twin simulated side by side on their extracted netlists, not against the
+       kit's published tables, which run slower than ngspice.
+     - The ten rows of the five drawn cells in `signoff run` (all met in the run of
+       `signoff run signoff/bijou.toml --only spec` on 2026-12-20, ratios 0.79 to 1.00);
+       tests/test_drive_bench.py; reports/area.txt prints the simulated and the Liberty ratios
+       side by side. The rows of mux2_1 and xor2_1 come with their cells.
