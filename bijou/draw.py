@@ -44,9 +44,8 @@ class Drawing:
             first = self.nets[net][0]
             self.text("Metal1.text", net, (first.x1 + first.x2) // 2, (first.y1 + first.y2) // 2)
 
-    def contact_column(self, x, y1, y2, enclosure=None):
-        """As many contacts as fit, centred at x between y1 and y2 (the enclosing shape's edges).
-        Returns the span (bottom, top) of the contacts."""
+    def column_span(self, y1, y2, enclosure=None):
+        """Where contact_column puts its contacts between y1 and y2: (count, bottom, top)."""
         t = self.template
         enclosure = t.activ_enclosure if enclosure is None else enclosure
         room = y2 - y1 - 2 * enclosure
@@ -56,10 +55,30 @@ class Drawing:
             raise ValueError(f"no contact fits between {y1} and {y2}")
         span = count * pitch - t.contact_space
         bottom = t.down(y1 + enclosure + (room - span) // 2)
+        return count, bottom, bottom + span
+
+    def contact_column(self, x, y1, y2, enclosure=None):
+        """As many contacts as fit, centred at x between y1 and y2 (the enclosing shape's edges).
+        Returns the span (bottom, top) of the contacts."""
+        t = self.template
+        count, bottom, top = self.column_span(y1, y2, enclosure)
+        pitch = t.contact + t.contact_space
         half = t.contact // 2
         for k in range(count):
             self.box("Cont.drawing", x - half, bottom + k * pitch, x + half, bottom + k * pitch + t.contact)
-        return bottom, bottom + span
+        return bottom, top
+
+    def inner_column(self, x, y1, y2):
+        """A contact column of a net other than the rails. Where the centred column would bring its
+        Metal1 with endcaps within M1.b of a rail, the column is cut back from that rail."""
+        t = self.template
+        clearance = t.rail_width // 2 + t.metal_space + t.metal_endcap
+        _, bottom, top = self.column_span(y1, y2)
+        if bottom < clearance:
+            y1 = max(y1, clearance - t.activ_enclosure)
+        if top > t.height - clearance:
+            y2 = min(y2, t.height - clearance + t.activ_enclosure)
+        return self.contact_column(x, y1, y2)
 
     def row(self, sites, wells=True, implant=True):
         """Boundary, rails with their pins, and the NWell and pSD bands of a row cell of `sites` sites."""

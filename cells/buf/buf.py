@@ -73,17 +73,18 @@ class Buffer(BijouCell):
             drawing.box("Cont.drawing", x - half, gate_y - half, x + half, gate_y + half)
 
         # NMOS contacts, all below the pins
-        spans = [drawing.contact_column(x, nmos.y1, nmos.y2) for x in (inner_x, source_x, output_x, end_x)]
+        spans = [drawing.inner_column(inner_x, nmos.y1, nmos.y2), drawing.contact_column(source_x, nmos.y1, nmos.y2),
+                 drawing.inner_column(output_x, nmos.y1, nmos.y2), drawing.contact_column(end_x, nmos.y1, nmos.y2)]
         n_low, n_high = spans[0]
         if n_high + endcap + t.metal_space > min(pin_bottom, gate_y - half - endcap):
             raise ValueError("NMOS contacts reach the pins")
 
         # PMOS contacts, above the pins beside them
         clear = max(pmos.y1, pin_top + t.metal_space + endcap - t.activ_enclosure)
-        beside_low, beside_high = drawing.contact_column(inner_x, clear, pmos.y2)
+        beside_low, beside_high = drawing.inner_column(inner_x, clear, pmos.y2)
         drawing.contact_column(end_x, clear, pmos.y2)
         p_low, p_high = drawing.contact_column(source_x, pmos.y1, pmos.y2)
-        drawing.contact_column(output_x, pmos.y1, pmos.y2)
+        out_low, out_high = drawing.inner_column(output_x, pmos.y1, pmos.y2)
         if p_low - endcap - t.metal_space < gate_y + half + endcap:
             raise ValueError("PMOS source contacts reach the inner wire")
 
@@ -95,7 +96,7 @@ class Buffer(BijouCell):
         drawing.metal("inner", inner_contact_x - half, gate_y - half - endcap, inner_contact_x + half, gate_y + half + endcap)
 
         # output drains and pin X
-        drawing.metal("X", output_x - half, n_low - endcap, output_x + half, p_high + endcap)
+        drawing.metal("X", output_x - half, n_low - endcap, output_x + half, out_high + endcap)
         drawing.metal("X", centres[3] - pin_half, pin_bottom, centres[3] + pin_half, pin_top)
 
         # sources to the rails

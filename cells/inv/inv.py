@@ -64,8 +64,8 @@ class Inverter(BijouCell):
 
         # Drains joined by the output pin on the last site. The pin bar overlaps each drain strap by
         # one metal width only, so that the joint is never wide enough for the M1.e spacing.
-        n_low, n_high = drawing.contact_column(drain_x, nmos.y1, nmos.y2)
-        p_low, p_high = drawing.contact_column(drain_x, pmos.y1, pmos.y2)
+        n_low, n_high = drawing.inner_column(drain_x, nmos.y1, nmos.y2)
+        p_low, p_high = drawing.inner_column(drain_x, pmos.y1, pmos.y2)
         drawing.metal("Y", drain_x - strap, n_low - t.metal_endcap, drain_x + strap, n_high + t.metal_endcap)
         drawing.metal("Y", drain_x - strap, p_low - t.metal_endcap, drain_x + strap, p_high + t.metal_endcap)
         drawing.metal("Y", drain_x + strap, n_high + t.metal_endcap - t.metal_width,

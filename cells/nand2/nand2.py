@@ -81,10 +81,10 @@ class Nand2(BijouCell):
         run_bottom = pin_top + t.metal_space
         run_top = run_bottom + t.metal_width
         drawing.metal("Y", pin_x["Y"] - half_pin, pin_bottom, pin_x["Y"] + half_pin, pin_top)
-        low, high = drawing.contact_column(drain, nmos.y1, nmos.y2)
+        low, high = drawing.inner_column(drain, nmos.y1, nmos.y2)
         drawing.metal("Y", drain - strap, low - t.metal_endcap, drain + strap, run_top)
         drawing.metal("Y", middle - strap, run_bottom, drain + strap, run_top)
-        low, high = drawing.contact_column(middle, pmos.y1, pmos.y2)
+        low, high = drawing.inner_column(middle, pmos.y1, pmos.y2)
         drawing.metal("Y", middle - strap, run_bottom, middle + strap, high + t.metal_endcap)
 
         # VDD to the rail, the right column above the Y run

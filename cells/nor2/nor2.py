@@ -67,13 +67,13 @@ class Nor2(BijouCell):
         run_bottom = run_top - t.metal_width
         riser = pin_x["Y"] - half_pin + strap
         drawing.metal("Y", pin_x["Y"] - half_pin, pin_bottom, pin_x["Y"] + half_pin, pin_top)
-        low, high = drawing.contact_column(middle, nmos.y1, nmos.y2)
+        low, high = drawing.inner_column(middle, nmos.y1, nmos.y2)
         if high + t.metal_endcap > run_top:
             raise ValueError("NMOS middle contacts reach past the Y run")
         drawing.metal("Y", middle - strap, low - t.metal_endcap, middle + strap, run_top)
         drawing.metal("Y", middle - strap, run_bottom, riser + strap, run_top)
         above = pin_top + t.metal_space + t.metal_endcap - t.activ_enclosure
-        low, high = drawing.contact_column(right, max(pmos.y1, above), pmos.y2)
+        low, high = drawing.inner_column(right, max(pmos.y1, above), pmos.y2)
         drawing.metal("Y", right - strap, low - t.metal_endcap, riser + strap, high + t.metal_endcap)
         drawing.metal("Y", riser - strap, run_bottom, riser + strap, high + t.metal_endcap)
 

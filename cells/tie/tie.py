@@ -48,7 +48,7 @@ class Tie(BijouCell):
             tracks = free[:2]
         pin_bottom = tracks[0] - t.via_pad // 2
         pin_top = tracks[1] + t.via_pad // 2
-        low, top = drawing.contact_column(drain_x, device.y1, device.y2)
+        low, top = drawing.inner_column(drain_x, device.y1, device.y2)
         pin = drawing.metal(output, drain_x - strap, min(low - endcap, pin_bottom),
                             centres[2] + t.pin_width // 2, max(top + endcap, pin_top))
         low, top = drawing.contact_column(source_x, device.y1, device.y2)
@@ -85,7 +85,7 @@ class Tie(BijouCell):
         drawing.box("Cont.drawing", drain_x - strap, contact_bottom, drain_x + strap, contact_top)
 
         # diode drain to the gate, source to its rail
-        low, top = drawing.contact_column(drain_x, diode.y1, diode.y2)
+        low, top = drawing.inner_column(drain_x, diode.y1, diode.y2)
         drawing.metal("hold", drain_x - strap, min(low, contact_bottom) - endcap,
                       drain_x + strap, max(top, contact_top) + endcap)
         low, top = drawing.contact_column(source_x, diode.y1, diode.y2)
