@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all library gds views extract liberty refresh bench drive area datasheets signoff test clean
+.PHONY: all library gds views extract liberty refresh bench kit-reference drive area datasheets signoff test clean
 
 all: library liberty signoff
 
@@ -52,12 +52,21 @@ refresh: gds
 bench: extract
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib --report reports/characterisation.txt
 
+# our characteriser on the kit's own layouts, for signoff/kit_reference.toml
+kit-reference: $(INSTALLED)
+	signoff extract signoff/kit_reference.toml
+	$(PYTHON) -m bijou.characterise --cells kit --jobs $(JOBS) --out build/kit_reference
+
 drive: $(INSTALLED)
 	$(PYTHON) -m bijou.drive
 
 # exits 2 when a cell misses its kit twin's area or drive
-area: $(INSTALLED)
-	$(PYTHON) -m bijou.area
+area: extract
+	$(PYTHON) -m bijou.area --extracted build/extracted --jobs $(JOBS)
+
+# exits 2 when a path of a complex gate is weaker than bijou_inv_1 by more than 10%
+paths: extract
+	$(PYTHON) -m bijou.benches.paths --jobs $(JOBS)
 
 datasheets: gds
 	$(PYTHON) -m bijou.datasheet

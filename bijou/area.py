@@ -50,8 +50,15 @@ TWINS = {
     "bijou_fill_1": "sg13g2_fill_1",
     "bijou_fill_2": "sg13g2_fill_2",
     "bijou_tap": None,
+    "bijou_aoai211_1": None,
 }
 NO_TWIN = "none, the kit's cells are tapped"
+
+# Cells that the kit makes from two of its cells: the area of both, the drive of the last one's
+# output. The specification sets no goal for them, so they are listed and never missed.
+COMBINED = {
+    "bijou_aoai211_1": ("sg13g2_a21oi_1", "sg13g2_nand2b_1"),
+}
 
 
 class AreaError(Exception):
@@ -134,6 +141,7 @@ class Row:
     twin_size: Size
     drive: dict        # edge: Worst; empty for a cell without an arc
     twin_drive: dict
+    judged: bool = True    # False where the specification sets no goal against the kit cells
 
 
 @dataclass(frozen=True)
@@ -284,23 +292,34 @@ def compare(entry, ours, kit, lef_text, kit_lef_text, paths):
     our_arcs = arcs(found, paths["ours"])
     check_arcs(entry, our_arcs, paths["ours"])
     twin = twin_of(entry.name)
-    if twin is None:
+    judged = True
+    if entry.name in COMBINED:
+        parts = COMBINED[entry.name]
+        sizes = [macro_size(kit_lef_text, part, paths["kit_lef"]) for part in parts]
+        if len({part.height for part in sizes}) != 1:
+            raise AreaError(f"LEF {paths['kit_lef']}: {' and '.join(parts)} differ in height")
+        twin = " + ".join(parts)
+        twin_size = Size(twin, sum(part.width for part in sizes), sizes[0].height)
+        twin_found = library_cell(kit, parts[-1], paths["kit"])
+        judged = False
+    elif twin is None:
         return Row(entry.name, size, None, None, worst(our_arcs, *loads_of(entry)), {})
-    twin_size = macro_size(kit_lef_text, twin, paths["kit_lef"])
-    twin_found = library_cell(kit, twin, paths["kit"])
+    else:
+        twin_size = macro_size(kit_lef_text, twin, paths["kit_lef"])
+        twin_found = library_cell(kit, twin, paths["kit"])
     twin_drive = {}
     if our_arcs:
         twin_arcs = arcs(twin_found, paths["kit"])
         if not twin_arcs:
             raise AreaError(f"Liberty {paths['kit']}: {twin} has no arc to compare with {entry.name}'s")
         twin_drive = worst(twin_arcs, *loads_of(entry))
-    return Row(entry.name, size, twin, twin_size, worst(our_arcs, *loads_of(entry)), twin_drive)
+    return Row(entry.name, size, twin, twin_size, worst(our_arcs, *loads_of(entry)), twin_drive, judged)
 
 
 def misses(row):
     """Each way in which a cell misses its kit cell's area or drive."""
     found = []
-    if row.twin is None:
+    if row.twin is None or not row.judged:
         return found
     if row.size.area > row.twin_size.area:
         found.append(f"{row.cell}: area {row.size.area} um2 is above {row.twin}'s {row.twin_size.area} um2")
@@ -357,6 +376,10 @@ def report(rows, sources, simulated=None):
              "A miss is an area above the kit cell's, or an output resistance in either drive table more than",
              f"{BOUND:.2f} times the kit cell's.",
              ""]
+    for cell, parts in COMBINED.items():
+        lines += [f"The kit has no single cell for {cell}. It stands beside {' and '.join(parts)}, which together",
+                  f"make its function: their areas added, and the drive of {parts[-1]}'s output. The specification",
+                  "sets no goal for it, so its figures are listed and never a miss.", ""]
 
     cell_width = max([len("cell")] + [len(row.cell) for row in rows])
     twin_width = max([len("kit cell")] + [len(row.twin or "none") for row in rows])

@@ -69,11 +69,51 @@ def network_widths(pull_down, pull_up):
 INVERTER = network_widths("A", "A")
 NAND2 = network_widths("A B", "A + B")
 NOR2 = network_widths("A + B", "A B")
+AOAI211 = network_widths("A (B + C D)", "A + B (C + D)")
 
 # One finger holds at most the template's widest device, and two fingers of a series device do
 # not fit four sites, so a device that the worst-path method makes wider is drawn one finger wide.
 FINGER_NMOS = default().wn_max
 FINGER_PMOS = default().wp_max
+
+
+def split(width, column, grid=None):
+    """(fingers, finger width) of a device of `width` nm on gate columns that hold `column` nm.
+
+    A device wider than the column is split into equal fingers, each rounded up to the grid.
+    """
+    grid = default().grid if grid is None else grid
+    for what, value in (("device width", width), ("column", column), ("grid", grid)):
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
+            raise ValueError(f"{what} must be a positive whole number of nm, not {value!r}")
+    count = -(-width // column)
+    return count, -(-width // (count * grid)) * grid
+
+
+def gate_columns(counts):
+    """Gate columns of a cell whose every column carries one input across both diffusions.
+
+    `counts` gives the fingers of each device, named N or P and then the input.
+    """
+    larger = {}
+    for name, count in counts.items():
+        if not isinstance(name, str) or len(name) < 2 or name[0] not in "NP":
+            raise ValueError(f"device {name!r} is not named N or P and then its input")
+        if isinstance(count, bool) or not isinstance(count, int) or count <= 0:
+            raise ValueError(f"device {name} has {count!r} fingers")
+        larger[name[1:]] = max(larger.get(name[1:], 0), count)
+    return sum(larger.values())
+
+
+def fingered(widths):
+    """Sizes of a cell drawn in fingers: the method's widths, each device's fingers and their width,
+    and the gate columns."""
+    splits = {name: split(width, FINGER_NMOS if name.startswith("N") else FINGER_PMOS)
+              for name, width in widths.items()}
+    counts = {name: count for name, (count, _) in splits.items()}
+    return {"method": dict(widths), "fingers": counts,
+            "finger": {name: finger for name, (_, finger) in splits.items()}, "columns": gate_columns(counts)}
+
 
 # The diode-connected device of a tie cell only sinks the leakage of the output device's gate,
 # so it is the narrowest Activ that holds a contact.
@@ -82,6 +122,8 @@ DIODE = 300
 # device widths in nm of one finger, fingers, and the width in sites
 # bijou_nand2_1: series NMOS 1480 by the method, drawn 770; PMOS 1365, drawn 1365
 # bijou_nor2_1: NMOS 740, drawn 740; series PMOS 2725 by the method, drawn 1430
+# bijou_aoai211_1: NMOS A, C, D 2220 by the method, each drawn as 3 fingers of 740, and B 1110 as
+#   2 of 555; PMOS A 1365 as 1 finger, and B, C, D 2725 as 2 of 1365; 12 sites
 SIZES = {
     "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
     "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
@@ -91,6 +133,7 @@ SIZES = {
     "bijou_nor2_1": {"wn": min(NOR2["NA"], FINGER_NMOS), "wp": min(NOR2["PA"], FINGER_PMOS), "sites": 4},
     "bijou_tiehi": {"wn": DIODE, "wp": INVERTER["PA"], "sites": 3},
     "bijou_tielo": {"wn": INVERTER["NA"], "wp": DIODE, "sites": 3},
+    "bijou_aoai211_1": {**fingered(AOAI211), "sites": 12},
 }
 
 
@@ -108,6 +151,26 @@ def buffer_devices(name):
         devices += [(f"MN{finger}", "X", "inner", "VSS", "VSS", NMOS, size["wn"]),
                     (f"MP{finger}", "X", "inner", "VDD", "VDD", PMOS, size["wp"])]
     return tuple(devices)
+
+
+def aoai211_devices(name):
+    """A from Y to `stack`, then B to VSS beside one C-D chain per C finger, each with its own
+    node; the PMOS A beside B from Y to `branch`, then C and D to VDD."""
+    size = SIZES[name]
+    count, width = size["fingers"], size["finger"]
+    if count["NC"] != count["ND"]:
+        raise ValueError(f"{name}: {count['NC']} C and {count['ND']} D fingers do not pair into chains")
+    devices = fingers("MNA", "Y", "A", "stack", "VSS", NMOS, width["NA"], count["NA"])
+    devices += fingers("MNB", "stack", "B", "VSS", "VSS", NMOS, width["NB"], count["NB"])
+    for index in range(count["NC"]):
+        devices += ((f"MNC{index}", "stack", "C", f"chain{index}", "VSS", NMOS, width["NC"]),
+                    (f"MND{index}", f"chain{index}", "D", "VSS", "VSS", NMOS, width["ND"]))
+    devices += fingers("MPA", "Y", "A", "VDD", "VDD", PMOS, width["PA"], count["PA"])
+    devices += fingers("MPB", "Y", "B", "branch", "VDD", PMOS, width["PB"], count["PB"])
+    devices += fingers("MPC", "branch", "C", "VDD", "VDD", PMOS, width["PC"], count["PC"])
+    devices += fingers("MPD", "branch", "D", "VDD", "VDD", PMOS, width["PD"], count["PD"])
+    return devices
+
 
 CELLS = [
     Cell("bijou_inv_1", "inv", {"drive": 1}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
@@ -132,6 +195,9 @@ CELLS = [
                   ("MP0", "stack", "A", "VDD", "VDD", PMOS, SIZES["bijou_nor2_1"]["wp"]),
                   ("MP1", "Y", "B", "stack", "VDD", PMOS, SIZES["bijou_nor2_1"]["wp"])),
          description="Two-input NOR"),
+    Cell("bijou_aoai211_1", "aoai211", {"drive": 1}, SIZES["bijou_aoai211_1"]["sites"],
+         inputs=("A", "B", "C", "D"), outputs=("Y",), logic={"Y": "!(A & (B | (C & D)))"},
+         devices=aoai211_devices("bijou_aoai211_1"), description="AND-OR-AND-invert, Y = !(A (B + C D))"),
     Cell("bijou_tiehi", "tie", {"level": 1}, 3, outputs=("HI",), logic={"HI": "1"},
          devices=(("MN", "hold", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tiehi"]["wn"]),
                   ("MP", "HI", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tiehi"]["wp"])),

@@ -153,7 +153,13 @@ def area_text(entry, sources):
     sites = f"{entry.sites} site" + ("s" if entry.sites != 1 else "")
     lines = [f"The cell is {sites} wide, {size.width} um by {size.height} um, so it takes {size.area} um2."]
     twin = area.twin_of(entry.name)
-    if twin is None:
+    if entry.name in area.COMBINED:
+        parts = area.COMBINED[entry.name]
+        kit_lef = area.read_lef(sources.kit_lef)
+        total = sum(area.macro_size(kit_lef, part, sources.kit_lef).area for part in parts)
+        lines.append(f"The kit has no single cell for this function. {' and '.join(parts)} make it together in "
+                     f"{total} um2, so {entry.name} has {size.area / total:.3f} times their area.")
+    elif twin is None:
         lines.append(f"Nearest kit cell: {area.NO_TWIN}.")
     else:
         twin_size = area.macro_size(area.read_lef(sources.kit_lef), twin, sources.kit_lef)

@@ -161,8 +161,8 @@ def at_load(table, row, load):
     except ValueError as problem:
         raise DriveError(str(problem)) from None
     upper = next(index for index, value in enumerate(LOADS_PF) if value >= load)
-    if upper == 0:
-        return table[row][0]
+    if LOADS_PF[upper] == load:
+        return table[row][upper]
     lower = upper - 1
     share = (load - LOADS_PF[lower]) / (LOADS_PF[upper] - LOADS_PF[lower])
     return table[row][lower] + share * (table[row][upper] - table[row][lower])

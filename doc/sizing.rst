@@ -143,6 +143,62 @@ Both cells still meet the drive of their kit twins at a smaller area, so the are
 equal drive. The shortfall against the reference inverter stays on signoff/pending. A cell of
 drive 2 would take two fingers per series device.
 
+bijou_aoai211_1
+---------------
+
+aoai211 is sized by the method in full, so no device is drawn narrower than the method asks. A
+device wider than a gate column holds is split into equal fingers, each rounded up to the 5 nm
+grid (``split()`` and ``fingered()`` in bijou/cells.py). A gate column carries one input across
+both diffusions, so the cell takes, over its inputs, the sum of each input's larger finger count.
+
+======  =================  =======  ================
+Device  Method width (um)  Fingers  Drawn finger (um)
+======  =================  =======  ================
+NMOS A  2.22               3        0.74
+NMOS B  1.11               2        0.555
+NMOS C  2.22               3        0.74
+NMOS D  2.22               3        0.74
+PMOS A  1.365              1        1.365
+PMOS B  2.725              2        1.365
+PMOS C  2.725              2        1.365
+PMOS D  2.725              2        1.365
+======  =================  =======  ================
+
+That is 3 + 2 + 3 + 3 = 11 gate columns. Contacted at every gap, eleven columns need 5.91 um of
+Activ and 14 sites. The node between each C and D of the pull-down joins only those two devices, so
+it is left as uncontacted diffusion between the two gates, and the pull-down is drawn as three C-D
+chains with a node each (chain0 to chain2 in the cell table, which LVS matches). No other node can
+go uncontacted, since each joins three or more devices, a rail or Y. That brings the NMOS Activ to
+5.31 um, which with the PMOS side margins fits 12 sites (5.76 um, 19.354 um2). One PMOS C is moved a
+contacted pitch left by a poly jog, because it is in parallel with its PMOS D neighbour and needs a
+contact between them where the NMOS has only a chain node. Eleven sites cannot hold the Activ.
+
+The method promises that the worst path of each network is as strong as the reference inverter and
+every other path is stronger. ``python3 -m bijou.benches.paths`` measures it on the extracted
+netlist at both corners. For each single conducting path it sets the inputs that turn on exactly
+that path, toggles the path's first input, and takes the output resistance as the drive benches do
+(reports/paths.txt). The hand ratio is the notes' model: the path's resistance over the reference
+device's is the sum of the reference width over each drawn width, 1.00 for every path here. The
+figures are from the run on 2026-12-20, in kohm.
+
+=========  ======  ====  ==============  ==============  ============  ============
+Network    Path    Edge  typ_1p20V_25C   ratio to        slow_1p08V    ratio to
+                                         bijou_inv_1     _125C         bijou_inv_1
+=========  ======  ====  ==============  ==============  ============  ============
+pull-down  A-B     fall  2.182           0.987           3.588         0.979
+pull-down  A-C-D   fall  2.014           0.911           3.297         0.899
+pull-up    A       rise  2.289           0.997           3.579         1.004
+pull-up    B-C     rise  2.380           1.036           3.733         1.047
+pull-up    B-D     rise  2.380           1.037           3.744         1.050
+=========  ======  ====  ==============  ==============  ============  ============
+
+Every path lies within 5% of the reference inverter on its edge, so none is a miss (a miss would
+be a path more than 10% weaker). The series pull-ups B-C and B-D come out 4 to 5% weaker than the
+model says, as expected of a stack, whose device nearer the output has its source away from the
+rail and so less gate drive and more body effect.
+tests/test_paths.py checks the path A-B against the hand calculation at the typical corner, within
+a band that a factor of 2 or a path measured on the wrong edge falls outside.
+
 Header switch
 -------------
 

@@ -1,10 +1,15 @@
 import json
 import os
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 import bijou.kit
+from bijou import ROOT
+from bijou.benches.drive import KIT_LOGIC
 from bijou.cells import CELLS
 from bijou.gds import write
 from bijou.template import Template
@@ -66,3 +71,19 @@ def fake_kit(tmp_path, kit_folder):
         return tmp_path / "pdk"
 
     return build
+
+
+@pytest.fixture(scope="session")
+def extracted():
+    """Our and the kit twins' extracted netlists in build/extracted, made with the Makefile's
+    commands when one is missing."""
+    folder = ROOT / "build" / "extracted"
+    kit = sorted(KIT_LOGIC)
+    names = [cell.name for cell in CELLS] + kit
+    if not all((folder / f"{name}.spice").is_file() for name in names):
+        if shutil.which("signoff") is None:
+            pytest.fail(f"signoff is not installed, so {folder} cannot be filled")
+        subprocess.run([sys.executable, "-m", "bijou.gds", "--out", "build/gds"], cwd=ROOT, check=True)
+        subprocess.run(["signoff", "extract", "signoff/bijou.toml"], cwd=ROOT, check=True)
+        subprocess.run(["signoff", "extract", "signoff/bijou.toml", *kit], cwd=ROOT, check=True)
+    return folder

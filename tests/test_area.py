@@ -286,3 +286,31 @@ def test_simulation_without_extracted_netlists_fails(tmp_path, kit_files):
     arguments = ["--kit", str(kit_files["kit"]), "--kit-lef", str(kit_files["kit_lef"]), "--out", str(out),
                  "--extracted", str(tmp_path / "missing"), "--work", str(tmp_path / "work"), "bijou_inv_1"]
     assert area.main(arguments) == 1 and not out.exists()
+
+
+def test_aoai211_stands_beside_two_kit_cells_and_is_never_missed(tmp_path, kit_files):
+    folder = tmp_path / "lef"
+    folder.mkdir()
+    shutil.copy(cell("bijou_aoai211_1").view("lef"), folder)
+    code, out = run(tmp_path, kit_files, lef=folder, cells=["bijou_aoai211_1"])
+    text = out.read_text()
+
+    # 18.144 um2 by hand: a21oi_1 and nand2b_1 are each 2.4 by 3.78 um
+    (line,) = [line for line in text.splitlines() if line.startswith("bijou_aoai211_1 ") and "->" not in line]
+    assert "sg13g2_a21oi_1 + sg13g2_nand2b_1" in line
+    assert " 18.144" in line
+    assert code == 0 and "Misses: none" in text
+
+    # drive from nand2b_1's output, whose arcs start at A_N and B
+    drive_lines = [line for line in text.splitlines() if line.startswith("bijou_aoai211_1 ") and "->" in line]
+    assert len(drive_lines) == 2
+    assert all(re.search(r"sg13g2_a21oi_1 \+ sg13g2_nand2b_1\s+(A_N|B)->Y", line) for line in drive_lines)
+
+
+def test_a_combined_twin_with_a_missing_kit_cell_fails(tmp_path, kit_files, monkeypatch):
+    monkeypatch.setitem(area.COMBINED, "bijou_aoai211_1", ("sg13g2_a21oi_1", "nokit_nand2b_1"))
+    folder = tmp_path / "lef"
+    folder.mkdir()
+    shutil.copy(cell("bijou_aoai211_1").view("lef"), folder)
+    code, _ = run(tmp_path, kit_files, lef=folder, cells=["bijou_aoai211_1"])
+    assert code == 1

@@ -1,6 +1,4 @@
 import shutil
-import subprocess
-import sys
 
 import pytest
 from liberty.parser import parse_liberty
@@ -13,20 +11,6 @@ from bijou.characterise.conditions import corner
 CASES = ROOT / "tests" / "cases"
 EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL = "typ_1p20V_25C"
-
-
-@pytest.fixture(scope="module")
-def extracted():
-    """Our and the kit's extracted netlists, made with the Makefile's commands when one is missing."""
-    ours = ["bijou_inv_1", "bijou_nand2_1"]
-    kit = ["sg13g2_inv_1", "sg13g2_nand2_1"]
-    if not all((EXTRACTED / f"{name}.spice").is_file() for name in ours + kit):
-        if shutil.which("signoff") is None:
-            pytest.fail(f"signoff is not installed, so {EXTRACTED} cannot be filled")
-        subprocess.run([sys.executable, "-m", "bijou.gds", "--out", "build/gds"], cwd=ROOT, check=True)
-        subprocess.run(["signoff", "extract", "signoff/bijou.toml"], cwd=ROOT, check=True)
-        subprocess.run(["signoff", "extract", "signoff/bijou.toml", *kit], cwd=ROOT, check=True)
-    return EXTRACTED
 
 
 def run(arguments, environment=None):

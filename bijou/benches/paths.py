@@ -1,0 +1,185 @@
+"""Output resistance of every single conducting path of a cell's networks, beside bijou_inv_1's."""
+
+import argparse
+import datetime
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from bijou import ROOT
+from bijou.benches import drive as bench
+from bijou.cells import SIZES, cell as table_entry
+from bijou.characterise import logic, spice
+from bijou.characterise.conditions import ConditionsError, corner as spec_corner, corners as spec_corners, loads_for
+from bijou.sizing import parse, paths
+
+REFERENCE = "bijou_inv_1"
+WORK = ROOT / "build" / "paths"
+REPORT = ROOT / "reports" / "paths.txt"
+
+# a path may be this much weaker than the reference inverter's matching device
+BOUND = 1.10
+
+# pull-down and pull-up networks, as bijou/sizing.py reads them
+NETWORKS = {
+    "bijou_aoai211_1": ("A (B + C D)", "A + B (C + D)"),
+}
+
+
+class PathError(Exception):
+    """A path cannot be set up or measured."""
+
+
+@dataclass(frozen=True)
+class Path_:
+    network: str       # pull-down or pull-up
+    inputs: tuple      # inputs of the devices on the path, output side first
+    side: tuple        # (pin, level) of every other input
+    edge: str          # the output edge that the path drives
+
+    @property
+    def toggled(self):
+        return self.inputs[0]
+
+    @property
+    def name(self):
+        return "-".join(self.inputs)
+
+
+def single_paths(inputs, pull_down, pull_up):
+    """Every conducting path of both networks, with the input levels that turn on exactly that path.
+
+    The path's own inputs are set to turn their devices on and every other input to turn its device
+    off. Another path always holds a device that this one lacks, so no other path conducts. The
+    first input of the path toggles, and the output edge of the path's network is measured.
+    """
+    found = []
+    for network, text, on, edge in (("pull-down", pull_down, 1, "fall"), ("pull-up", pull_up, 0, "rise")):
+        try:
+            tree = parse(text)
+        except ValueError as problem:
+            raise PathError(f"{network} network {text!r}: {problem}") from None
+        for path in paths(tree):
+            unknown = [name for name in path if name not in inputs]
+            if unknown:
+                raise PathError(f"{network} network {text!r} names {', '.join(unknown)}, which are not inputs")
+            side = tuple((pin, on if pin in path else 1 - on) for pin in inputs if pin != path[0])
+            found.append(Path_(network, tuple(path), side, edge))
+    return found
+
+
+def hand_ratio(name, path):
+    """The notes' resistance model: a path's resistance over the reference device's is the sum of
+    the reference width over each drawn width (the length is the same everywhere)."""
+    size, reference = SIZES[name], SIZES[REFERENCE]
+    kind, reference_width = ("N", reference["wn"]) if path.network == "pull-down" else ("P", reference["wp"])
+    total = 0.0
+    for pin in path.inputs:
+        device = f"{kind}{pin}"
+        if device not in size.get("fingers", {}):
+            raise PathError(f"{name} has no drawn width for device {device}")
+        total += reference_width / (size["fingers"][device] * size["finger"][device])
+    return total
+
+
+def measure(name, netlist, corner, folder, header=None):
+    """[(Path_, kohm)] for every single path of the cell."""
+    if name not in NETWORKS:
+        raise PathError(f"{name} has no networks in bijou/benches/paths.py")
+    entry = table_entry(name)
+    if len(entry.outputs) != 1:
+        raise PathError(f"{name} has {len(entry.outputs)} outputs, not one")
+    circuit = bench.ours(name, netlist)
+    loads = (loads_for(entry.drive)[bench.NEAR_LOAD], loads_for(entry.drive)[bench.FAR_LOAD])
+    results = []
+    for path in single_paths(entry.inputs, *NETWORKS[name]):
+        arc = logic.Arc(path.toggled, entry.outputs[0], "negative_unate", (path.side,))
+        try:
+            (_, values), = bench.simulate(circuit, [arc], corner, loads, Path(folder) / path.name, header)
+        except (spice.SpiceError, bench.BenchError) as problem:
+            raise PathError(f"{name} path {path.name}: {problem}") from None
+        if values[path.edge] <= 0:
+            raise PathError(f"{name} path {path.name}: {path.edge} resistance {values[path.edge]:g} kohm is not positive")
+        results.append((path, values[path.edge]))
+    return results
+
+
+def reference(netlist, corner, folder, header=None):
+    """{edge: kohm} of bijou_inv_1."""
+    circuit = bench.ours(REFERENCE, netlist)
+    loads = (loads_for(1)[bench.NEAR_LOAD], loads_for(1)[bench.FAR_LOAD])
+    try:
+        found = bench.simulate(circuit, bench.arcs_of(circuit), corner, loads, folder, header)
+        return {edge: figure.resistance for edge, figure in bench.worst(found, REFERENCE).items()}
+    except (spice.SpiceError, bench.BenchError) as problem:
+        raise PathError(f"{REFERENCE}: {problem}") from None
+
+
+def misses(name, corner_name, measured, inverter):
+    """Each path weaker than the reference inverter's device of the same network by more than the bound."""
+    found = []
+    for path, value in measured:
+        ratio = value / inverter[path.edge]
+        if ratio > BOUND:
+            found.append(f"{name} {path.network} path {path.name} at {corner_name}: {value:.3f} kohm is "
+                         f"{ratio:.3f} times {REFERENCE}'s {path.edge} {inverter[path.edge]:.3f} kohm, above {BOUND:.2f}")
+    return found
+
+
+def report(name, tables):
+    """tables: [(corner name, [(Path_, kohm)], {edge: kohm})]; returns (text, misses)."""
+    lines = [f"Generated by bijou/benches/paths.py (python3 -m bijou.benches.paths) on "
+             f"{datetime.date.today().isoformat()}; do not edit.", "",
+             f"Every single conducting path of {name}, with the inputs that turn on exactly that path and the",
+             "path's first input toggling. The output resistance is the slope of the 50% delay between the loads",
+             f"of index {bench.NEAR_LOAD} and {bench.FAR_LOAD} at the input slew of index {bench.SLEW}, as in the drive benches, "
+             f"beside {REFERENCE}'s on the same edge.",
+             "The hand ratio is the notes' resistance model: the sum over the path of the reference width over",
+             "the drawn width. A path more than 10% weaker than the reference is a miss.", ""]
+    found = []
+    for corner_name, measured, inverter in tables:
+        lines += [f"{corner_name}:", "",
+                  f"{'network':9}  {'path':6}  {'edge':4}  {'side state':18}  {'kohm':>6}  {REFERENCE + ' kohm':>16}"
+                  f"  {'ratio':>6}  {'hand':>6}"]
+        for path, value in measured:
+            side = " ".join(f"{pin}={level}" for pin, level in path.side)
+            lines.append(f"{path.network:9}  {path.name:6}  {path.edge:4}  {side:18}  {value:6.3f}  "
+                         f"{inverter[path.edge]:16.3f}  {value / inverter[path.edge]:6.3f}  {hand_ratio(name, path):6.3f}")
+        lines.append("")
+        found += misses(name, corner_name, measured, inverter)
+    lines += [f"Misses: {len(found)}" if found else "Misses: none", *[f"  {miss}" for miss in found], ""]
+    return "\n".join(lines), found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cell", nargs="?", default="bijou_aoai211_1")
+    parser.add_argument("--extracted", type=Path, default=bench.EXTRACTED)
+    parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
+    parser.add_argument("--work", type=Path, default=WORK)
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--out", type=Path, default=REPORT)
+    args = parser.parse_args(argv)
+    try:
+        spice.set_jobs(args.jobs)
+        corners = [spec_corner(name) for name in args.corner] if args.corner else spec_corners()
+        tables = []
+        for corner in corners:
+            folder = args.work / corner.name
+            measured = measure(args.cell, args.extracted / f"{args.cell}.spice", corner, folder)
+            inverter = reference(args.extracted / f"{REFERENCE}.spice", corner, folder / REFERENCE)
+            tables.append((corner.name, measured, inverter))
+        text, found = report(args.cell, tables)
+    except (PathError, bench.BenchError, ConditionsError, ValueError, KeyError) as problem:
+        print(f"paths: {problem}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(args.out)
+    for miss in found:
+        print(f"miss: {miss}")
+    return 2 if found else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

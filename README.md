@@ -18,15 +18,18 @@ extraction, abutment, LEF and logic against the transistors.
 | bijou_buf_2 | X = A, output of two fingers | 5 | 8.064 | sg13g2_buf_2 (9.072) |
 | bijou_nand2_1 | Y = !(A & B) | 4 | 6.4512 | sg13g2_nand2_1 (7.2576) |
 | bijou_nor2_1 | Y = !(A \| B) | 4 | 6.4512 | sg13g2_nor2_1 (7.2576) |
+| bijou_aoai211_1 | Y = !(A (B + C D)), sized by its worst paths | 12 | 19.3536 | sg13g2_a21oi_1 and sg13g2_nand2b_1 together (18.144) |
 | bijou_tiehi | HI = 1 | 3 | 4.8384 | sg13g2_tiehi (7.2576) |
 | bijou_tielo | LO = 0 | 3 | 4.8384 | sg13g2_tielo (7.2576) |
 | bijou_tap | NWell tie to VDD, substrate tie to VSS | 2 | 3.2256 | none, the kit's cells are tapped |
 | bijou_fill_1 | rails and wells | 1 | 1.6128 | sg13g2_fill_1 (1.8144) |
 | bijou_fill_2 | rails and wells | 2 | 3.2256 | sg13g2_fill_2 (3.6288) |
 
-The areas are the `signoff run` figures of the run on 2026-12-19 (signoff 1.6c). At equal drive
-every logic cell's output resistance is at most its kit twin's (reports/area.txt of the same
-day). Logic cells have no well ties, so every row needs bijou_tap at each end and every 83 sites
+The areas are the `signoff run` figures of the run on 2026-12-20 (signoff 1.6c). In the same run
+the drive_CELL benches, which simulate each cell beside its kit twin, found every rise and fall
+output resistance at 0.79 to 1.00 times the twin's (doc/characterisation.rst). bijou_aoai211_1 has
+no goal against the kit, and each of its conducting paths lies within 5% of bijou_inv_1
+(doc/sizing.rst). Logic cells have no well ties, so every row needs bijou_tap at each end and every 83 sites
 (doc/template.rst). Each cell has a datasheet with its layout beside its views in cells/FUNCTION/.
 
 ## Use
@@ -49,7 +52,10 @@ the cells at both corners (doc/characterisation.rst) and `make bench` records ho
 reports/characterisation.txt. `make drive` writes reports/drive.txt, where bijou_inv_1's output
 resistance and FO4 delay stand beside sg13g2_inv_1's, read from both typical Liberty files at the
 same slew and loads. `make area` writes reports/area.txt, each cell's area and drive beside its
-nearest kit cell, with a list of misses, and `make datasheets` writes one page per cell. To open the PCells in KLayout's GUI, start
+nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a list
+of misses. `make paths` writes reports/paths.txt, the output resistance of every single conducting
+path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one page per cell. To
+open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
 layout the sg13g2 technology; the library is called bijou.
 
@@ -62,7 +68,7 @@ layout the sg13g2 technology; the library is called bijou.
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the row template, sizing, characterisation and the design review |
 | benches/ | sign-off benches written as ngspice decks |
-| reports/ | short generated reports: characterisation time, drive against the kit |
+| reports/ | short generated reports: characterisation time, drive and area against the kit, the paths of bijou_aoai211_1 |
 | studies/ | short simulations behind design decisions |
 | tests/ | unit tests, their own inputs in tests/cases/ |
 
@@ -89,7 +95,7 @@ fails. It prints signoff/pending and the wall time of each step.
 ## State
 
 `signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty,
-arcs and faults pass for the ten cells, and every other failure is on signoff/pending with its
-reason. The pending
-list also names every cell, bench, spec row and fault of the plan that is not built yet, and no
-release is cut while it holds a row.
+arcs and faults pass for the eleven cells, the drive rows of the five cells with a kit twin are met,
+and every other failure is on signoff/pending with its reason. The pending list also names every
+cell, bench, spec row and fault of the plan that is not built yet, and no release is cut while it
+holds a row.
