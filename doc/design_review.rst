@@ -3,7 +3,8 @@ Design review
 
 Two design reviews of the plan came before any cell was drawn. The first worked ordinary
 operation, limits and mode changes, and the budgets, and reported ten faults, each shown with a
-failing case. The second, made by reading the plan and the specification, added cases 11 to 13. Every case is
+failing case. The second, made by reading the plan and the specification, added cases 11 to 13,
+and a third, on the header and the always-on column, cases 14 to 17. Every case is
 kept here with its fix and the test or run that covers it. Where the covering part is not built
 yet, the row names the build step of the plan that brings it, and signoff/pending holds the item.
 
@@ -124,3 +125,46 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        `signoff run signoff/bijou.toml --only spec` on 2026-12-20, ratios 0.79 to 1.00);
        tests/test_drive_bench.py; reports/area.txt prints the simulated and the Liberty ratios
        side by side. The rows of mux2_1 and xor2_1 come with their cells.
+   * - 14
+     - A header of 11.2 um has 263 ohm at ss, past the 250 ohm row.
+     - high
+     - bijou_hdrsw_8 is at least 14 um of PMOS.
+     - hdrsw_8_on_ohm at both corners (build step 7).
+   * - 15
+     - Compensating aoai211 for an 11.2 um header takes its penalty to 10.4% at tt, because the
+       cell on VDD gets faster too.
+     - high
+     - A 14 um header, small k, and a sweep of the penalty over k in doc/header.rst.
+     - aoai211_1_header_penalty_pct and the k sweep (build step 7).
+   * - 16
+     - The compensated aoai211 pull-up, split equally, needs twelve gate columns.
+     - medium
+     - The sizing may split a series path unequally at the same path resistance.
+     - The path table of doc/sizing.rst and the cell's column count (build step 7). Without the
+       header today the cell takes 11 columns (tests/test_aoai211.py).
+   * - 17
+     - A header well lowered to the cell sides meets bijou_inv_1's NMOS (NW.d) and bijou_tap's
+       substrate tie (NW.f) when abutted.
+     - medium
+     - The header's well edge stays at 1.35 um near its sides.
+     - abutment in `signoff run` (build step 7).
+
+Found in the work
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 30 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With every PMOS at 1.365 um in place of 1.40, the drain contact column of bijou_inv_1,
+       nand2_1, buf_2 and tiehi, centred in its diffusion, ended 165 nm below the VDD rail, under
+       M1.b's 180 nm.
+     - high
+     - A column of a net other than the rails is cut back from a rail where its Metal1 would come
+       within M1.b (Drawing.inner_column).
+     - drc and abutment in `signoff run` on 2026-12-20, after the fix; before it, the same checks
+       failed M1.b at y = 3.127 um in those four cells.
