@@ -10,9 +10,9 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all library gds views extract liberty refresh bench kit-reference drive area datasheets signoff test clean
+.PHONY: all library gds views extract liberty refresh bench kit-reference drive area paths datasheets platform block signoff test clean
 
-all: library liberty signoff
+all: library liberty kit-reference signoff
 
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)
@@ -71,9 +71,34 @@ paths: extract
 datasheets: gds
 	$(PYTHON) -m bijou.datasheet
 
-# signs off what was last built; `make` builds first
+# OpenROAD-flow-scripts platform from our views, in build/platform/bijou
+platform: gds
+	$(PYTHON) -m bijou.platform --out build/platform/bijou
+
+# The matcher from RTL to GDS, each time from scratch, then its track check and report. The flow
+# runs with the machine's own python3, which has the PyYAML that the flow's scripts import.
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/matcher/base
+BLOCK_REPORT ?= reports/block.txt
+FLOW_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
+
+block: platform
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(BLOCK_WORK)
+	mkdir -p $(BLOCK_WORK)
+	start=$$(date +%s) && \
+	PATH="$(FLOW_PATH)" TMPDIR=/tmp $(MAKE) -f $(FLOW_HOME)/Makefile \
+		DESIGN_CONFIG=$(CURDIR)/blocks/matcher/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+		NUM_CORES=$(JOBS) finish && \
+	printf 'seconds %s\ncores %s\ndate %s\n' $$(( $$(date +%s) - start )) $(JOBS) $$(date +%F) \
+		> $(BLOCK_WORK)/flow_time.txt
+	$(PYTHON) -m bijou.tracks $(BLOCK_RESULTS)/6_final.odb
+	$(PYTHON) -m bijou.block --work $(BLOCK_WORK) --out $(BLOCK_REPORT)
+
+# signs off what was last built, the library and the characteriser on the kit's cells; `make` builds first
 signoff: $(INSTALLED)
 	signoff run $(CONFIG)
+	signoff run signoff/kit_reference.toml
 
 test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests

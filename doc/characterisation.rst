@@ -79,6 +79,46 @@ files instead, as the first drive table of reports/area.txt does, our cells woul
 better, because the kit's published tables are that much slower than its own cells in ngspice
 (the table's last column, ``make area`` on 2026-12-20). The signed-off ratio is the simulated one.
 
+The kit's cells as a reference
+------------------------------
+
+To measure the characteriser itself we run it on the kit's own cells and compare the result with
+the kit's published tables. ``make kit-reference`` extracts sg13g2_inv_1, inv_4, buf_2, nand2_1 and
+nor2_1 from the kit's layouts with ``signoff extract signoff/kit_reference.toml``, with capacitance
+only as for our own cells, and characterises them with ``python3 -m bijou.characterise --cells
+kit`` into build/kit_reference/. The thresholds, input ramp, decks and runner are our library's.
+The pins, functions, arcs and load axes are checked against the kit's Liberty before any run, and
+the areas come from the kit's LEF. ``signoff run signoff/kit_reference.toml`` then takes the median
+error of every delay and transition entry against the kit's table of the same corner, which must
+stay within 10%.
+
+Two settings differ from our own library. Near the lightest load the kit's grid is too coarse: a
+table read halfway between two of its points is up to 17% from ngspice (sg13g2_inv_4, slow corner,
+cell_rise), where the arcs check, which simulates one point between the grid points for a
+configuration of kind models, allows 5%. The kit cells therefore get one more slew (0.0576 ns) and
+three more loads in the first step of the load axis, at 1/12, 1/4 and 1/2 of it, an 8 x 10 grid
+that still holds every point of the kit's. The window after each edge is also 50 ns/pF in place of
+25, because at the slow corner the kit's sg13g2_nor2_1, with its two 1.12 um PMOS in series, is
+still 2% from VDD at the end of the shorter window at 0.3 pF.
+
+The figures below are from ``make kit-reference`` and ``signoff run signoff/kit_reference.toml`` on
+2026-12-20, which passed logic, liberty, arcs and reference. The median over the kit's own points
+and its sign were worked out from models/reference.CORNER.csv of the same run.
+
+=================  =======  ===========  ==================  ==================  ==============
+Corner             Entries  Median, all  Median, kit points  Signed, kit points  Furthest cell
+=================  =======  ===========  ==================  ==================  ==============
+typ_1p20V_25C      2240     4.46%        3.62%               -2.8%               inv_4, 6.93%
+slow_1p08V_125C    2240     3.62%        2.88%               -2.3%               inv_4, 5.34%
+=================  =======  ===========  ==================  ==================  ==============
+
+At the added points the kit's value is itself interpolated, so the median over all entries carries
+the kit grid's own interpolation error too. Our delays are about 3% faster than the kit's at the
+median, most at middle slews (about 5% at 0.64 ns), which agrees with the drive comparison above,
+where the kit's published tables are slower than its own cells in ngspice. No cause of that bias
+was found in our characteriser. The run took 3 min 5 s on 8 jobs, 181 s of it in 24 ngspice runs,
+and the sign-off 6 s.
+
 Budget
 ------
 

@@ -13,7 +13,7 @@ import klayout.db as db
 from bijou import ROOT
 from bijou.cells import CELLS
 from bijou.characterise import cells as characterisation
-from bijou.characterise import conditions, liberty, spice
+from bijou.characterise import conditions, kit_cells, liberty, spice
 from bijou.gds import read_cell
 from bijou.template import default
 
@@ -34,31 +34,45 @@ def main(argv=None):
     parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("--work", type=Path, default=ROOT / "build" / "characterise")
-    parser.add_argument("--out", type=Path, default=ROOT / "lib")
+    parser.add_argument("--out", type=Path, help="Liberty folder (default: lib, or build/kit_reference with --cells kit)")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once, one thread each")
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
     parser.add_argument("--report", type=Path, help="append the run count and wall time to this file")
+    parser.add_argument("--cells", choices=("bijou", "kit"), default="bijou",
+                        help="our library, or the kit's twins of its cells for the reference check")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs is a count of one or more")
 
+    kit = args.cells == "kit"
+    if kit:
+        table, limits, prefix, out = kit_cells.KIT_CELLS, kit_cells.LIMITS, kit_cells.PREFIX, kit_cells.OUT
+        options = kit_cells.options
+    else:
+        table, limits, prefix, out = CELLS, conditions.LIMITS, "bijou", ROOT / "lib"
+        options = lambda cell: {}
+    out = args.out or out
+
     start = time.monotonic()
     try:
-        corners = [conditions.corner(name) for name in args.corner] if args.corner else conditions.corners()
-        work = [(cell, corner) for corner in corners for cell in CELLS if cell.outputs]
+        corners = [conditions.corner(name, limits) for name in args.corner] if args.corner else conditions.corners(limits)
+        if kit:
+            kit_cells.check(table, corners, args.netlists)
+        work = [(cell, corner) for corner in corners for cell in table if cell.outputs]
         spice.set_jobs(args.jobs)
         with ThreadPoolExecutor(max_workers=max(1, len(work))) as pool:
             futures = {(cell.name, corner.name): pool.submit(
                 characterisation.characterise, cell, args.netlists / f"{cell.name}.spice", corner,
-                args.work / corner.name / cell.name) for cell, corner in work}
+                args.work / corner.name / cell.name, **options(cell)) for cell, corner in work}
             results = {key: future.result() for key, future in futures.items()}
-        args.out.mkdir(parents=True, exist_ok=True)
+        out.mkdir(parents=True, exist_ok=True)
         for corner in corners:
-            entries = [(cell, area(cell, args.gds), results.get((cell.name, corner.name))) for cell in CELLS]
-            path = args.out / f"bijou_{corner.name}.lib"
-            path.write_text(liberty.library(f"bijou_{corner.name}", corner, entries))
+            entries = [(cell, kit_cells.area(cell) if kit else area(cell, args.gds), results.get((cell.name, corner.name)))
+                       for cell in table]
+            path = out / f"{prefix}_{corner.name}.lib"
+            path.write_text(liberty.library(f"{prefix}_{corner.name}", corner, entries))
             print(path)
-    except (spice.SpiceError, conditions.ConditionsError, ValueError) as problem:
+    except (spice.SpiceError, conditions.ConditionsError, kit_cells.KitCellError, ValueError) as problem:
         print(f"characterise: {problem}", file=sys.stderr)
         return 1
 

@@ -34,11 +34,12 @@ class Result:
     leakage: list = field(default_factory=list)           # (state, pW)
     runs: int = 0
     loads: tuple = LOADS_PF
+    slews: tuple = SLEWS_NS
 
 
-def tables_of(points, arc, vdd, loads=LOADS_PF):
+def tables_of(points, arc, vdd, loads=LOADS_PF, slews=SLEWS_NS):
     """Delay, transition and energy tables of one side state, from the parsed points."""
-    rows, columns = range(len(SLEWS_NS)), range(len(loads))
+    rows, columns = range(len(slews)), range(len(loads))
 
     def table(index, scale=1.0, less=None):
         return [[points[row, column][index] * scale - (less(column) if less else 0) for column in columns] for row in rows]
@@ -64,17 +65,19 @@ def input_capacitance(points, vdd):
     return -values[4] / vdd * FARADS_TO_PF, values[5] / vdd * FARADS_TO_PF
 
 
-def characterise_arc(cell, netlist, corner, arc, folder, loads=LOADS_PF):
+def characterise_arc(cell, netlist, corner, arc, folder, loads=LOADS_PF, settle_ns_per_pf=spice.SETTLE_NS_PER_PF,
+                     slews=SLEWS_NS):
     """Worst over the arc's side states, each simulated in its own run; returns (Timing, capacitance, runs)."""
 
     def side_run(index, side):
         name = f"{arc.input}_{arc.output}_{index}"
-        output = spice.run(spice.arc_deck(cell.name, netlist, corner, arc, side, loads), Path(folder) / name, name)
-        return spice.parse_points(output, corner.vdd, f"{cell.name} {name} at {corner.name}")
+        deck = spice.arc_deck(cell.name, netlist, corner, arc, side, loads, slews, settle_ns_per_pf=settle_ns_per_pf)
+        output = spice.run(deck, Path(folder) / name, name)
+        return spice.parse_points(output, corner.vdd, f"{cell.name} {name} at {corner.name}", slews, loads)
 
     with ThreadPoolExecutor(max_workers=len(arc.sides)) as pool:
         every = list(pool.map(side_run, range(len(arc.sides)), arc.sides))
-    per_side = [tables_of(points, arc, corner.vdd, loads) for points in every]
+    per_side = [tables_of(points, arc, corner.vdd, loads, slews) for points in every]
     capacitances = [input_capacitance(points, corner.vdd) for points in every]
     worst = {key: logic.worst([tables[key] for tables in per_side]) for key in per_side[0]}
     rise = max(value[0] for value in capacitances)
@@ -82,14 +85,15 @@ def characterise_arc(cell, netlist, corner, arc, folder, loads=LOADS_PF):
     return Timing(arc, **worst), (rise, fall), len(arc.sides)
 
 
-def characterise(cell, netlist, corner, folder):
-    """The cell's arcs, capacitances and leakage at one corner."""
-    result = Result(cell.name, corner, loads=loads_for(cell.drive))
+def characterise(cell, netlist, corner, folder, settle_ns_per_pf=spice.SETTLE_NS_PER_PF, loads=None, slews=SLEWS_NS):
+    """The cell's arcs, capacitances and leakage at one corner, by default on its drive's load axis."""
+    result = Result(cell.name, corner, loads=tuple(loads or loads_for(cell.drive)), slews=tuple(slews))
     if not Path(netlist).is_file():
         raise spice.SpiceError(f"netlist {netlist} is missing")
     arcs = logic.arcs(cell.inputs, cell.outputs, cell.logic)
     with ThreadPoolExecutor(max_workers=max(1, len(arcs))) as pool:
-        done = list(pool.map(lambda arc: characterise_arc(cell, netlist, corner, arc, folder, result.loads), arcs))
+        done = list(pool.map(lambda arc: characterise_arc(cell, netlist, corner, arc, folder, result.loads,
+                                                          settle_ns_per_pf, result.slews), arcs))
     for timing, capacitance, runs in done:
         arc = timing.arc
         result.timings.append(timing)

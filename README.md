@@ -87,10 +87,16 @@ Liberty is written as plain text by our own small writer (bijou/characterise/lib
 its header, tables and first line are laid out as we state them. liberty-parser, the package that
 the issue names, is the project's Liberty reader.
 
+`make` also characterises the kit twins of our cells with our own characteriser (`make
+kit-reference`), and `make signoff` runs `signoff run signoff/kit_reference.toml` after the
+library's configuration. That second configuration holds the median error of our tables against
+the kit's own at each corner to the sign-off's limit of 10%, so the difference between our
+characterisation and the kit's is on record (doc/characterisation.rst).
+
 CI (`.ci/run`) checks that the machine's tools and kit are there, then runs the commands above:
-`make test`, then the steps of `make` one by one (`make library`, `make liberty`, `make signoff`),
-so that `signoff run signoff/bijou.toml` runs whole on what was just built and CI fails when it
-fails. It prints signoff/pending and the wall time of each step.
+`make test`, then the steps of `make` one by one (`make library`, `make liberty`, `make
+kit-reference`, `make signoff`), so that both configurations run whole on what was just built and
+CI fails when either fails. It prints signoff/pending and the wall time of each step.
 
 ## State
 
