@@ -71,6 +71,12 @@ paths: extract
 datasheets: gds
 	$(PYTHON) -m bijou.datasheet
 
+# exits 2 when Activ of the routed block lies beyond the kit's LU.a or LU.b from its nearest tie
+.PHONY: latchup
+LATCHUP_GDS := build/block/results/ihp-sg13g2/matcher/base/6_final.gds
+latchup: $(INSTALLED)
+	$(PYTHON) -m bijou.latchup $(LATCHUP_GDS) --check
+
 # OpenROAD-flow-scripts platform from our views, in build/platform/bijou
 platform: gds
 	$(PYTHON) -m bijou.platform --out build/platform/bijou

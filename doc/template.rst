@@ -100,8 +100,25 @@ substrate tie), so
 with each square root rounded down to the grid, which is 84 sites. The template keeps one site of
 margin and gives a pitch of 83 sites (39.84 um), with a tap column at each row end.
 ``Template(tap_pitch_sites=85)`` is refused.
-The kit's LU.b flags only a whole N+ polygon beyond the limit, so the routed block is also checked
-by our own latch-up script (step 5 of the plan).
+The kit's LU.b flags only a whole N+ polygon beyond the limit, so a pitch one site too long can
+still pass its deck. We therefore measure the routed block with our own script, ``python3 -m
+bijou.latchup GDS`` (``make latchup``). As in the kit, P+ Activ is Activ inside pSD and N+ Activ is
+Activ outside pSD and nSD.block. A tie is Activ of the well's own doping that a contact reaches and
+no gate touches, so a source or drain never counts, while an abutted tie beside one does. Each
+NWell is measured only against the ties inside it, because a tie in the next pair of rows across
+the VSS rail does not tie it, and any substrate tie serves the substrate. The script grows the ties
+by a circle (a 512-sided polygon inside it) until they cover every portion of the Activ, and prints
+the least radius as nwell_um and pwell_um, with latchup_um the greater. A figure lies at most 3 nm
+above the exact distance and 1 nm below it.
+
+In one row with a single tap, an inverter 38 fill sites from the tap gives 19.609 um and one 39
+sites away gives 20.089 um. With taps 83, 84 and 85 sites apart and inverters between, the
+figures are 19.684, 19.924 and 20.164 um against 19.683, 19.923 and 20.163 um by hand, so the
+template's pitch holds to the site. The routed matcher gives 9.732 um. These figures are from
+tests/test_latchup.py and ``make latchup`` on 2026-12-20. The sign-off cannot run the script as a
+bench, because it runs a command bench only against one library cell's netlist, so its two rows
+stand on signoff/pending with a 'tool:' reason and ``make latchup``, which exits 2 past LU.a or
+LU.b, runs in CI after the block flow.
 
 Wells of a tapless cell
 -----------------------
