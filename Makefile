@@ -12,7 +12,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all library gds views extract liberty refresh bench kit-reference drive area paths datasheets platform block signoff test clean
 
-all: library liberty kit-reference signoff
+all: library liberty kit-reference block latchup signoff
 
 $(INSTALLED): pyproject.toml
 	python3 -m venv $(VENV)

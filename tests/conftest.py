@@ -87,3 +87,12 @@ def extracted():
         subprocess.run(["signoff", "extract", "signoff/bijou.toml"], cwd=ROOT, check=True)
         subprocess.run(["signoff", "extract", "signoff/bijou.toml", *kit], cwd=ROOT, check=True)
     return folder
+
+
+@pytest.fixture(scope="session")
+def routed_block():
+    """The results folder of the routed matcher, made with make block when it is missing."""
+    folder = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "matcher" / "base"
+    if not (folder / "6_final.odb").is_file():
+        subprocess.run(["make", "block", "BLOCK_REPORT=build/block/report.txt"], cwd=ROOT, check=True)
+    return folder

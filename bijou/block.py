@@ -1,0 +1,225 @@
+"""Writes reports/block.txt for the routed matcher: cells, utilisation, tap gaps, worst paths, flow time."""
+
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from collections import Counter
+from pathlib import Path
+
+from bijou import ROOT
+from bijou.database import DatabaseError, read
+from bijou.template import TAP_SITES, default
+
+WORK = ROOT / "build" / "block"
+RESULTS = "results/ihp-sg13g2/matcher/base"
+REPORT = ROOT / "reports" / "block.txt"
+TAP = "bijou_tap"
+FILL_TYPE = "CORE_SPACER"
+CORNERS = {"typ_1p20V_25C": ROOT / "lib" / "bijou_typ_1p20V_25C.lib",
+           "slow_1p08V_125C": ROOT / "lib" / "bijou_slow_1p08V_125C.lib"}
+
+
+class BlockError(Exception):
+    """A figure of the block cannot be measured, or the block breaks the tap pitch."""
+
+
+def cell_areas(content):
+    """{cell: (count, area in um2)} over every instance."""
+    dbu = content["dbu"]
+    counts = Counter()
+    areas = Counter()
+    for instance in content["instances"]:
+        counts[instance["master"]] += 1
+        areas[instance["master"]] += instance["width"] * instance["height"] / dbu / dbu
+    if not counts:
+        raise BlockError(f"{content['design']} has no instances")
+    return {name: (counts[name], areas[name]) for name in sorted(counts)}
+
+
+def utilisation(content):
+    """Cells and taps over the core, in percent; fill is left out."""
+    dbu = content["dbu"]
+    x1, y1, x2, y2 = content["core"]
+    core = (x2 - x1) * (y2 - y1) / dbu / dbu
+    if core <= 0:
+        raise BlockError(f"{content['design']} has an empty core")
+    used = sum(instance["width"] * instance["height"] for instance in content["instances"]
+               if instance["type"] != FILL_TYPE) / dbu / dbu
+    return 100 * used / core
+
+
+def tap_gaps(content, tap=TAP, tap_sites=TAP_SITES):
+    """Largest step in sites from one tap's left edge to the next one's in the same row, and its row.
+
+    Every row must start and end with a tap, as the platform's tapcell script places them.
+    """
+    rows = content["rows"]
+    if not rows:
+        raise BlockError(f"{content['design']} has no rows")
+    taps = [instance for instance in content["instances"] if instance["master"] == tap]
+    largest = None
+    for row in rows:
+        width = row["site_width"]
+        if width <= 0:
+            raise BlockError(f"row {row['name']} has a site of width {width}")
+        places = []
+        for instance in taps:
+            if instance["y"] != row["y"] or not row["x"] <= instance["x"] < row["x"] + row["sites"] * width:
+                continue
+            offset = instance["x"] - row["x"]
+            if offset % width:
+                raise BlockError(f"tap {instance['name']} is off the sites of row {row['name']}")
+            places.append(offset // width)
+        places.sort()
+        if not places or places[0] != 0:
+            raise BlockError(f"row {row['name']} does not start with a tap")
+        if places[-1] + tap_sites != row["sites"]:
+            raise BlockError(f"row {row['name']} does not end with a tap")
+        for left, right in zip(places, places[1:]):
+            if largest is None or right - left > largest[0]:
+                largest = (right - left, row["name"])
+    if largest is None:
+        raise BlockError(f"{content['design']} has no row with two taps")
+    return largest
+
+
+def check_tap_gap(gap, pitch_sites):
+    if gap > pitch_sites:
+        raise BlockError(f"a tap gap of {gap} sites is beyond the template's tap pitch of {pitch_sites} sites")
+
+
+STA_SCRIPT = """\
+define_corners {corners}
+{libraries}
+read_verilog {netlist}
+link_design {design}
+read_sdc {sdc}
+if {{ [catch {{ read_spef {spef} }} problem] }} {{
+  puts "failed: $problem"
+  exit 1
+}}
+foreach corner {{{corners}}} {{
+  set end [lindex [find_timing_paths -corner $corner -path_delay max -group_path_count 1] 0]
+  set points [get_property $end points]
+  set launched [get_property [lindex $points 0] arrival]
+  set arrival [get_property [lindex $points end] arrival]
+  puts "worst $corner [get_full_name [get_property $end startpoint]] [get_full_name [get_property $end endpoint]] $launched $arrival [get_property $end slack]"
+}}
+"""
+
+
+def parse_worst(text, corners):
+    """{corner: (start, end, delay ns, slack ns)} from the STA script's worst lines."""
+    paths = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "worst":
+            continue
+        if len(fields) != 7:
+            raise BlockError(f"STA printed a worst path that cannot be read: {line}")
+        try:
+            paths[fields[1]] = (fields[2], fields[3], float(fields[5]) - float(fields[4]), float(fields[6]))
+        except ValueError:
+            raise BlockError(f"STA printed a worst path that cannot be read: {line}") from None
+    missing = [corner for corner in corners if corner not in paths]
+    if missing:
+        raise BlockError(f"STA gave no worst path at {', '.join(missing)}")
+    return paths
+
+
+def worst_paths(results, design="matcher", corners=None):
+    corners = corners or CORNERS
+    sta = shutil.which("sta")
+    if sta is None:
+        raise BlockError("sta is not installed")
+    files = {name: Path(results).resolve() / f"6_final.{name}" for name in ("v", "sdc", "spef")}
+    files.update({f"lib {corner}": Path(path).resolve() for corner, path in corners.items()})
+    missing = [str(path) for path in files.values() if not path.is_file()]
+    if missing:
+        raise BlockError(f"missing for STA: {', '.join(missing)}")
+    libraries = "\n".join(f"read_liberty -corner {corner} {files[f'lib {corner}']}" for corner in corners)
+    script = STA_SCRIPT.format(corners=" ".join(corners), libraries=libraries, design=design,
+                               netlist=files["v"], sdc=files["sdc"], spef=files["spef"])
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "worst.tcl"
+        path.write_text(script)
+        result = subprocess.run([sta, "-no_splash", "-exit", str(path)], capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0:
+        raise BlockError(f"STA failed: {(result.stdout + result.stderr).strip().splitlines()[-1:]}")
+    return parse_worst(result.stdout, corners)
+
+
+def read_flow_time(path):
+    """{'seconds', 'cores', 'date'} of the flow run, as make block records them."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"flow time {path} is missing")
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"(seconds|cores|date) (\S+)", line.strip())
+        if match:
+            values[match.group(1)] = match.group(2)
+    if set(values) != {"seconds", "cores", "date"}:
+        raise BlockError(f"flow time {path} lacks seconds, cores or date")
+    if not values["seconds"].isdigit() or not values["cores"].isdigit():
+        raise BlockError(f"flow time {path} cannot be read")
+    if not re.fullmatch(r"\d{4}-\d{2}-\d{2}", values["date"]):
+        raise BlockError(f"flow time {path} has no date")
+    return {"seconds": int(values["seconds"]), "cores": int(values["cores"]), "date": values["date"]}
+
+
+def report(work=WORK, template=None):
+    template = template or default()
+    work = Path(work)
+    results = work / RESULTS
+    content = read(results / "6_final.odb")
+    areas = cell_areas(content)
+    used = utilisation(content)
+    gap, gap_row = tap_gaps(content)
+    check_tap_gap(gap, template.tap_pitch_sites)
+    paths = worst_paths(results, content["design"])
+    flow = read_flow_time(work / "flow_time.txt")
+
+    dbu = content["dbu"]
+    x1, y1, x2, y2 = content["core"]
+    die = content["die"]
+    lines = [f"Generated by bijou/block.py from the make block run of {flow['date']}; do not edit.", "",
+             f"die {(die[2] - die[0]) / dbu:g} x {(die[3] - die[1]) / dbu:g} um, "
+             f"core {(x2 - x1) / dbu:g} x {(y2 - y1) / dbu:g} um in {len(content['rows'])} rows", "",
+             f"{'cell':<18}{'count':>6}{'area (um2)':>12}"]
+    for name, (count, area) in areas.items():
+        lines.append(f"{name:<18}{count:>6}{area:>12.2f}")
+    lines.append(f"{'all':<18}{sum(count for count, _ in areas.values()):>6}"
+                 f"{sum(area for _, area in areas.values()):>12.2f}")
+    lines += ["", f"core utilisation, cells and taps without fill: {used:.1f}%",
+              f"largest tap gap, left edge to left edge: {gap} sites ({gap_row}), "
+              f"template tap pitch {template.tap_pitch_sites} sites", "",
+              "worst path by OpenSTA with lib/ and the flow's SPEF and SDC",
+              f"{'corner':<18}{'from':<16}{'to':<8}{'delay (ns)':>11}{'slack (ns)':>12}"]
+    for corner, (start, end, delay, slack) in paths.items():
+        lines.append(f"{corner:<18}{start:<16}{end:<8}{delay:>11.3f}{slack:>12.3f}")
+    lines += ["", f"flow wall time: {flow['seconds']} s on {flow['cores']} cores (make block, {flow['date']})"]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, default=WORK, help="the flow's WORK_HOME")
+    parser.add_argument("--out", type=Path, default=REPORT)
+    args = parser.parse_args(argv)
+    try:
+        text = report(args.work)
+    except (BlockError, DatabaseError) as problem:
+        print(f"block: {problem}", file=sys.stderr)
+        return 1
+    args.out.parent.mkdir(parents=True, exist_ok=True)
+    args.out.write_text(text)
+    print(text, end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+// The wake-up matcher raises match while the received code equals the reference word. Each code
+// bit is compared with its reference bit by an XNOR, built from a NAND and an OR-AND-invert, and
+// a small tree ANDs the eight equal bits and drives match through a strong inverter. Until the
+// flip-flop exists, the reference comes in on ports and the compare is purely combinational.
+module matcher (
+    input  [7:0] code,
+    input  [7:0] reference,
+    output       match
+);
+    wire       high;
+    wire       low;
+    wire [7:0] both;
+    wire [7:0] equal;
+    wire       lower_three_low;
+    wire       middle_three_low;
+    wire       upper_two_low;
+    wire       lower_six;
+    wire       upper_two;
+    wire       match_low;
+
+    // constants for the two cells that stand in for gates the library lacks
+    bijou_tiehi tie_high (.HI(high));
+    bijou_tielo tie_low (.LO(low));
+
+    // equal = !(!(c r) (c + r)), an OR-AND-invert with D held high; written out bit by bit,
+    // as OpenSTA reads no generate loop
+    bijou_nand2_1 nand_pair_0 (.A(code[0]), .B(reference[0]), .Y(both[0]));
+    bijou_aoai211_1 xnor_pair_0 (.A(both[0]), .B(code[0]), .C(reference[0]), .D(high), .Y(equal[0]));
+    bijou_nand2_1 nand_pair_1 (.A(code[1]), .B(reference[1]), .Y(both[1]));
+    bijou_aoai211_1 xnor_pair_1 (.A(both[1]), .B(code[1]), .C(reference[1]), .D(high), .Y(equal[1]));
+    bijou_nand2_1 nand_pair_2 (.A(code[2]), .B(reference[2]), .Y(both[2]));
+    bijou_aoai211_1 xnor_pair_2 (.A(both[2]), .B(code[2]), .C(reference[2]), .D(high), .Y(equal[2]));
+    bijou_nand2_1 nand_pair_3 (.A(code[3]), .B(reference[3]), .Y(both[3]));
+    bijou_aoai211_1 xnor_pair_3 (.A(both[3]), .B(code[3]), .C(reference[3]), .D(high), .Y(equal[3]));
+    bijou_nand2_1 nand_pair_4 (.A(code[4]), .B(reference[4]), .Y(both[4]));
+    bijou_aoai211_1 xnor_pair_4 (.A(both[4]), .B(code[4]), .C(reference[4]), .D(high), .Y(equal[4]));
+    bijou_nand2_1 nand_pair_5 (.A(code[5]), .B(reference[5]), .Y(both[5]));
+    bijou_aoai211_1 xnor_pair_5 (.A(both[5]), .B(code[5]), .C(reference[5]), .D(high), .Y(equal[5]));
+    bijou_nand2_1 nand_pair_6 (.A(code[6]), .B(reference[6]), .Y(both[6]));
+    bijou_aoai211_1 xnor_pair_6 (.A(both[6]), .B(code[6]), .C(reference[6]), .D(high), .Y(equal[6]));
+    bijou_nand2_1 nand_pair_7 (.A(code[7]), .B(reference[7]), .Y(both[7]));
+    bijou_aoai211_1 xnor_pair_7 (.A(both[7]), .B(code[7]), .C(reference[7]), .D(high), .Y(equal[7]));
+
+    // three-input NANDs, B held low
+    bijou_aoai211_1 nand_lower (.A(equal[0]), .B(low), .C(equal[1]), .D(equal[2]), .Y(lower_three_low));
+    bijou_aoai211_1 nand_middle (.A(equal[3]), .B(low), .C(equal[4]), .D(equal[5]), .Y(middle_three_low));
+    bijou_nand2_1 nand_upper (.A(equal[6]), .B(equal[7]), .Y(upper_two_low));
+
+    // AND of all eight
+    bijou_nor2_1 nor_lower (.A(lower_three_low), .B(middle_three_low), .Y(lower_six));
+    bijou_inv_1 invert_upper (.A(upper_two_low), .Y(upper_two));
+    bijou_nand2_1 nand_all (.A(lower_six), .B(upper_two), .Y(match_low));
+
+    // port driver
+    bijou_inv_4 drive_match (.A(match_low), .Y(match));
+endmodule

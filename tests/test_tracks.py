@@ -1,0 +1,111 @@
+import shutil
+import subprocess
+
+import pytest
+
+from bijou import ROOT
+from bijou.cells import CELLS
+from bijou.database import DatabaseError, read
+from bijou.kit import TECH_LEF, kit_root
+from bijou.platform import SITE_LEF, merged_lef
+from bijou.tracks import TrackError, check, off_centre
+
+OUR_TRACKS = f"source {ROOT / 'platform' / 'bijou' / 'make_tracks.tcl'}"
+# the kit's pitches with every track at offset 0
+ZERO_OFFSET = "\n".join(f"make_tracks {layer} -x_offset 0 -x_pitch 0.48 -y_offset 0 -y_pitch 0.42"
+                        for layer in ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5"))
+
+
+def floorplan(folder, tracks, site_lef=SITE_LEF):
+    """A floorplan of the matcher with the given track commands, written to folder/floorplan.odb."""
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not installed")
+    lef = folder / "cells.lef"
+    lef.write_text(merged_lef(site_lef, [cell.view("lef") for cell in CELLS]))
+    database = folder / "floorplan.odb"
+    script = folder / "floorplan.tcl"
+    script.write_text("\n".join([
+        f"read_lef {kit_root() / TECH_LEF}",
+        f"read_lef {lef}",
+        f"read_liberty {ROOT / 'lib' / 'bijou_typ_1p20V_25C.lib'}",
+        f"read_verilog {ROOT / 'blocks' / 'matcher' / 'matcher.v'}",
+        "link_design matcher",
+        "initialize_floorplan -die_area {0 0 40.32 40.32} -core_area {2.88 3.36 37.44 36.96} -site bijou_site",
+        tracks,
+        f"write_db {database}",
+    ]) + "\n")
+    result = subprocess.run(["openroad", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                            cwd=folder)
+    return database, result
+
+
+def test_routed_block_tracks_on_site_centres(routed_block):
+    passed, lines = check(routed_block / "6_final.odb")
+    assert passed, "\n".join(lines)
+
+
+def test_our_script_puts_tracks_on_site_centres(tmp_path):
+    database, result = floorplan(tmp_path, OUR_TRACKS)
+    assert result.returncode == 0, result.stdout + result.stderr
+    passed, lines = check(database)
+    assert passed, "\n".join(lines)
+    content = read(database)
+    layers = {grid["layer"] for grid in content["tracks"]}
+    assert layers == {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5"}
+    for grid in content["tracks"]:
+        assert grid["y"][1] - grid["y"][0] == 420, grid["layer"]
+        assert all(y % 420 == 0 for y in grid["y"]), grid["layer"]
+
+
+def test_tracks_at_offset_zero_fail(tmp_path):
+    database, result = floorplan(tmp_path, ZERO_OFFSET)
+    assert result.returncode == 0, result.stdout + result.stderr
+    passed, lines = check(database)
+    assert not passed
+    assert "off the site centres" in lines[0]
+
+
+def test_our_script_refuses_a_site_off_the_metal2_pitch(tmp_path):
+    site = tmp_path / "site.lef"
+    site.write_text(SITE_LEF.read_text().replace("SIZE 0.48 BY 3.36", "SIZE 0.42 BY 3.36"))
+    _, result = floorplan(tmp_path, OUR_TRACKS, site_lef=site)
+    assert result.returncode != 0
+    assert "is not the Metal2 pitch" in result.stdout + result.stderr
+
+
+def grid(rows, tracks):
+    return {"design": "test", "dbu": 1000, "rows": rows, "tracks": tracks}
+
+
+ROW = {"name": "ROW_0", "x": 2880, "site_width": 480}
+
+
+def test_one_track_a_grid_step_off_is_found():
+    tracks = [{"layer": "Metal2", "x": [240, 720, 1205, 1680], "y": []}]
+    assert off_centre(grid([ROW], tracks)) == [("Metal2", 1205, "ROW_0")]
+
+
+def test_every_row_is_held_to_the_tracks():
+    shifted = {"name": "ROW_1", "x": 3120, "site_width": 480}
+    tracks = [{"layer": "Metal4", "x": [240, 720], "y": []}]
+    assert off_centre(grid([ROW, shifted], tracks)) == [("Metal4", 240, "ROW_1"), ("Metal4", 720, "ROW_1")]
+    assert off_centre(grid([shifted, ROW], tracks)) == [("Metal4", 240, "ROW_1"), ("Metal4", 720, "ROW_1")]
+
+
+def test_no_rows_or_no_tracks_cannot_be_judged():
+    with pytest.raises(TrackError):
+        off_centre(grid([], [{"layer": "Metal2", "x": [240], "y": []}]))
+    with pytest.raises(TrackError):
+        off_centre(grid([ROW], []))
+
+
+def test_missing_database_fails(tmp_path):
+    with pytest.raises(DatabaseError):
+        read(tmp_path / "nothing.odb")
+
+
+def test_garbled_database_fails(tmp_path):
+    garbled = tmp_path / "garbled.odb"
+    garbled.write_bytes(b"not a database\n" * 64)
+    with pytest.raises(DatabaseError):
+        read(garbled)

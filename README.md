@@ -36,7 +36,7 @@ no goal against the kit, and each of its conducting paths lies within 5% of bijo
 
 On a fresh machine with the tools below, from the repository's root:
 
-    make            # builds the library views and Liberty into build/ and runs the sign-off
+    make            # builds the library views, Liberty and the routed matcher into build/, then signs off
     make test       # the unit tests (pytest)
 
 Both commands first make the project's own Python environment, build/venv, with `python3 -m venv`
@@ -54,8 +54,17 @@ resistance and FO4 delay stand beside sg13g2_inv_1's, read from both typical Lib
 same slew and loads. `make area` writes reports/area.txt, each cell's area and drive beside its
 nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a list
 of misses. `make paths` writes reports/paths.txt, the output resistance of every single conducting
-path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one page per cell. To
-open the PCells in KLayout's GUI, start
+path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one page per cell.
+
+`make platform` writes an OpenROAD-flow-scripts platform for the library into build/platform/bijou
+from the committed LEF and Liberty and the GDS just built, and `make block` takes the matcher
+(blocks/matcher) from its RTL to a routed GDS in build/block with the flow under $FLOW_HOME, checks
+that every vertical track lies on a site centre, and writes reports/block.txt. `make latchup`
+measures every portion of Activ in that GDS to its nearest tie and exits 2 past the kit's LU.a or
+LU.b. The sign-off's `routed` item judges the block. doc/block.rst describes the platform and the
+block.
+
+To open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
 layout the sg13g2 technology; the library is called bijou.
 
@@ -69,6 +78,8 @@ layout the sg13g2 technology; the library is called bijou.
 | doc/ | the row template, sizing, characterisation and the design review |
 | benches/ | sign-off benches written as ngspice decks |
 | reports/ | short generated reports: characterisation time, drive and area against the kit, the paths of bijou_aoai211_1 |
+| platform/bijou/ | the flow settings, track, tap and supply scripts of our OpenROAD-flow-scripts platform |
+| blocks/matcher/ | the matcher's RTL, SDC and flow settings |
 | studies/ | short simulations behind design decisions |
 | tests/ | unit tests, their own inputs in tests/cases/ |
 
@@ -79,6 +90,8 @@ layout the sg13g2 technology; the library is called bijou.
 | `signoff` | the project's sign-off. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on signoff/pending |
 | KLayout and its Python module `klayout` | PCells, GDS, LEF, the kit's DRC |
 | Magic, Netgen, ngspice | extraction, LVS and simulation, through `signoff` |
+| OpenROAD-flow-scripts under $FLOW_HOME, with OpenROAD, Yosys and OpenSTA | the routed matcher (`make block`) |
+| Icarus Verilog (iverilog, vvp) | the matcher's RTL and netlist tests |
 | The IHP SG13G2 kit under $PDK_ROOT | rule values, layer names, technology LEF, device models |
 | Python 3.11 with pytest | the generators and the tests |
 | liberty-parser (PyPI) | reading Liberty: the kit's, for comparisons, and ours, for the specify delays and the tests |
