@@ -57,8 +57,11 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - medium
      - Pins are centred on site centres (0.24 + 0.48 k) and span two Metal1 tracks with room for a
        Via1 pad on each; our own track script writes the Metal2 tracks at the site centres.
-     - tests/test_template.py, test_pins_on_site_centres, for every cell with a signal pin; the
-       track script and the first routed block (build step 5).
+     - tests/test_template.py, test_pins_on_site_centres, for every cell with a signal pin;
+       platform/bijou/make_tracks.tcl, whose vertical tracks bijou/tracks.py finds on the site
+       centres of the routed matcher (420 of 420, make block on 2026-12-20) and tests/test_tracks.py
+       holds to a floorplan with its tracks at offset 0; the matcher routed with 0 violations and
+       passed `signoff run --only routed` on the same day.
    * - 7
      - With the NWell edge at 1.6 um a PMOS holds at most 1.18 um, so bijou_inv_1 cannot reach the
        kit's drive in 3 sites.
@@ -76,11 +79,14 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        the tap's outline instead of its tie Activ.
      - medium
      - The pitch is derived from the tie Activ (40.48 um, kept at 83 sites); the template refuses a
-       pitch past the limit. Our own latch-up script will measure every portion of Activ on the
-       routed block.
+       pitch past the limit. Our own latch-up script (bijou/latchup.py) measures every portion of
+       Activ on the routed block.
      - tests/test_template.py, test_tap_pitch_from_tie_activ,
        test_tap_pitch_one_site_beyond_the_limit_is_refused and test_tap_pitch_at_the_limit_is_accepted;
-       the latch-up script and its tests (build step 5).
+       tests/test_latchup.py, where a cell one site beyond the limit fails and one just inside
+       passes, with the tap on either side; `make latchup` on the routed matcher in CI (9.732 um
+       on 2026-12-20). The sign-off cannot run the script as a bench, so its rows are on
+       signoff/pending with a 'tool:' reason.
    * - 9
      - Yosys removes the header, whose only pin is an input.
      - medium
