@@ -51,8 +51,15 @@ TWINS = {
     "bijou_fill_2": "sg13g2_fill_2",
     "bijou_tap": None,
     "bijou_aoai211_1": None,
+    "bijou_hdrsw_8": None,
 }
 NO_TWIN = "none, the kit's cells are tapped"
+NO_TWINS = {"bijou_hdrsw_8": "none, the kit has no power switch"}
+
+
+def no_twin(name):
+    """Why a cell has no kit cell beside it."""
+    return NO_TWINS.get(name, NO_TWIN)
 
 # Cells that the kit makes from two of its cells: the area of both, the drive of the last one's
 # output. The specification sets no goal for them, so they are listed and never missed.
@@ -388,7 +395,7 @@ def report(rows, sources, simulated=None):
     for row in rows:
         start = f"{row.cell:{cell_width}}  {row.size.width:>6}  {row.size.height:>6}  {row.size.area:>8}  "
         if row.twin is None:
-            lines.append(f"{start}{NO_TWIN}")
+            lines.append(f"{start}{no_twin(row.cell)}")
         else:
             ratio = row.size.area / row.twin_size.area
             lines.append(f"{start}{row.twin:{twin_width}}  {row.twin_size.area:>8}  {ratio:8.3f}")

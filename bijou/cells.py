@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 
 from bijou import ROOT
-from bijou.sizing import parse, size, to_width
+from bijou.sizing import parse, size, size_in_columns, to_width
 from bijou.template import default
 
 NMOS = "sg13_lv_nmos"
@@ -24,6 +24,9 @@ class Cell:
     logic: dict = field(default_factory=dict)       # output: Verilog expression
     devices: tuple = ()    # (name, drain, gate, source, body, model, width in nm)
     description: str = ""
+    lengths: dict = field(default_factory=dict)     # device name: length in nm, where not LENGTH
+    switch: str = ""       # of a power switch: its input, which turns its switched supply off when high
+    switched: str = ""     # of a power switch: its switched supply, fed from the first of supplies
 
     @property
     def pcell(self):
@@ -69,12 +72,37 @@ def network_widths(pull_down, pull_up):
 INVERTER = network_widths("A", "A")
 NAND2 = network_widths("A B", "A + B")
 NOR2 = network_widths("A + B", "A B")
-AOAI211 = network_widths("A (B + C D)", "A + B (C + D)")
 
 # One finger holds at most the template's widest device, and two fingers of a series device do
 # not fit four sites, so a device that the worst-path method makes wider is drawn one finger wide.
 FINGER_NMOS = default().wn_max
 FINGER_PMOS = default().wp_max
+
+# The header of a gated row counts as one more PMOS in series with every pull-up path, of the W/L
+# whose linear on-resistance is the header's. HEADER_OHM is the header's on-resistance at the
+# typical corner. Until the header bench measures bijou_hdrsw_8, it is the linear on-resistance of
+# a 1 um PMOS (benches/n_p.sp, 1973.9 ohm at L = 0.13 um) scaled to a 14 um header.
+PMOS_LINEAR_OHM = Fraction("1973.9")
+HEADER_OHM = PMOS_LINEAR_OHM / 14
+HEADER_LOADS = 1
+
+
+def header():
+    """(W/L, loads) of the header, as size() takes it."""
+    return PMOS_LINEAR_OHM * Fraction(1000, LENGTH) / HEADER_OHM, HEADER_LOADS
+
+
+def gated_widths(pull_down, pull_up):
+    """Widths in nm of a gate behind the header: the pull-down as network_widths() gives it, and the
+    pull-up sized with the header in series, in the fewest gate columns beside the pull-down's."""
+    n, p = reference_sizes()
+    widths = {name: to_width(value, LENGTH) for name, value in size(parse(pull_down, "N"), n).items()}
+    pull_up = parse(pull_up, "P")
+    floor = {"P" + name[1:]: split(width, FINGER_NMOS)[0] for name, width in widths.items()
+             if "P" + name[1:] in pull_up.names()}
+    sizes, _ = size_in_columns(pull_up, p, Fraction(FINGER_PMOS, LENGTH), header(), floor)
+    widths.update({name: to_width(value, LENGTH) for name, value in sizes.items()})
+    return widths
 
 
 def split(width, column, grid=None):
@@ -119,11 +147,22 @@ def fingered(widths):
 # so it is the narrowest Activ that holds a contact.
 DIODE = 300
 
+AOAI211 = gated_widths("A (B + C D)", "A + B (C + D)")
+
+# The header's eight PMOS fingers make 14 um, below which its on-resistance passes 250 ohm at the
+# slow corner. They are taller than a gate column holds, under an NWell lowered away from the cell
+# sides. The pull-down is long, so that it leaks little while the row is on and passes at most
+# about 13 uA while both devices conduct at a SLEEP edge. It still collapses VDDV in 22 ns at the
+# slow corner (doc/header.rst).
+HEADER_FINGER = 1750
+PULL_DOWN = (300, 1000)  # W, L
+
 # device widths in nm of one finger, fingers, and the width in sites
 # bijou_nand2_1: series NMOS 1480 by the method, drawn 770; PMOS 1365, drawn 1365
 # bijou_nor2_1: NMOS 740, drawn 740; series PMOS 2725 by the method, drawn 1430
-# bijou_aoai211_1: NMOS A, C, D 2220 by the method, each drawn as 3 fingers of 740, and B 1110 as
-#   2 of 555; PMOS A 1365 as 1 finger, and B, C, D 2725 as 2 of 1365; 12 sites
+# bijou_aoai211_1, behind the header: NMOS A, C, D 2220 by the method, each drawn as 3 fingers of
+#   740, and B 1110 as 2 of 555; PMOS A 1510 as 2 fingers of 755, B 2860 as 2 of 1430, and C, D
+#   3195 as 3 of 1065; 11 gate columns on 14 sites
 SIZES = {
     "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
     "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
@@ -133,7 +172,8 @@ SIZES = {
     "bijou_nor2_1": {"wn": min(NOR2["NA"], FINGER_NMOS), "wp": min(NOR2["PA"], FINGER_PMOS), "sites": 4},
     "bijou_tiehi": {"wn": DIODE, "wp": INVERTER["PA"], "sites": 3},
     "bijou_tielo": {"wn": INVERTER["NA"], "wp": DIODE, "sites": 3},
-    "bijou_aoai211_1": {**fingered(AOAI211), "sites": 12},
+    "bijou_aoai211_1": {**fingered(AOAI211), "sites": 14},
+    "bijou_hdrsw_8": {"wp": HEADER_FINGER, "fingers": 8, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 14},
 }
 
 
@@ -206,6 +246,12 @@ CELLS = [
          devices=(("MN", "LO", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tielo"]["wn"]),
                   ("MP", "hold", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tielo"]["wp"])),
          description="Constant 0"),
+    Cell("bijou_hdrsw_8", "hdrsw", {"drive": 8}, SIZES["bijou_hdrsw_8"]["sites"], inputs=("SLEEP",),
+         supplies=("VDD", "VDDV", "VSS"),
+         devices=fingers("MP", "VDDV", "SLEEP", "VDD", "VDD", PMOS, HEADER_FINGER, 8)
+         + (("MN", "VDDV", "SLEEP", "VSS", "VSS", NMOS, PULL_DOWN[0]),),
+         lengths={"MN": PULL_DOWN[1]}, switch="SLEEP", switched="VDDV",
+         description="Header switch, VDDV from VDD while SLEEP is low"),
     Cell("bijou_tap", "tap", {}, 2, description="NWell and substrate tie"),
     Cell("bijou_fill_1", "fill", {"sites": 1}, 1, description="Fill, one site"),
     Cell("bijou_fill_2", "fill", {"sites": 2}, 2, description="Fill, two sites"),

@@ -26,7 +26,7 @@ MARGIN = 0.05
 
 UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
 SUPPLY_DIRECTIONS = {"primary_power": "power", "primary_ground": "ground",
-                     "backup_power": "power", "backup_ground": "ground"}
+                     "backup_power": "power", "backup_ground": "ground", "internal_power": "switched power"}
 
 
 class DatasheetError(Exception):
@@ -160,7 +160,7 @@ def area_text(entry, sources):
         lines.append(f"The kit has no single cell for this function. {' and '.join(parts)} make it together in "
                      f"{total} um2, so {entry.name} has {size.area / total:.3f} times their area.")
     elif twin is None:
-        lines.append(f"Nearest kit cell: {area.NO_TWIN}.")
+        lines.append(f"Nearest kit cell: {area.no_twin(entry.name)}.")
     else:
         twin_size = area.macro_size(area.read_lef(sources.kit_lef), twin, sources.kit_lef)
         lines.append(f"The nearest kit cell, {twin}, takes {twin_size.area} um2 ({twin_size.width} um by "
@@ -207,6 +207,12 @@ def page(entry, library, sources):
         lines += ["", "Leakage", "-------", "",
                   "Leakage in pW from the typical Liberty, for each input state that it gives and for the cell as a whole.",
                   ""]
+        lines += table(["State", "Leakage (pW)"], leakage(entry, found, sources.liberty))
+        lines.append("")
+    elif entry.switch:
+        lines += ["Leakage", "-------", "",
+                  f"Leakage in pW from the typical Liberty, with {entry.switched} open, for each state of {entry.switch} "
+                  "and for the cell as a whole.", ""]
         lines += table(["State", "Leakage (pW)"], leakage(entry, found, sources.liberty))
         lines.append("")
     return "\n".join(lines)

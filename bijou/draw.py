@@ -28,21 +28,30 @@ class Drawing:
     def text(self, name, string, x, y):
         self.cell.shapes(self.layer(name)).insert(db.Text(string, db.Trans(x, y)))
 
-    def metal(self, net, x1, y1, x2, y2):
-        """Metal1 of a net; a net that is a port gets its pin shapes from these in finish()."""
-        box = self.box("Metal1.drawing", x1, y1, x2, y2)
-        self.nets.setdefault(net, []).append(box)
+    def metal(self, net, x1, y1, x2, y2, layer="Metal1"):
+        """Metal of a net, Metal1 unless another layer is given; a net that is a port gets its pin
+        shapes from these in finish()."""
+        box = self.box(f"{layer}.drawing", x1, y1, x2, y2)
+        self.nets.setdefault((layer, net), []).append(box)
         return box
 
-    def finish(self, ports):
-        """Metal1 pin shapes over all the metal of each port, and one label on its first shape."""
+    def via1(self, x, y):
+        """A Via1 centred at x, y; the metal around it is drawn by the caller."""
+        half = self.template.via // 2
+        return self.box("Via1.drawing", x - half, y - half, x + half, y + half)
+
+    def finish(self, ports, layers=None):
+        """Pin shapes over all the metal of each port on its layer (Metal1 unless `layers` names
+        another), and one label on its first shape."""
+        layers = layers or {}
         for net in ports:
-            if net not in self.nets:
-                raise ValueError(f"port {net} has no Metal1")
-            for box in self.nets[net]:
-                self.box("Metal1.pin", box.x1, box.y1, box.x2, box.y2)
-            first = self.nets[net][0]
-            self.text("Metal1.text", net, (first.x1 + first.x2) // 2, (first.y1 + first.y2) // 2)
+            layer = layers.get(net, "Metal1")
+            if (layer, net) not in self.nets:
+                raise ValueError(f"port {net} has no {layer}")
+            for box in self.nets[layer, net]:
+                self.box(f"{layer}.pin", box.x1, box.y1, box.x2, box.y2)
+            first = self.nets[layer, net][0]
+            self.text(f"{layer}.text", net, (first.x1 + first.x2) // 2, (first.y1 + first.y2) // 2)
 
     def column_span(self, y1, y2, enclosure=None):
         """Where contact_column puts its contacts between y1 and y2: (count, bottom, top)."""
@@ -80,13 +89,14 @@ class Drawing:
             y2 = min(y2, t.height - clearance + t.activ_enclosure)
         return self.contact_column(x, y1, y2)
 
-    def row(self, sites, wells=True, implant=True):
-        """Boundary, rails with their pins, and the NWell and pSD bands of a row cell of `sites` sites."""
+    def row(self, sites, wells=True, implant=True, top="VDD"):
+        """Boundary, rails with their pins, and the NWell and pSD bands of a row cell of `sites` sites.
+        The top rail is on net `top`."""
         t = self.template
         width = sites * t.site_width
         half = t.rail_width // 2
         self.box("prBoundary.boundary", 0, 0, width, t.height)
-        for net, y in (("VSS", 0), ("VDD", t.height)):
+        for net, y in (("VSS", 0), (top, t.height)):
             self.metal(net, 0, y - half, width, y + half)
         top = t.height + t.well_overhang
         if wells:

@@ -72,6 +72,15 @@ def boxes(polygons):
     return sorted(result, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
 
+def rail(shapes, outline):
+    """Whether a pin's shapes hold a Metal1 rail: the cell's whole width across its top or bottom edge.
+    Only a rail abuts its neighbours; a supply on an upper metal inside the cell does not."""
+    for x1, y1, x2, y2 in shapes.get("Metal1", []):
+        if x1 <= outline.left and x2 >= outline.right and any(y1 < edge < y2 for edge in (outline.bottom, outline.top)):
+            return True
+    return False
+
+
 def abstract(cell_entry, gds, template=None):
     """The cell's LEF abstract as text."""
     t = template or default()
@@ -129,7 +138,7 @@ def abstract(cell_entry, gds, template=None):
         else:
             direction, use = "INOUT", SUPPLY_USE.get(net, "POWER")
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if use != "SIGNAL":
+        if use != "SIGNAL" and rail(pins[net], outline):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for metal, rectangles in pins[net].items():

@@ -18,7 +18,8 @@ def cdl(cell):
     lines = [GENERATED, f"* {cell.name}: {cell.description}", "",
              f".SUBCKT {cell.name} {' '.join(cell.ports)}", f"*.PININFO {pins}"]
     for name, drain, gate, source, body, model, width in cell.devices:
-        lines.append(f"{name} {drain} {gate} {source} {body} {model} w={um(width)} l={um(LENGTH)} ng=1 m=1")
+        length = cell.lengths.get(name, LENGTH)
+        lines.append(f"{name} {drain} {gate} {source} {body} {model} w={um(width)} l={um(length)} ng=1 m=1")
     lines += [".ENDS", ""]
     return "\n".join(lines)
 

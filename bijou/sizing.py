@@ -167,18 +167,9 @@ def equivalent(network, sizes):
     return 1 / sum(1 / value for value in values)
 
 
-def size(network, reference, header=None):
-    """W/L of every device, as Fractions, so that each path conducts like the reference.
-
-    Paths are taken longest first, as in Digital CMOS Logic Circuits, Transistor Sizing,
-    Example 2. Devices already sized by a longer path keep their W/L, and the devices still
-    free on a path share what is left of its resistance equally. A header of W/L h shared
-    by k loads is one more series device of W/L h / k on every path.
-    """
-    network = _network(network)
+def _budget(reference, header):
+    """The resistance that each path may have, in units of 1 / (W/L), the header's taken off."""
     reference = _exact(reference, "reference W/L")
-
-    # header resistance
     budget = 1 / reference
     if header is not None:
         try:
@@ -190,6 +181,19 @@ def size(network, reference, header=None):
             raise ValueError(f"header of W/L {header_wl} for {loads} loads is weaker than the "
                              f"reference W/L {reference} on its own, so no device size reaches it")
         budget -= header_resistance
+    return budget
+
+
+def size(network, reference, header=None):
+    """W/L of every device, as Fractions, so that each path conducts like the reference.
+
+    Paths are taken longest first, as in Digital CMOS Logic Circuits, Transistor Sizing,
+    Example 2. Devices already sized by a longer path keep their W/L, and the devices still
+    free on a path share what is left of its resistance equally. A header of W/L h shared
+    by k loads is one more series device of W/L h / k on every path.
+    """
+    network = _network(network)
+    budget = _budget(reference, header)
 
     # longest paths first
     sizes = {}
@@ -201,6 +205,122 @@ def size(network, reference, header=None):
         for name in free:
             sizes[name] = len(free) / left
     return sizes
+
+
+def resistance(path, sizes, header=None):
+    """Resistance of one path in units of 1 / (W/L): its devices, and a header of W/L h for k
+    loads as k / h."""
+    total = sum(1 / _exact(sizes[name], f"W/L of {name}") for name in path)
+    if header is not None:
+        header_wl, loads = header
+        total += _exact(loads, "header loads") / _exact(header_wl, "header W/L")
+    return total
+
+
+def _fill(network, budget, caps, sizes):
+    """Sizes the free devices into `sizes`, the path that needs the widest share first. A free
+    device whose share would pass its cap takes the cap, and the others on its path share what is
+    left. Returns the capped devices of the first path that cannot reach the budget, else None."""
+    pending = paths(network)
+    capped = set()
+    while True:
+        widest = None
+        for path in pending:
+            free = [name for name in path if name not in sizes]
+            if not free:
+                continue
+            left = budget - sum(1 / sizes[name] for name in path if name in sizes)
+            share = len(free) / left if left > 0 else math.inf
+            if widest is None or share > widest[0]:
+                widest = (share, path, free, left)
+        if widest is None:
+            return None
+        _, path, free, left = widest
+        while free and left > 0:
+            share = len(free) / left
+            held = [name for name in free if caps[name] < share]
+            if not held:
+                sizes.update((name, share) for name in free)
+                free = []
+                break
+            for name in held:
+                sizes[name] = caps[name]
+                capped.add(name)
+                left -= 1 / caps[name]
+                free.remove(name)
+        if free or left < 0:
+            return {name for name in path if name in capped} or set(path)
+
+
+def _capped(network, budget, caps):
+    """The method of size(), with each device held to its cap. A device capped on a path that then
+    cannot reach the budget is fixed at its cap from the start, and the sizing is run again, so
+    that the other devices of its paths make up for it. None where no such sizing exists."""
+    fixed = set()
+    while True:
+        sizes = {name: caps[name] for name in fixed}
+        failed = _fill(network, budget, caps, sizes)
+        if failed is None:
+            return sizes
+        if failed <= fixed:
+            return None
+        fixed |= failed
+
+
+def size_in_columns(network, reference, finger, header=None, floor=None):
+    """W/L of every device and the gate columns it may take, at the fewest columns in all.
+
+    One gate column holds a finger of W/L `finger`, and `floor` gives the columns that a device's
+    input takes anyway (its fingers in the other network; 1 where not given). A device may then
+    be as wide as its columns hold. Every assignment of columns is tried, fewest in all first, each
+    sized by the method of size() with every device held to what its columns hold, so that a path
+    is split unequally only where that saves a column. An assignment counts where no path ends up
+    weaker than the method makes it. Of those with the fewest columns, the one of least total W/L
+    wins, which is the method's own sizes wherever they are among them.
+
+    Returns (sizes, columns), both keyed by device name.
+    """
+    network = _network(network)
+    method = size(network, reference, header)
+    budget = _budget(reference, header)
+    finger = _exact(finger, "finger W/L")
+    names = sorted(method)
+
+    # floors from the other network
+    floor = {} if floor is None else floor
+    if not isinstance(floor, dict):
+        raise ValueError(f"column floor must map device names to columns, not {floor!r}")
+    for name, columns in floor.items():
+        if name not in method:
+            raise ValueError(f"column floor names {name!r}, which is not a device of the network")
+        if isinstance(columns, bool) or not isinstance(columns, int) or columns < 1:
+            raise ValueError(f"column floor of {name} must be a whole number of columns, not {columns!r}")
+    lowest = {name: floor.get(name, 1) for name in names}
+
+    # the method's own columns bound the search
+    own = {name: max(lowest[name], math.ceil(method[name] / finger)) for name in names}
+    most = sum(own.values())
+    spare = most - sum(lowest.values())
+    limits = {tuple(path): resistance(path, method) for path in paths(network)}
+
+    found = {}
+    for choice in product(*(range(lowest[name], lowest[name] + spare + 1) for name in names)):
+        total = sum(choice)
+        if total > most or (found and total > min(found)):
+            continue
+        columns = dict(zip(names, choice))
+        caps = {name: columns[name] * finger for name in names}
+        if all(method[name] <= caps[name] for name in names):
+            sizes = dict(method)
+        else:
+            sizes = _capped(network, budget, caps)
+        if sizes is None or any(resistance(path, sizes) > limit for path, limit in limits.items()):
+            continue
+        found.setdefault(total, []).append((sum(sizes.values()), choice, sizes, columns))
+    if not found:
+        raise ValueError("no assignment of columns holds the method's own sizes")
+    _, _, sizes, columns = min(found[min(found)], key=lambda entry: entry[:2])
+    return sizes, columns
 
 
 def to_width(wl, length_nm=130, grid_nm=5):

@@ -146,58 +146,123 @@ drive 2 would take two fingers per series device.
 bijou_aoai211_1
 ---------------
 
-aoai211 is sized by the method in full, so no device is drawn narrower than the method asks. A
-device wider than a gate column holds is split into equal fingers, each rounded up to the 5 nm
-grid (``split()`` and ``fingered()`` in bijou/cells.py). A gate column carries one input across
-both diffusions, so the cell takes, over its inputs, the sum of each input's larger finger count.
+aoai211 sits in a gated row, so its pull-up is sized with one header in series (k = 1, see Header
+switch below), and its pull-down by the method alone. A device wider than a gate column holds is
+split into equal fingers, each rounded up to the 5 nm grid (``split()`` and ``fingered()`` in
+bijou/cells.py). A gate column carries one input across both diffusions, so the cell takes, over
+its inputs, the sum of each input's larger finger count.
 
-======  =================  =======  ================
-Device  Method width (um)  Fingers  Drawn finger (um)
-======  =================  =======  ================
-NMOS A  2.22               3        0.74
-NMOS B  1.11               2        0.555
-NMOS C  2.22               3        0.74
-NMOS D  2.22               3        0.74
-PMOS A  1.365              1        1.365
-PMOS B  2.725              2        1.365
-PMOS C  2.725              2        1.365
-PMOS D  2.725              2        1.365
-======  =================  =======  ================
+======  ==========  =======  =================
+Device  Width (um)  Fingers  Drawn finger (um)
+======  ==========  =======  =================
+NMOS A  2.22        3        0.74
+NMOS B  1.11        2        0.555
+NMOS C  2.22        3        0.74
+NMOS D  2.22        3        0.74
+PMOS A  1.51        2        0.755
+PMOS B  2.86        2        1.43
+PMOS C  3.195       3        1.065
+PMOS D  3.195       3        1.065
+======  ==========  =======  =================
 
-That is 3 + 2 + 3 + 3 = 11 gate columns. Contacted at every gap, eleven columns need 5.91 um of
-Activ and 14 sites. The node between each C and D of the pull-down joins only those two devices, so
-it is left as uncontacted diffusion between the two gates, and the pull-down is drawn as three C-D
-chains with a node each (chain0 to chain2 in the cell table, which LVS matches). No other node can
-go uncontacted, since each joins three or more devices, a rail or Y. That brings the NMOS Activ to
-5.31 um, which with the PMOS side margins fits 12 sites (5.76 um, 19.354 um2). One PMOS C is moved a
-contacted pitch left by a poly jog, because it is in parallel with its PMOS D neighbour and needs a
-contact between them where the NMOS has only a chain node. Eleven sites cannot hold the Activ.
+That is 3 + 2 + 3 + 3 = 11 gate columns. The method's equal split behind the header would give PMOS
+B, C and D 3.02 um each, and three B fingers would make twelve columns. The pull-up is therefore
+split unequally: B is held to the two columns its NMOS takes anyway (2.86 um), and C and D make up
+the rest of the paths B-C and B-D (3.19 um each), which fits the three columns their NMOS takes.
+
+The column order is A A A B B C D D C C D, as before the header. The node between each C and D of
+the pull-down joins only those two devices, so it is left as uncontacted diffusion, and the
+pull-down is drawn as three C-D chains with a node each (chain0 to chain2 in the cell table, which
+LVS matches). The PMOS now has a finger on every column but the first, ten in all. Every node of the
+pull-up (Y, VDD and branch) joins three devices or more, so every PMOS gap needs a contact, and the
+columns keep the contacted pitch across the NMOS chain nodes too. The PMOS breaks once, in a gap of
+two pitches between its A and B fingers, since Y A VDD A Y cannot run on into branch B Y B branch.
+That is 6.42 um of Activ, which with the PMOS side margins takes 14 sites (6.72 um, 22.579 um2).
+
+We found no drawing in fewer sites. In 12 sites, ten contacted PMOS gates fill the PMOS room
+exactly (5.40 um), so the PMOS is one unbroken strip and the NMOS has to close up at its chain
+nodes, which moves most of the PMOS gates sideways off their columns. In 13 sites the PMOS still
+has to be one unbroken strip. Only three column orders, and their mirror images, allow that with the C-D
+chains, and each splits at least B, C and D into two groups of columns. The best of them, A A A B D
+C C D D C B, then needs three input lanes across the C-D block, where 0.84 um of Metal1 between the
+NMOS stack lane and the PMOS Y lane holds three lanes or one two-track pin, but not both. In 14
+sites the PMOS may break once, and only C and D are split, as before.
 
 The method promises that the worst path of each network is as strong as the reference inverter and
 every other path is stronger. ``python3 -m bijou.benches.paths`` measures it on the extracted
 netlist at both corners. For each single conducting path it sets the inputs that turn on exactly
-that path, toggles the path's first input, and takes the output resistance as the drive benches do
-(reports/paths.txt). The hand ratio is the notes' model: the path's resistance over the reference
-device's is the sum of the reference width over each drawn width, 1.00 for every path here. The
-figures are from the run on 2026-12-20, in kohm.
+that path, toggles the path's first input, and takes the output resistance as the drive benches do.
+With ``--header transistor`` the cell's VDD is behind a transistor-level header of eight
+sg13_lv_pmos fingers of 1.75 um (14 um, gates at VSS) while bijou_inv_1 stays on VDD. Given an
+extracted bijou_hdrsw_8 netlist in place of ``transistor``, it uses that cell instead. The hand
+ratio is the notes' model: the path's resistance over the reference device's is the sum of the
+reference width over each drawn width, and behind the header the reference width over 14 um
+(0.0975) more. The table gives each path's output resistance over bijou_inv_1's on the same edge.
+The figures are from the runs of ``python3 -m bijou.benches.paths`` and ``python3 -m
+bijou.benches.paths --header transistor`` on 2026-12-20 (reports/paths.txt and
+reports/paths_header.txt, which also give the resistances). Behind the extracted bijou_hdrsw_8 of
+the same day in place of the stand-in, every figure came out the same to three decimals.
 
-=========  ======  ====  ==============  ==============  ============  ============
-Network    Path    Edge  typ_1p20V_25C   ratio to        slow_1p08V    ratio to
-                                         bijou_inv_1     _125C         bijou_inv_1
-=========  ======  ====  ==============  ==============  ============  ============
-pull-down  A-B     fall  2.182           0.987           3.588         0.979
-pull-down  A-C-D   fall  2.014           0.911           3.297         0.899
-pull-up    A       rise  2.289           0.997           3.579         1.004
-pull-up    B-C     rise  2.380           1.036           3.733         1.047
-pull-up    B-D     rise  2.380           1.037           3.744         1.050
-=========  ======  ====  ==============  ==============  ============  ============
+.. list-table::
+   :header-rows: 1
 
-Every path lies within 5% of the reference inverter on its edge, so none is a miss (a miss would
-be a path more than 10% weaker). The series pull-ups B-C and B-D come out 4 to 5% weaker than the
-model says, as expected of a stack, whose device nearer the output has its source away from the
-rail and so less gate drive and more body effect.
-tests/test_paths.py checks the path A-B against the hand calculation at the typical corner, within
-a band that a factor of 2 or a path measured on the wrong edge falls outside.
+   * - Network
+     - Path
+     - Edge
+     - typ_1p20V_25C, on VDD
+     - typ_1p20V_25C, behind header
+     - slow_1p08V_125C, on VDD
+     - slow_1p08V_125C, behind header
+     - Hand, on VDD / behind header
+   * - pull-down
+     - A-B
+     - fall
+     - 0.987
+     - 0.987
+     - 0.979
+     - 0.979
+     - 1.000 / 1.000
+   * - pull-down
+     - A-C-D
+     - fall
+     - 0.911
+     - 0.911
+     - 0.900
+     - 0.900
+     - 1.000 / 1.000
+   * - pull-up
+     - A
+     - rise
+     - 0.898
+     - 0.983
+     - 0.895
+     - 0.987
+     - 0.904 / 1.001
+   * - pull-up
+     - B-C
+     - rise
+     - 0.935
+     - 1.021
+     - 0.940
+     - 1.032
+     - 0.905 / 1.002
+   * - pull-up
+     - B-D
+     - rise
+     - 0.934
+     - 1.022
+     - 0.943
+     - 1.035
+     - 0.905 / 1.002
+
+Every path lies within 4% of the reference inverter on its edge behind the header, so none is a miss
+(a miss would be a path more than 10% weaker). On VDD itself the pull-up is now 6 to 11%
+stronger than bijou_inv_1, as the hand ratio of 0.90 says. The series pull-ups B-C and B-D come out
+a few percent weaker than the model, as expected of a stack, whose device nearer the output has
+its source away from the rail and so less gate drive and more body effect. tests/test_paths.py
+checks the path A-B against the hand calculation at the typical corner, and the pull-up A behind
+the header against it on VDD, each within a band that a factor of 2, a missing header or a path
+measured on the wrong edge falls outside.
 
 Header switch
 -------------
@@ -206,9 +271,50 @@ A header in the pull-up path of a gated cell is one more series device on every 
 by k cells that switch together, a header of W/L h counts as h / k, and ``size(network, p,
 header=(h, k))`` sizes the PUN with it (test_header_adds_a_series_device). A header weaker than
 the reference on its own is refused, since no device size would reach p
-(test_header_too_weak_is_refused). Full compensation is out of reach in the row. One bijou_hdrsw_8
-of about 9.4 um (8 fingers of 1.18 um) shared by 8 cells gives 1.18 um for each, already less
-than bijou_inv_1's 1.365 um PMOS, so ``size()`` refuses it. At k = 4 the inverter's PMOS would
-need 3.22 um. The plan's figure of about 22 um for 8 loads was worked with the kit inverter's
-1.12 um PMOS. The number of headers and k therefore come from a sweep, each gated cell takes the
-largest PMOS its columns hold, and the header bench measures the delay penalty that remains.
+(test_header_too_weak_is_refused).
+
+The header's W/L is the one whose linear on-resistance is the header's. bijou/cells.py holds that
+on-resistance as ``HEADER_OHM``, the one figure to update once the header bench has measured
+bijou_hdrsw_8, and k as ``HEADER_LOADS``. Until then ``HEADER_OHM`` is the linear on-resistance of
+a 1 um sg13_lv_pmos in the table above (1973.9 ohm) scaled to a 14 um header, 141.0 ohm at the
+typical corner, and ``header()`` turns it into h = 14 / 0.13 = 107.7. k is 1.
+
+The method shares what is left of a path's resistance equally among its free devices. Behind the
+header that gives aoai211 three PMOS B fingers and a twelfth gate column (design review, case 16).
+``size_in_columns()`` takes the column count as its goal. It is given the W/L that one column holds
+and the columns that each input takes anyway in the other network, and it tries every assignment
+of columns, fewest first. Each assignment is sized by the method with every device held to what
+its columns hold, and it counts only where no path ends up weaker than the method makes it. Of the
+assignments with the fewest columns, the one of least total W/L wins, which is the equal split
+wherever that is among them. A device held at its limit on a path that then falls short is fixed
+at that limit from the start and the sizing is run again, so the order of the paths does not
+decide the result (test_unequal_split_in_both_orders).
+
+The aoai211 split by hand, in units of 1 / (W/L) at L = 0.13 um: the reference PMOS of 1.3616 um
+allows each path 0.13 / 1.3616 = 0.09548. The 14 um header takes 0.00929 of it and B at two full
+fingers (2.86 um) 0.04545, which leaves 0.04074 for C, so C is 0.13 / 0.04074 = 3.191 um, drawn as
+three fingers of 1.065 um. The drawn path B-C sums to 0.09543 and A (1.51 um) to 0.09538, both
+within the reference's figure (test_unequal_split_of_the_cell_behind_a_14_um_header and
+test_pull_up_behind_the_header_by_hand).
+
+No other gated cell holds its compensated pull-up, since one finger holds at most 1.43 um and the
+columns of these cells are already full. With one header for each cell (k = 1), the compensated
+widths are below, beside the largest width their columns hold and the width drawn today. They are
+not re-sized with aoai211, because bijou_inv_1 is also the reference on VDD and the other cells
+follow from it. Each shortfall stands on signoff/pending with its figure.
+
+=============  ==================  ====================  ==================  =================
+Cell           Device              Compensated (um)      Largest that fits   Drawn (um)
+=============  ==================  ====================  ==================  =================
+bijou_inv_1    PMOS                1.51                  1.43                1.365
+bijou_inv_4    PMOS, 4 fingers     8.915 (4 x 2.229)     4 x 1.43            4 x 1.365
+bijou_buf_2    input PMOS          1.51                  1.43                1.365
+bijou_buf_2    output PMOS, 2      3.385 (2 x 1.692)     2 x 1.43            2 x 1.365
+bijou_nand2_1  PMOS A and B        1.51 each             1.43                1.365
+bijou_nor2_1   series PMOS A, B    3.02 each             1.43                1.43
+=============  ==================  ====================  ==================  =================
+
+Full compensation is out of reach for larger k. A 14 um header shared by k inverters asks for a
+PMOS of 1 / (1 / 1.3616 - k / 14) um: 1.51 um for k = 1, 1.69 um for 2, 2.23 um for 4 and 6.13 um
+for 8. The number of headers and k therefore come from the sweep in doc/header.rst, and the header
+bench measures the delay penalty that remains.

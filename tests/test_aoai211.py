@@ -4,8 +4,10 @@ import klayout.db as db
 import pytest
 
 import bijou.cells
-from bijou.cells import AOAI211, NMOS, PMOS, SIZES, Cell, cell, gate_columns, split
+from bijou.cells import (AOAI211, LENGTH, NMOS, PMOS, SIZES, Cell, cell, gate_columns, header, reference_sizes,
+                         split)
 from bijou.gds import BuildError, write
+from bijou.sizing import parse, size, to_width
 
 NAME = "bijou_aoai211_1"
 
@@ -14,13 +16,43 @@ NAME = "bijou_aoai211_1"
 
 def test_split_by_hand(template):
     # NMOS A, C, D 2220 on 770: three fingers of 740; B 1110: two of 555
-    # PMOS A 1365 on 1430: one finger; B, C, D 2725: two of 1362.5, up to 1365
+    # PMOS behind a 14 um header: A 1510 on 1430: two fingers of 755; B held to two full fingers,
+    # 2860; C, D 3195: three of 1065
     assert AOAI211 == {"NA": 2220, "NB": 1110, "NC": 2220, "ND": 2220,
-                       "PA": 1365, "PB": 2725, "PC": 2725, "PD": 2725}
+                       "PA": 1510, "PB": 2860, "PC": 3195, "PD": 3195}
     assert split(2220, template.wn_max) == (3, 740)
     assert split(1110, template.wn_max) == (2, 555)
-    assert split(1365, template.wp_max) == (1, 1365)
-    assert split(2725, template.wp_max) == (2, 1365)
+    assert split(1510, template.wp_max) == (2, 755)
+    assert split(2860, template.wp_max) == (2, 1430)
+    assert split(3195, template.wp_max) == (3, 1065)
+
+
+def test_pull_up_behind_the_header_by_hand():
+    # resistances in units of the reference PMOS's 0.13 um / 1.3616 um (p = 1.84 x 0.74 / 0.13)
+    # and the header of 14 um in series: A alone 0.13/1.51 + 0.13/14 = 0.09538, B-C and B-D
+    # 0.13/2.86 + 0.13/3.195 + 0.13/14 = 0.09543, both within the reference's 0.13/1.3616 = 0.09548
+    reference = 0.13 / 1.3616
+    assert 0.13 / 1.51 + 0.13 / 14 == pytest.approx(0.09538, abs=1e-5)
+    assert 0.13 / 2.86 + 0.13 / 3.195 + 0.13 / 14 == pytest.approx(0.09543, abs=1e-5)
+    widths = {name: width / 1000 for name, width in AOAI211.items()}
+    for path in (["PA"], ["PB", "PC"], ["PB", "PD"]):
+        assert sum(0.13 / widths[name] for name in path) + 0.13 / 14 <= reference
+
+    # the header as the table takes it is the 14 um device
+    header_wl, loads = header()
+    assert float(header_wl) * LENGTH / 1000 == pytest.approx(14.0) and loads == 1
+
+
+def test_equal_split_would_take_a_twelfth_column(template):
+    # the method's own split: B, C and D 3.017 um each, so three B fingers in the PMOS
+    _, p = reference_sizes()
+    method = size(parse("A + B (C + D)", "P"), p, header=header())
+    assert float(method["PB"]) * LENGTH == pytest.approx(3016.6, abs=0.1)
+    widths = {**AOAI211, **{name: to_width(value, LENGTH) for name, value in method.items()}}
+    counts = {name: split(width, template.wn_max if name[0] == "N" else template.wp_max)[0]
+              for name, width in widths.items()}
+    assert gate_columns(counts) == 12
+    assert SIZES[NAME]["columns"] == 11
 
 
 def test_split_rounds_each_finger_up_to_the_grid():
@@ -97,6 +129,15 @@ def test_drawn_devices_have_their_table_widths(template, gds_folder):
     assert sorted(box.height() for box in pmos) == table[PMOS]
     assert {box.width() for box in nmos + pmos} == {template.gate_length}
     assert len({box.center().x for box in nmos}) == SIZES[NAME]["columns"]
+
+
+def test_pmos_gates_sit_on_the_nmos_columns(template, gds_folder):
+    layout = db.Layout()
+    layout.read(str(gds_folder / f"{NAME}.gds"))
+    nmos, pmos = gates(layout, layout.cell(NAME), template)
+    columns = sorted({box.center().x for box in nmos})
+    assert len(pmos) == len(columns) - 1
+    assert {box.center().x for box in pmos} == set(columns[1:])
 
 
 def test_drawn_width_is_the_table_sites(template, gds_folder):

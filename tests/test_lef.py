@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from bijou.cells import cell
-from bijou.lef import LefError, abstract
+from bijou.lef import LefError, abstract, boxes
 from bijou.lef import main as write_lef
 
 INVERTER = cell("bijou_inv_1")
@@ -127,3 +127,74 @@ def test_site_lef_size(template, gds_folder, tmp_path):
     text = (tmp_path / "bijou_site.lef").read_text()
     width, height = re.search(r"^\s*SIZE (\S+) BY (\S+) ;", text, re.M).groups()
     assert (nm(width), nm(height)) == (template.site_width, template.height)
+
+
+# supplies on Metal2
+HEADER = cell("bijou_hdrsw_8")
+
+
+def pin_layers(text, net):
+    """{layer: {(x1, y1, x2, y2) in nm}} of one PIN, and whether it is SHAPE ABUTMENT."""
+    body = re.search(rf"^\s*PIN {net}\s*$(.*?)^\s*END {net}\s*$", text, re.S | re.M).group(1)
+    layers = {layer: {tuple(nm(value) for value in rect.split()) for rect in re.findall(r"RECT ([^;]*);", rects)}
+              for layer, rects in re.findall(r"LAYER (\S+) ;((?:\s*RECT [^;]*;)*)", body)}
+    return layers, "SHAPE ABUTMENT" in body
+
+
+def test_metal2_supply_pin_and_its_metal1_under_obs(template, gds_folder):
+    gds = gds_folder / "bijou_hdrsw_8.gds"
+    text = abstract(HEADER, gds, template)
+    layers, abutment = pin_layers(text, "VDD")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.cell("bijou_hdrsw_8")
+    spine = {(box.left, box.bottom, box.right, box.top)
+             for box in (shape.box for shape in top.shapes(layer(layout, template, "Metal2.pin")).each())}
+    assert layers == {"Metal2": spine} and not abutment
+    assert pin_layers(text, "VDDV")[1] and pin_layers(text, "VSS")[1]
+
+    # VDD's Metal1 inside the cell is an obstruction, never a pin
+    drawn = db.Region(top.begin_shapes_rec(layer(layout, template, "Metal1.drawing")))
+    pins = db.Region(top.begin_shapes_rec(layer(layout, template, "Metal1.pin")))
+    rest = {(box.left, box.bottom, box.right, box.top) for box in boxes(drawn - pins)}
+    assert rest and lef_obstructions(text)["Metal1"] == rest
+
+
+def test_metal2_label_off_its_pin_fails(template, gds_folder, tmp_path):
+    def edit(layout, top):
+        top.shapes(layer(layout, template, "Metal2.text")).insert(db.Text("VDD", db.Trans(300, 1700)))
+
+    with pytest.raises(LefError, match="label VDD on Metal2 is on no pin shape"):
+        abstract(HEADER, edited(gds_folder, tmp_path, edit, "bijou_hdrsw_8"), template)
+
+
+def test_unlabelled_metal2_pin_shape_fails(template, gds_folder, tmp_path):
+    def edit(layout, top):
+        for name in ("Metal2.drawing", "Metal2.pin"):
+            top.shapes(layer(layout, template, name)).insert(db.Box(600, 1000, 900, 1400))
+
+    with pytest.raises(LefError, match="Metal2 pin shape at .* has no label"):
+        abstract(HEADER, edited(gds_folder, tmp_path, edit, "bijou_hdrsw_8"), template)
+
+
+def test_metal2_pin_off_drawn_metal_fails(template, gds_folder, tmp_path):
+    def edit(layout, top):
+        top.clear(layer(layout, template, "Metal2.drawing"))
+
+    with pytest.raises(LefError, match="Metal2 pin shape is not over drawn Metal2"):
+        abstract(HEADER, edited(gds_folder, tmp_path, edit, "bijou_hdrsw_8"), template)
+
+
+def test_only_a_rail_abuts(template, gds_folder, tmp_path):
+    # the inverter's VDD rail cut back by one grid step from the right side is no rail
+    def edit(layout, top):
+        index = layer(layout, template, "Metal1.drawing")
+        pins = layer(layout, template, "Metal1.pin")
+        for which in (index, pins):
+            for shape in list(top.shapes(which).each()):
+                box = shape.box
+                if box.top > template.height and box.right == INVERTER.sites * template.site_width:
+                    shape.box = db.Box(box.left, box.bottom, box.right - template.grid, box.top)
+
+    text = abstract(INVERTER, edited(gds_folder, tmp_path, edit), template)
+    assert not pin_layers(text, "VDD")[1] and pin_layers(text, "VSS")[1]

@@ -123,15 +123,16 @@ def slopes(points, arc, loads):
             second: (points[0, 1][1] - points[0, 0][1]) * SECONDS_TO_NS / span}
 
 
-def simulate(circuit, arcs, corner, loads, folder, header=None):
-    """[(arc label, {edge: kohm})] for every arc and side state, each side state in its own run."""
+def simulate(circuit, arcs, corner, loads, folder, header=None, switch=None):
+    """[(arc label, {edge: kohm})] for every arc and side state, each side state in its own run.
+    A switch puts the cell behind a header, as spice.arc_deck() takes it."""
     slews = (SLEWS_NS[SLEW],)
     jobs = [(arc, index, side) for arc in arcs for index, side in enumerate(arc.sides)]
 
     def one(job):
         arc, index, side = job
         name = f"{circuit.cell}_{arc.input}_{arc.output}_{index}"
-        deck = spice.arc_deck(circuit.cell, circuit.netlist, corner, arc, side, loads, slews, header)
+        deck = spice.arc_deck(circuit.cell, circuit.netlist, corner, arc, side, loads, slews, header, switch=switch)
         output = spice.run(deck, Path(folder) / name, name)
         points = spice.parse_points(output, corner.vdd, f"{name} at {corner.name}", slews, loads)
         return label(arc, side), slopes(points, arc, loads)

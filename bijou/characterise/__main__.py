@@ -58,11 +58,12 @@ def main(argv=None):
         corners = [conditions.corner(name, limits) for name in args.corner] if args.corner else conditions.corners(limits)
         if kit:
             kit_cells.check(table, corners, args.netlists)
-        work = [(cell, corner) for corner in corners for cell in table if cell.outputs]
+        work = [(cell, corner) for corner in corners for cell in table if cell.outputs or getattr(cell, "switch", "")]
         spice.set_jobs(args.jobs)
+        measure = lambda cell: characterisation.characterise_switch if getattr(cell, "switch", "") else characterisation.characterise
         with ThreadPoolExecutor(max_workers=max(1, len(work))) as pool:
             futures = {(cell.name, corner.name): pool.submit(
-                characterisation.characterise, cell, args.netlists / f"{cell.name}.spice", corner,
+                measure(cell), cell, args.netlists / f"{cell.name}.spice", corner,
                 args.work / corner.name / cell.name, **options(cell)) for cell, corner in work}
             results = {key: future.result() for key, future in futures.items()}
         out.mkdir(parents=True, exist_ok=True)

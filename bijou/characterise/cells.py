@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from bijou.characterise import logic, spice
-from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, loads_for
+from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, loads_for, ramp_ns
 
 SECONDS_TO_NS = 1e9
 FARADS_TO_PF = 1e12
@@ -100,13 +100,61 @@ def characterise(cell, netlist, corner, folder, settle_ns_per_pf=spice.SETTLE_NS
         result.runs += runs
         old = result.capacitance.get(arc.input, (0.0, 0.0))
         result.capacitance[arc.input] = (max(old[0], capacitance[0]), max(old[1], capacitance[1]))
+    result.leakage = leakage(cell, netlist, corner, folder)
+    result.runs += 1
+    return result
+
+
+def leakage(cell, netlist, corner, folder):
+    """[(state, pW)] for every input state, one operating point each in one run."""
     states = [tuple(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     output = spice.run(spice.leakage_deck(cell.name, netlist, corner, cell.inputs, states), Path(folder) / "leakage", "leakage")
     currents = spice.parse_states(output, len(states), 1 + len(cell.inputs), f"{cell.name} leakage at {corner.name}")
 
     # power delivered by every source: the supply and each input held high
+    found = []
     for state, (supply, *inputs) in zip(states, currents):
         delivered = -supply * corner.vdd - sum(current * level * corner.vdd for current, (_, level) in zip(inputs, state))
-        result.leakage.append((state, delivered * WATTS_TO_PW))
-    result.runs += 1
+        found.append((state, delivered * WATTS_TO_PW))
+    return found
+
+
+def switch_deck(cell, netlist, corner, slew=SLEWS_NS[0]):
+    """The switch input rising and then falling, with the switched supply held at VDD as a row's
+    capacitance holds it through an edge; the input's charge over each edge."""
+    vdd = corner.vdd
+    ramp = ramp_ns(slew)
+    first = spice.START_NS
+    second = first + ramp + 1.0
+    end = second + ramp + 1.0
+    pin = spice.node(cell.switch)
+    lines = [f"bijou {cell.name} {cell.switch} charge at {corner.name}", *spice.models(corner),
+             *spice.instance(cell.name, netlist), f"v{spice.node(cell.switched)} {spice.node(cell.switched)} 0 {{vdd}}",
+             f"vin {pin} 0 pwl(0 0 {first:.6g}n 0 {first + ramp:.6g}n {vdd:g} {second:.6g}n {vdd:g} {second + ramp:.6g}n 0)",
+             ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16", ".control", "set num_threads=1",
+             f"tran {ramp / 400:.6g}n {end:.6g}n 0 {ramp / 40:.6g}n",
+             f"meas tran q1 integ i(vin) from={first:.6g}n to={second:.6g}n",
+             f"meas tran q2 integ i(vin) from={second:.6g}n to={end:.6g}n",
+             "echo charge $&q1 $&q2", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def characterise_switch(cell, netlist, corner, folder, slew=SLEWS_NS[0]):
+    """A power switch at one corner: the capacitance of its input and its leakage in each state."""
+    if not cell.switch or not cell.switched:
+        raise spice.SpiceError(f"{cell.name} is not a power switch in the cell table")
+    if not Path(netlist).is_file():
+        raise spice.SpiceError(f"netlist {netlist} is missing")
+    result = Result(cell.name, corner)
+    output = spice.run(switch_deck(cell, netlist, corner, slew), Path(folder) / "charge", "charge")
+    found = [line.split() for line in output.splitlines() if line.split()[:1] == ["charge"]]
+    where = f"{cell.name} {cell.switch} charge at {corner.name}"
+    if len(found) != 1 or len(found[0]) != 3:
+        raise spice.SpiceError(f"{where}: ngspice printed no charge of both edges")
+    rise, fall = (spice.number(word, where) for word in found[0][1:])
+    result.capacitance[cell.switch] = (-rise / corner.vdd * FARADS_TO_PF, fall / corner.vdd * FARADS_TO_PF)
+    if min(result.capacitance[cell.switch]) <= 0:
+        raise spice.SpiceError(f"{where}: the input's charge gives a capacitance that is not positive")
+    result.leakage = leakage(cell, netlist, corner, folder)
+    result.runs = 2
     return result

@@ -64,9 +64,14 @@ def node(port):
     return port.lower()
 
 
-def instance(cell, netlist):
-    return [f".include {Path(netlist).resolve()}",
-            f"xdut {' '.join(node(port) for port in ports(netlist, cell))} {cell}",
+# the cell's supply node behind a header switch
+VIRTUAL = "vddv"
+
+
+def instance(cell, netlist, supply="vdd"):
+    """The cell with its VDD port on node `supply`, and the supply sources."""
+    nodes = [supply if port == "VDD" else node(port) for port in ports(netlist, cell)]
+    return [f".include {Path(netlist).resolve()}", f"xdut {' '.join(nodes)} {cell}",
             "vvdd vdd 0 {vdd}", "vvss vss 0 0"]
 
 
@@ -81,17 +86,19 @@ def timing(slew, load, settle_ns_per_pf=SETTLE_NS_PER_PF):
 
 
 def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, header=None,
-             settle_ns_per_pf=SETTLE_NS_PER_PF):
+             settle_ns_per_pf=SETTLE_NS_PER_PF, switch=None):
     """One ngspice deck that sweeps every slew and load of the table for one arc and side state.
 
     The input rises at the first edge and falls at the second; the output answers each in turn.
-    A header file, where given, stands in for the corner's model lines.
+    A header file, where given, stands in for the corner's model lines. A switch, where given, is
+    the deck lines of a header switch from vdd to VIRTUAL, and the cell's VDD is then on VIRTUAL.
     """
     vdd = corner.vdd
     first_out, second_out = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
     pin, out = node(arc.input), node(arc.output)
     setup = [f".include {Path(header).resolve()}"] if header else models(corner)
-    lines = [f"bijou {cell} {arc.input} to {arc.output} at {corner.name}", *setup, *instance(cell, netlist)]
+    lines = [f"bijou {cell} {arc.input} to {arc.output} at {corner.name}", *setup,
+             *instance(cell, netlist, VIRTUAL if switch else "vdd"), *(switch or [])]
     lines += [f"v{node(name)} {node(name)} 0 {level * vdd:g}" for name, level in side]
     lines += [".param ramp=1n first=1n second=2n",
               f"vin {pin} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} {{second+ramp}} 0)",

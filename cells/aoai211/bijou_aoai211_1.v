@@ -13,10 +13,10 @@ module bijou_aoai211_1 (A, B, C, D, Y, VDD, VSS);
   assign Y = !(A & (B | (C & D)));
 
   specify
-    (A => Y) = (0.114, 0.107);
-    (B => Y) = (0.127, 0.127);
-    (C => Y) = (0.130, 0.120);
-    (D => Y) = (0.135, 0.120);
+    (A => Y) = (0.108, 0.109);
+    (B => Y) = (0.121, 0.130);
+    (C => Y) = (0.122, 0.123);
+    (D => Y) = (0.127, 0.124);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,167 @@
+The header switch
+=================
+
+bijou_hdrsw_8 switches the virtual supply VDDV of a gated row from the always-on VDD. Eight
+sg13_lv_pmos fingers of 1.75 um (14.0 um in all) share one diffusion, with their drains strapped
+up to the VDDV rail and their sources down to a Metal1 bus under the fingers. The bus reaches the
+VDD spine on Metal2 through five Via1 over the middle source. A long sg13_lv_nmos (W 0.3 um,
+L 1.0 um) pulls VDDV to VSS while SLEEP is high, so that VDDV collapses instead of settling where
+the header's off current meets the row's leakage (design review, case 2). SLEEP drives the gates
+of both devices. The PMOS gates are joined by a poly bar under the bus and reach the SLEEP strap
+through seven contacts of their own. The cell is 14 sites wide (6.72 um, 22.58 um2).
+
+===== ======================================== ============================================
+Pin   Layer                                    Use
+===== ======================================== ============================================
+SLEEP Metal1, on the site centre at 0.72 um    1 switches VDDV off, gate of both devices
+VDD   Metal2 spine at x = 3.60 um, 0.29 wide   always-on supply, PMOS sources and the NWell
+VDDV  top Metal1 rail                          switched supply of the row, PMOS drains
+VSS   bottom Metal1 rail                       pull-down source and the substrate tie
+===== ======================================== ============================================
+
+Wells and ties
+--------------
+
+The header keeps its own NWell on VDD. An ntap left of the fingers ties it to the source bus, and
+a ptap in a pSD island under the gate bar ties the substrate to VSS, so the cell never relies on
+bijou_tap. A finger of 1.75 um does not fit a gate column (1.43 um), so the NWell drops to
+1.03 um under the fingers, NW.c below their diffusion. Near the cell sides the well edge stays at
+the template's 1.35 um, which a neighbour's NMOS needs for NW.d. NW.d alone would let the drop
+start 0.205 um inside each side. We start it 0.31 um inside instead, half of NW.b, because two
+headers side by side would otherwise leave a notch of 0.41 um in the NWell, which signoff's
+abutment check reports. The pull-down sits 0.04 um above the template's NMOS bottom, so that its
+drain strap up to VDDV clears the VSS rail by M1.b.
+
+The VDD spine stops 0.105 um (half of M2.b) short of the top and bottom edges. signoff's abutment
+check stacks rows with cells at every offset, and a spine that reaches the edge met another row's
+spine corner to corner 0.19 um away. In a block the power grid's Metal2 stripe over the
+always-on column joins the spines of the column. The LEF therefore gives VDD as a Metal2 pin
+without SHAPE ABUTMENT, which only the Metal1 rails carry, and the Metal1 of VDD inside the cell
+as an obstruction.
+
+Views
+-----
+
+The CDL, LEF, Verilog and datasheet come from the same writers as every cell. The Verilog model
+has the four ports and no logic. The Liberty declares a coarse-grain switch cell. VDD is a
+primary power pin, VDDV an internal power pin with ``switch_function : "SLEEP"`` and
+``pg_function : "VDD"``, and SLEEP an input with ``switch_pin : true``. OpenSTA 3.1.0 and Yosys
+0.69 read it without a warning, and signoff's liberty check passes. The cell is dont_use and
+dont_touch, so the flow places it only where the floorplan puts it.
+
+SLEEP's capacitance is the charge over the swing of one rise and one fall at the fastest table
+slew, with VDDV held at VDD as a row's capacitance holds it through an edge. Its leakage is
+taken with VDDV open. The figures are from the Liberty that ``python3 -m bijou.characterise
+--jobs 8`` wrote on 2026-12-20.
+
+========================================== ============= ===============
+Figure                                     typ_1p20V_25C slow_1p08V_125C
+========================================== ============= ===============
+SLEEP capacitance (fF)                     18.04         17.18
+Leakage with SLEEP low (pW)                325           916
+Leakage with SLEEP high (pW)               866           5868
+========================================== ============= ===============
+
+The header bench
+----------------
+
+The bench ``header`` (``bijou/benches/header.py``) simulates the header's extracted netlist with
+48 idle bijou_inv_1 and bijou_aoai211_1 from build/extracted, one ngspice thread a run. It prints
+the six figures of the locked rows and four more for the record.
+
+===================== ===========================================================================
+Figure                Condition
+===================== ===========================================================================
+on_ohm                SLEEP low, VDDV held 50 mV below VDD, 50 mV over the current drawn from VDD
+off_na                SLEEP high, VDDV held at VSS, current drawn from VDD
+sleep_vddv_v          SLEEP high, operating point of VDDV with 48 bijou_inv_1 on it, inputs at VSS
+collapse_ns           SLEEP rising through half of VDD to VDDV below 10% of VDD, the same 48
+                      inverters and 200 fF on VDDV
+wake_ns               SLEEP falling through half of VDD to VDDV above 90% of VDD, after 500 ns
+                      asleep, with the same load
+aoai211_1_penalty_pct rise delay of bijou_aoai211_1's slowest rise arc behind one header, over the
+                      same arc on VDD, less one
+overlap_ua            peak current from VDD with SLEEP swept from VSS to VDD and VDDV open
+fo4_load_ff           four times the largest input capacitance of bijou_aoai211_1 in the corner's
+                      Liberty, the load of the delay runs
+===================== ===========================================================================
+
+SLEEP and the gated cell's input switch with a straight ramp of 0.329 ns from 20 to 80%, the slew
+of the drive benches. A level that VDDV has not reached by the end of its window (500 ns for the
+collapse, 20 ns for the wake) gives the window as its figure, with a note. So a dead switch is
+measured and fails its row rather than stopping the bench. The figures below are from
+``python3 -m bijou.benches.header --corner CORNER --jobs 4`` on 2026-12-20, on bijou_aoai211_1 as
+re-sized for the header that day. The bench took 15 s a corner.
+
+====================================== ============= =============== =======
+Figure                                 typ_1p20V_25C slow_1p08V_125C Limit
+====================================== ============= =============== =======
+On-resistance (ohm)                    144.2         212.3           250
+Off current (nA)                       0.518         5.38            10
+VDDV in sleep (mV)                     0.0066        0.104           50
+Collapse (ns)                          11.6          21.5            100
+Wake (ns)                              0.314         0.418           2
+aoai211_1 penalty (%)                  4.13          5.76            10
+Slowest rise arc behind the header     B (A=1 C=1    D (A=1 B=0
+                                       D=0)          C=1)
+Its rise delay, header / VDD (ns)      0.243 / 0.234 0.325 / 0.307
+FO4 load (fF)                          36.4          34.8
+Overlap current (uA)                   13.4          6.2
+====================================== ============= =============== =======
+
+The netlist is extracted with capacitance only, as for every cell. The contacts, vias and bus
+that the figure leaves out add about 4 ohm at the typical corner and 7 ohm at the slow one by
+hand, from the kit's Magic values (41 diffusion contacts at 17 and 22 ohm, five Via1 at 9 and
+20 ohm, and a Metal1 bus of about 7 squares at 0.11 and 0.135 ohm). The slow corner then stands
+at about 219 ohm, still below 250.
+
+The tests (tests/test_header_bench.py) hold the figures to a hand calculation or a second deck at
+the typical corner. The on-resistance is within 5% of the n and p bench's linear PMOS figure for 1
+um divided by 14. The off current is within 20% of eight lone fingers. The VDDV level is between
+0.7 and 1.05 times the leakage into VDDV times the pull-down's linear resistance. The collapse and
+wake times are within 5% of ngspice's own measurements on a deck written apart from the bench's,
+and the penalty within 0.3 points.
+
+The pull-down
+-------------
+
+The pull-down has to sink the header's off current at a few uV and pull 250 fF or so of VDDV below
+10% of VDD well within 100 ns. Its only cost is the current it passes while both devices conduct at
+a SLEEP edge. We take W 0.3 um and L 1.0 um, as in the study *A code bit held high in sleep*.
+It collapses VDDV in 21.5 ns at the slow corner, a fifth of the limit. The overlap current peaks at
+13.4 uA at the typical corner and 6.2 uA at the slow one, the peak of a DC sweep of SLEEP, which
+bounds any edge however slow. That is a twenty-fifth of the 0.35 mA that the header passes with
+only 50 mV across it at the typical corner. The long channel also keeps the pull-down's own leakage
+small while the row is on (the 325 pW with SLEEP low at the typical corner).
+
+Header count and k
+------------------
+
+A gated row carries one header per row pair, at the start of the row in the always-on column.
+The VDDV straps tie every row together, so the headers share the whole block's current. The
+matcher has ten rows and so five headers. k is the number of cells that switch together on one
+header. bijou_aoai211_1 is sized for k = 1 (Transistor sizing), which is the locked row's
+condition.
+
+The sweep puts k copies of bijou_aoai211_1, each with its own FO4 load, in parallel on one VDDV
+behind one header, all driven by the same input, and takes the slowest rise arc. We simulate the
+k copies rather than one copy behind k times the header's resistance, because that is what the
+block does. The copies' own VDDV capacitance then supplies part of each edge's charge, which a
+scaled resistance leaves out, and the header carries their summed current with its real
+curvature. The figures are from ``python3 -m bijou.benches.header --corner CORNER --jobs 8
+--sweep 1 2 4 8`` on 2026-12-20.
+
+=== ============= ===============
+k   typ_1p20V_25C slow_1p08V_125C
+=== ============= ===============
+1   4.13%         5.76%
+2   8.18%         11.54%
+4   21.81%        23.25%
+8   42.99%        47.33%
+=== ============= ===============
+
+The penalty holds the 10% row for k = 1 at both corners and for k = 2 at the typical corner
+only. In the matcher the ten bijou_aoai211_1 of the compare tree may switch on one code edge,
+two for each of the five headers, so the block's worst case is the k = 2 row, 11.5% at the slow
+corner. The always-on column's issue decides whether the matcher takes more headers or accepts
+that figure.
