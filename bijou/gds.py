@@ -16,8 +16,9 @@ class BuildError(Exception):
     """A PCell did not draw its cell."""
 
 
-def read_cell(gds, name, error=RuntimeError):
-    """The layout of a built GDS and its cell `name`; `error` is raised with the problem."""
+def read_cell(gds, name=None, error=RuntimeError):
+    """The layout of a built GDS and its cell `name`, or its one top cell where no name is given;
+    `error` is raised with the problem."""
     gds = Path(gds)
     if not gds.is_file():
         raise error(f"GDS {gds} is missing")
@@ -26,6 +27,11 @@ def read_cell(gds, name, error=RuntimeError):
         layout.read(str(gds))
     except RuntimeError as problem:
         raise error(f"GDS {gds} cannot be read: {problem}") from None
+    if name is None:
+        tops = [cell.name for cell in layout.top_cells()]
+        if len(tops) != 1:
+            raise error(f"GDS {gds} has {len(tops)} top cells ({', '.join(tops) or 'none'}); name one with --cell")
+        name = tops[0]
     if not layout.has_cell(name):
         raise error(f"GDS {gds} has no cell {name}")
     if abs(layout.dbu - DBU) > 1e-12:

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from bijou.gds import read_cell
 from bijou.kit import Kit, KitError
 
 # Ties are grown by a polygon inside the circle of the distance, so up to 20 um a figure lies at
@@ -37,23 +38,7 @@ class Reach:
 
 # layout
 def load(gds, name=None):
-    gds = Path(gds)
-    if not gds.is_file():
-        raise LatchupError(f"GDS {gds} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as problem:
-        raise LatchupError(f"GDS {gds} cannot be read: {problem}") from None
-    if name is None:
-        tops = [cell.name for cell in layout.top_cells()]
-        if len(tops) != 1:
-            raise LatchupError(f"GDS {gds} has {len(tops)} top cells ({', '.join(tops) or 'none'}); "
-                               "name one with --cell")
-        name = tops[0]
-    if not layout.has_cell(name):
-        raise LatchupError(f"GDS {gds} has no cell {name}")
-    return layout, layout.cell(name)
+    return read_cell(gds, name, LatchupError)
 
 
 def flat(layout, top, kit, name, required):
