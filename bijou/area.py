@@ -51,6 +51,7 @@ TWINS = {
     "bijou_fill_2": "sg13g2_fill_2",
     "bijou_tap": None,
     "bijou_aoai211_1": None,
+    "bijou_mux2_1": "sg13g2_mux2_1",
 }
 NO_TWIN = "none, the kit's cells are tapped"
 

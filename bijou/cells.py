@@ -119,11 +119,24 @@ def fingered(widths):
 # so it is the narrowest Activ that holds a contact.
 DIODE = 300
 
+# The mux drives through the output inverter of bijou_inv_1. The rest is set by the layout: the
+# pass gates and data inverters carry Metal1 lanes under or over their drain contacts, which asks
+# at least 730 nm of either diffusion, and the two pass gates leave 1230 nm between their
+# diffusions for the crossed select gates, so NMOS and PMOS add up to at most 1590 nm. The data
+# and select inverters keep 1100 nm of PMOS so that their gate contacts fit under the pins.
+MUX2_SIZES = {
+    "output": (INVERTER["NA"], INVERTER["PA"]),
+    "data": (INVERTER["NA"], 1100),
+    "select": (INVERTER["NA"], 1100),
+    "pass": (INVERTER["NA"], 850),
+}
+
 # device widths in nm of one finger, fingers, and the width in sites
 # bijou_nand2_1: series NMOS 1480 by the method, drawn 770; PMOS 1365, drawn 1365
 # bijou_nor2_1: NMOS 740, drawn 740; series PMOS 2725 by the method, drawn 1430
 # bijou_aoai211_1: NMOS A, C, D 2220 by the method, each drawn as 3 fingers of 740, and B 1110 as
 #   2 of 555; PMOS A 1365 as 1 finger, and B, C, D 2725 as 2 of 1365; 12 sites
+# bijou_mux2_1: (NMOS, PMOS) of each stage, see MUX2_SIZES
 SIZES = {
     "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
     "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
@@ -134,6 +147,7 @@ SIZES = {
     "bijou_tiehi": {"wn": DIODE, "wp": INVERTER["PA"], "sites": 3},
     "bijou_tielo": {"wn": INVERTER["NA"], "wp": DIODE, "sites": 3},
     "bijou_aoai211_1": {**fingered(AOAI211), "sites": 12},
+    "bijou_mux2_1": {**MUX2_SIZES, "sites": 10},
 }
 
 
@@ -172,6 +186,25 @@ def aoai211_devices(name):
     return devices
 
 
+def mux2_devices(name):
+    """Data inverters onto D0_bar and D1_bar, the select inverter onto S_bar, a transmission gate from
+    each inverted input onto `passed` (D0 while S is low), and the output inverter."""
+    size = SIZES[name]
+    devices = []
+    for label, drain, gate in (("D0", "D0_bar", "D0"), ("D1", "D1_bar", "D1"), ("S", "S_bar", "S")):
+        wn, wp = size["select" if label == "S" else "data"]
+        devices += [(f"MN{label}", drain, gate, "VSS", "VSS", NMOS, wn),
+                    (f"MP{label}", drain, gate, "VDD", "VDD", PMOS, wp)]
+    wn, wp = size["pass"]
+    devices += [("MNT0", "D0_bar", "S_bar", "passed", "VSS", NMOS, wn),
+                ("MPT0", "D0_bar", "S", "passed", "VDD", PMOS, wp),
+                ("MNT1", "D1_bar", "S", "passed", "VSS", NMOS, wn),
+                ("MPT1", "D1_bar", "S_bar", "passed", "VDD", PMOS, wp)]
+    wn, wp = size["output"]
+    devices += [("MNY", "Y", "passed", "VSS", "VSS", NMOS, wn), ("MPY", "Y", "passed", "VDD", "VDD", PMOS, wp)]
+    return tuple(devices)
+
+
 CELLS = [
     Cell("bijou_inv_1", "inv", {"drive": 1}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
          devices=(("MN", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_inv_1"]["wn"]),
@@ -198,6 +231,9 @@ CELLS = [
     Cell("bijou_aoai211_1", "aoai211", {"drive": 1}, SIZES["bijou_aoai211_1"]["sites"],
          inputs=("A", "B", "C", "D"), outputs=("Y",), logic={"Y": "!(A & (B | (C & D)))"},
          devices=aoai211_devices("bijou_aoai211_1"), description="AND-OR-AND-invert, Y = !(A (B + C D))"),
+    Cell("bijou_mux2_1", "mux2", {"drive": 1}, SIZES["bijou_mux2_1"]["sites"],
+         inputs=("D0", "D1", "S"), outputs=("Y",), logic={"Y": "(S & D1) | (!S & D0)"},
+         devices=mux2_devices("bijou_mux2_1"), description="Two-input multiplexer, Y = D1 when S is high, else D0"),
     Cell("bijou_tiehi", "tie", {"level": 1}, 3, outputs=("HI",), logic={"HI": "1"},
          devices=(("MN", "hold", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tiehi"]["wn"]),
                   ("MP", "HI", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tiehi"]["wp"])),

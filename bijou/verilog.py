@@ -52,6 +52,15 @@ def delays(library, cell, path=TYPICAL):
         output = str(pin.args[0]).strip('"')
         for timing in pin.get_groups("timing"):
             related = str(timing["related_pin"]).strip('"')
+            # A group with a when condition times one side state; the group without one is the
+            # worst of them all, so it gives the delay.
+            try:
+                if drive.attribute(timing, "when", f"{path}: {cell.name} timing of {related}") is not None:
+                    continue
+            except drive.DriveError as problem:
+                raise VerilogError(str(problem)) from None
+            if (related, output) in found:
+                raise VerilogError(f"{path}: {cell.name} has two timing groups from {related} to {output} without when")
             axis = loads_for(cell.drive)
             found[related, output] = (table_entry(timing, "cell_rise", path, axis), table_entry(timing, "cell_fall", path, axis))
     expected = {(pin, output) for output in cell.outputs for pin in cell.inputs}

@@ -73,8 +73,10 @@ def test_arcs_of_an_inverter_and_a_nand():
     assert nand == [logic.Arc("A", "Y", "negative_unate", ((("B", 1),),)),
                     logic.Arc("B", "Y", "negative_unate", ((("A", 1),),))]
 
-    with pytest.raises(ValueError):
-        logic.arcs(("A", "B"), ("Y",), {"Y": "A^B"})
+    # an exclusive OR moves Y both ways, so each arc is non_unate with the sense of each side
+    xor = logic.arcs(("A", "B"), ("Y",), {"Y": "A^B"})
+    assert xor == [logic.Arc("A", "Y", "non_unate", ((("B", 0),), (("B", 1),)), ("positive_unate", "negative_unate")),
+                   logic.Arc("B", "Y", "non_unate", ((("A", 0),), (("A", 1),)), ("positive_unate", "negative_unate"))]
 
 
 def test_rise_and_fall_sides_are_not_swapped():

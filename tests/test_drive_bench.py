@@ -88,9 +88,9 @@ def test_missing_kit_arc_fails(extracted, monkeypatch):
     found = bench.pair("bijou_nand2_1", netlist, extracted)
     assert len(found.kit_arcs) == 2
 
-    # in the kit's netlist
+    # in the kit's netlist, where input B then moves no output
     monkeypatch.setitem(bench.KIT_LOGIC, "sg13g2_nand2_1", {"Y": "!A"})
-    with pytest.raises(bench.BenchError, match="sg13g2_nand2_1 has no arc B->Y"):
+    with pytest.raises(bench.BenchError, match="sg13g2_nand2_1 .*input B moves no output, so it has no arc"):
         bench.pair("bijou_nand2_1", netlist, extracted)
     monkeypatch.undo()
 

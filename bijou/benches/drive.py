@@ -27,6 +27,12 @@ KIT_LOGIC = {
     "sg13g2_buf_2": {"X": "A"},
     "sg13g2_nand2_1": {"Y": "!(A & B)"},
     "sg13g2_nor2_1": {"Y": "!(A | B)"},
+    "sg13g2_mux2_1": {"X": "(S & A1) | (!S & A0)"},
+}
+
+# our pin for each pin of a kit cell that names its pins otherwise
+PIN_MAPS = {
+    "sg13g2_mux2_1": {"D0": "A0", "D1": "A1", "S": "S", "Y": "X"},
 }
 
 
@@ -96,6 +102,25 @@ def arcs_of(circuit):
     return found
 
 
+def renamed(circuit, ours, mapping):
+    """The kit circuit's arcs named by our pins, through the pin map from our pins to the kit's."""
+    if sorted(mapping) != sorted(ours.inputs + ours.outputs):
+        raise BenchError(f"the pin map of {circuit.cell} names {sorted(mapping)}, not the pins of {ours.cell}")
+    if len(set(mapping.values())) != len(mapping):
+        raise BenchError(f"the pin map of {circuit.cell} gives two of our pins one kit pin")
+    theirs = circuit.inputs + circuit.outputs
+    missing = sorted(pin for pin in mapping.values() if pin not in theirs)
+    if missing:
+        raise BenchError(f"kit cell {circuit.cell} in {circuit.netlist} has no pin {', '.join(missing)} of the pin map")
+    back = {kit_pin: our_pin for our_pin, kit_pin in mapping.items()}
+    extra = sorted(pin for pin in theirs if pin not in back)
+    if extra:
+        raise BenchError(f"kit cell {circuit.cell} has pins {', '.join(extra)} that the pin map leaves out")
+    rename = lambda side: tuple((back[pin], level) for pin, level in side)
+    return [logic.Arc(back[arc.input], back[arc.output], arc.sense, tuple(rename(side) for side in arc.sides),
+                      arc.senses) for arc in arcs_of(circuit)]
+
+
 def check_arcs(our_arcs, kit_arcs, name, twin):
     """The kit cell must have exactly our cell's arcs, by pin names and sense."""
     mine = {(arc.input, arc.output, arc.sense) for arc in our_arcs}
@@ -126,7 +151,9 @@ def slopes(points, arc, loads):
 def simulate(circuit, arcs, corner, loads, folder, header=None):
     """[(arc label, {edge: kohm})] for every arc and side state, each side state in its own run."""
     slews = (SLEWS_NS[SLEW],)
-    jobs = [(arc, index, side) for arc in arcs for index, side in enumerate(arc.sides)]
+    # each side state with its own sense, which differs between the sides of a non_unate arc
+    jobs = [(part, index, side) for arc in arcs
+            for index, (part, side) in enumerate((part, side) for part in arc.parts() for side in part.sides)]
 
     def one(job):
         arc, index, side = job
@@ -184,7 +211,7 @@ def pair(name, netlist, kit_folder):
     mine = ours(name, netlist)
     theirs = kit(twin, Path(kit_folder) / f"{twin}.spice")
     our_arcs, kit_arcs = arcs_of(mine), arcs_of(theirs)
-    check_arcs(our_arcs, kit_arcs, name, twin)
+    check_arcs(our_arcs, renamed(theirs, mine, PIN_MAPS[twin]) if twin in PIN_MAPS else kit_arcs, name, twin)
     axis = loads_for(table_entry(name).drive)
     return Pair(name, twin, mine, theirs, our_arcs, kit_arcs, (axis[NEAR_LOAD], axis[FAR_LOAD]))
 

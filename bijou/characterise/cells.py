@@ -23,6 +23,7 @@ class Timing:
     fall_transition: list
     rise_power: list
     fall_power: list
+    parts: list = field(default_factory=list)   # of a non_unate arc, one Timing for each side state
 
 
 @dataclass
@@ -44,7 +45,7 @@ def tables_of(points, arc, vdd, loads=LOADS_PF, slews=SLEWS_NS):
     def table(index, scale=1.0, less=None):
         return [[points[row, column][index] * scale - (less(column) if less else 0) for column in columns] for row in rows]
 
-    # figures of a point: d1 d2 s1 s2 q1 q2 e1 e2 y1 y2; window 1 is the input's rise
+    # figures of a point, as spice.MEASURES names them; window 1 is the input's rise
     load_energy = lambda column: loads[column] * vdd * vdd   # pF V^2 = pJ
     drawn = -vdd * JOULES_TO_PJ
     first = {"delay": table(0, SECONDS_TO_NS), "slew": table(2, SECONDS_TO_NS)}
@@ -65,24 +66,36 @@ def input_capacitance(points, vdd):
     return -values[4] / vdd * FARADS_TO_PF, values[5] / vdd * FARADS_TO_PF
 
 
+def combine(arc, per_side):
+    """The arc's Timing: the entry-by-entry worst of its side states' tables. A non_unate arc also
+    keeps each side state's own tables, for its groups with a when condition."""
+    worst = {key: logic.worst([tables[key] for tables in per_side]) for key in per_side[0]}
+    parts = []
+    if arc.sense == "non_unate":
+        parts = [Timing(part, **tables) for part, tables in zip(arc.parts(), per_side)]
+    return Timing(arc, **worst, parts=parts)
+
+
 def characterise_arc(cell, netlist, corner, arc, folder, loads=LOADS_PF, settle_ns_per_pf=spice.SETTLE_NS_PER_PF,
                      slews=SLEWS_NS):
     """Worst over the arc's side states, each simulated in its own run; returns (Timing, capacitance, runs)."""
+    # each side state with the sense it has, which differs between the sides of a non_unate arc
+    jobs = [(part, side) for part in arc.parts() for side in part.sides]
 
-    def side_run(index, side):
+    def side_run(index, job):
+        part, side = job
         name = f"{arc.input}_{arc.output}_{index}"
-        deck = spice.arc_deck(cell.name, netlist, corner, arc, side, loads, slews, settle_ns_per_pf=settle_ns_per_pf)
+        deck = spice.arc_deck(cell.name, netlist, corner, part, side, loads, slews, settle_ns_per_pf=settle_ns_per_pf)
         output = spice.run(deck, Path(folder) / name, name)
         return spice.parse_points(output, corner.vdd, f"{cell.name} {name} at {corner.name}", slews, loads)
 
-    with ThreadPoolExecutor(max_workers=len(arc.sides)) as pool:
-        every = list(pool.map(side_run, range(len(arc.sides)), arc.sides))
-    per_side = [tables_of(points, arc, corner.vdd, loads, slews) for points in every]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        every = list(pool.map(side_run, range(len(jobs)), jobs))
+    per_side = [tables_of(points, part, corner.vdd, loads, slews) for points, (part, _) in zip(every, jobs)]
     capacitances = [input_capacitance(points, corner.vdd) for points in every]
-    worst = {key: logic.worst([tables[key] for tables in per_side]) for key in per_side[0]}
     rise = max(value[0] for value in capacitances)
     fall = max(value[1] for value in capacitances)
-    return Timing(arc, **worst), (rise, fall), len(arc.sides)
+    return combine(arc, per_side), (rise, fall), len(jobs)
 
 
 def characterise(cell, netlist, corner, folder, settle_ns_per_pf=spice.SETTLE_NS_PER_PF, loads=None, slews=SLEWS_NS):

@@ -78,6 +78,16 @@ def supplies(cell):
     return lines
 
 
+def groups(result, pin):
+    """(Timing, when lines) of each timing group of an output pin: each arc, and ahead of a non_unate
+    arc one group for each of its side states, named by its when condition."""
+    found = []
+    for timing in (entry for entry in result.timings if entry.arc.output == pin):
+        found += [(part, [f'        when : "{condition(part.arc.sides[0])}";']) for part in timing.parts]
+        found.append((timing, []))
+    return found
+
+
 def logic_cell(cell, area, result):
     delay, energy = templates(cell.drive, (len(result.slews), len(result.loads)))
     lines = [f"  cell ({cell.name}) {{", f"    area : {figure(area)};"]
@@ -98,15 +108,17 @@ def logic_cell(cell, area, result):
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{cell.logic[pin]}";',
                   "      related_power_pin : VDD;", "      related_ground_pin : VSS;",
                   f"      max_capacitance : {figure(result.loads[-1])};", f"      max_transition : {figure(SLEWS_NS[-1])};"]
-        for timing in (entry for entry in result.timings if entry.arc.output == pin):
+        for timing, condition_lines in groups(result, pin):
             lines += ["      timing () {", f'        related_pin : "{timing.arc.input}";',
                       f"        timing_sense : {timing.arc.sense};", "        timing_type : combinational;"]
+            lines += condition_lines
             for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 lines += table(name, delay, getattr(timing, name), 8, result.loads, result.slews)
             lines.append("      }")
-        for timing in (entry for entry in result.timings if entry.arc.output == pin):
-            lines += ["      internal_power () {", f'        related_pin : "{timing.arc.input}";',
-                      "        related_pg_pin : VDD;"]
+        for timing, condition_lines in groups(result, pin):
+            lines += ["      internal_power () {", f'        related_pin : "{timing.arc.input}";']
+            lines += condition_lines
+            lines.append("        related_pg_pin : VDD;")
             lines += table("rise_power", energy, timing.rise_power, 8, result.loads, result.slews)
             lines += table("fall_power", energy, timing.fall_power, 8, result.loads, result.slews)
             lines.append("      }")

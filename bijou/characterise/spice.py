@@ -16,6 +16,10 @@ START_NS = 0.1
 SETTLED = 0.01   # share of the supply an output may still be from its rail at the end of a window
 SETTLE_NS_PER_PF = 25.0   # window after an edge, beyond 1 ns and the ramp
 
+# figures of a table point, in the order echoed: delays, slews, input charges, supply charges, and
+# the output at the end of each window
+MEASURES = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "energy1", "energy2", "level1", "level2")
+
 
 # ngspice runs at once, each one thread; set by the command's --jobs
 lanes = threading.BoundedSemaphore(1)
@@ -100,6 +104,12 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, h
               ".control", "set num_threads=1"]
     half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd
 
+    # ngspice keeps each result as a vector of the plot, where it hides a node of the same name
+    clash = sorted(set(MEASURES) & {node(port) for port in ports(netlist, cell)})
+    if clash:
+        raise SpiceError(f"{cell} has a port named as a measurement of the deck: {', '.join(clash)}")
+    delay1, delay2, slew1, slew2, charge1, charge2, energy1, energy2, level1, level2 = MEASURES
+
     def slew(edge, name):
         start, stop = (low, high) if edge == "rise" else (high, low)
         return f"meas tran {name} trig v({out}) val={start:g} {edge}=1 targ v({out}) val={stop:g} {edge}=1"
@@ -110,16 +120,16 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, h
             lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam first={first:.6g}n", f"alterparam second={second:.6g}n",
                       "reset", f"alter cload {load_pf:.6g}p",
                       f"tran {step / 10:.6g}n {end:.6g}n 0 {step:.6g}n",
-                      f"meas tran d1 trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} {first_out}=1",
-                      f"meas tran d2 trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} {second_out}=1",
-                      slew(first_out, "s1"), slew(second_out, "s2"),
-                      f"meas tran q1 integ i(vin) from={first:.6g}n to={second:.6g}n",
-                      f"meas tran q2 integ i(vin) from={second:.6g}n to={end:.6g}n",
-                      f"meas tran e1 integ i(vvdd) from={first:.6g}n to={second:.6g}n",
-                      f"meas tran e2 integ i(vvdd) from={second:.6g}n to={end:.6g}n",
-                      f"meas tran y1 find v({out}) at={second:.6g}n",
-                      f"meas tran y2 find v({out}) at={end - step:.6g}n",
-                      f"echo point {row} {column} $&d1 $&d2 $&s1 $&s2 $&q1 $&q2 $&e1 $&e2 $&y1 $&y2",
+                      f"meas tran {delay1} trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} {first_out}=1",
+                      f"meas tran {delay2} trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} {second_out}=1",
+                      slew(first_out, slew1), slew(second_out, slew2),
+                      f"meas tran {charge1} integ i(vin) from={first:.6g}n to={second:.6g}n",
+                      f"meas tran {charge2} integ i(vin) from={second:.6g}n to={end:.6g}n",
+                      f"meas tran {energy1} integ i(vvdd) from={first:.6g}n to={second:.6g}n",
+                      f"meas tran {energy2} integ i(vvdd) from={second:.6g}n to={end:.6g}n",
+                      f"meas tran {level1} find v({out}) at={second:.6g}n",
+                      f"meas tran {level2} find v({out}) at={end - step:.6g}n",
+                      f"echo point {row} {column} {' '.join(f'$&{name}' for name in MEASURES)}",
                       "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)

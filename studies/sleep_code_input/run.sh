@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Sleep with the code bit held high, both inputs at tt and ss
+# Sleep with the code bits held high: a gate input, a bare transmission gate and the extracted
+# bijou_mux2_1, at tt and ss
 set -euo pipefail
 
 study=$(cd "$(dirname "$0")" && pwd)
@@ -10,6 +11,9 @@ export PDK_ROOT
 export PDK=ihp-sg13g2
 spiceinit="$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit"
 [ -f "$spiceinit" ] || { echo "no $spiceinit" >&2; exit 1; }
+# the mux as signoff extract writes it, after make extract
+mux_netlist="$root/build/extracted/bijou_mux2_1.spice"
+[ -f "$mux_netlist" ] || { echo "no $mux_netlist; run make extract" >&2; exit 1; }
 
 # corner name, model section, temperature, supply
 corners=("tt mos_tt 25 1.2" "ss mos_ss 125 1.08")
@@ -29,8 +33,9 @@ for corner in "${corners[@]}"; do
     folder="$run_folder/$name"
     mkdir -p "$folder"
     cp "$spiceinit" "$folder/.spiceinit"
+    cp "$mux_netlist" "$folder/bijou_mux2_1.spice"
 
-    for deck in code_into_gate code_into_pass_gate; do
+    for deck in code_into_gate code_into_pass_gate code_into_mux; do
         cp "$study/$deck.sp" "$folder/$deck.sp"
         replace_once "$folder/$deck.sp" ".lib cornerMOSlv.lib mos_tt" ".lib cornerMOSlv.lib $section"
         replace_once "$folder/$deck.sp" ".temp 25" ".temp $temperature"
