@@ -51,23 +51,24 @@ final GDS, checks the tracks and writes ``reports/block.txt`` (``BLOCK_REPORT=``
 file). It fails when any step fails. The flow runs on ``nproc`` cores with ``OR_SEED = 1``, and two
 runs gave the same databases.
 
-The figures below are from the make block run of 2026-12-20 on 8 cores. An earlier run that day,
-with the machine busy, gave the same databases in 97 s, most of them in global placement.
+The figures below are from the make block run of 2026-12-20 on 8 cores, with the select mux in
+the block. Earlier runs that day without it took 50 s on an idle machine and 97 s on a busy one,
+most of the difference in global placement.
 
 ======================================  ===================================
 Item                                    Value
 ======================================  ===================================
 Die, core                               40.32 x 40.32 um, 34.56 x 33.6 um
-Instances, fill included                280
-Core utilisation, cells and taps        46.5%
+Instances, fill included                249
+Core utilisation, cells and taps        58.3%
 Largest tap gap                         70 sites (pitch 83)
 Detailed routing                        0 violations after 2 iterations
-Worst path, typical and slow corner     0.435 ns and 0.718 ns
-Flow wall time                          50 s
+Worst path, typical and slow corner     0.444 ns and 0.732 ns
+Flow wall time                          58 s
 ======================================  ===================================
 
 ``signoff run signoff/bijou.toml --only routed`` (signoff 1.6c, 2026-12-20) passes every item on
-this block: all eleven row cells used as drawn, LVS on 350 devices and the kit's DRC deck with no
+this block: all twelve row cells used as drawn, LVS on 452 devices and the kit's DRC deck with no
 marker. It notes that timing, antennas and density are not judged there.
 
 Density
@@ -78,7 +79,8 @@ on it, and the flow's metal fill with the kit platform's fill.json (``USE_FILL=1
 them pass on a die of this size. It raises Metal2 to Metal5 and fills both top metals, but adds no
 Activ or GatPoly fill and leaves every layer under its minimum. A block for tape-out needs the
 kit's own fill as well. The densities below are from ``run_drc.py --density_only`` on the final GDS
-of the make block run of 2026-12-20 and of the same flow run with ``USE_FILL=1`` on that day.
+of a make block run of 2026-12-20, before the select mux was added, and of the same flow run with
+``USE_FILL=1`` on that day.
 
 ==========  =======  ===========  =======
 Layer       No fill  USE_FILL=1   Minimum

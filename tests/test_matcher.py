@@ -29,7 +29,7 @@ def simulate(folder, rtl=RTL):
 
 def test_match_is_code_equal_to_reference(tmp_path):
     vectors, wrong, output = simulate(tmp_path)
-    assert vectors == 65536
+    assert vectors == 131072
     assert wrong == 0, output
 
 
@@ -38,5 +38,14 @@ def test_a_swapped_compare_input_is_caught(tmp_path):
     broken.write_text(RTL.read_text().replace(".B(code[5]), .C(reference[5])", ".B(code[5]), .C(code[5])"))
     assert broken.read_text() != RTL.read_text()
     vectors, wrong, _ = simulate(tmp_path, broken)
-    assert vectors == 65536
+    assert vectors == 131072
+    assert wrong > 0
+
+
+def test_a_swapped_select_input_is_caught(tmp_path):
+    broken = tmp_path / "matcher.v"
+    broken.write_text(RTL.read_text().replace(".D0(reference[3]), .D1(code[3])", ".D0(code[3]), .D1(reference[3])"))
+    assert broken.read_text() != RTL.read_text()
+    vectors, wrong, _ = simulate(tmp_path, broken)
+    assert vectors == 131072
     assert wrong > 0

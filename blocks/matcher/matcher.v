@@ -2,10 +2,14 @@
 // bit is compared with its reference bit by an XNOR, built from a NAND and an OR-AND-invert, and
 // a small tree ANDs the eight equal bits and drives match through a strong inverter. Until the
 // flip-flop exists, the reference comes in on ports and the compare is purely combinational.
+// The select mux picks what the reference registers will store, the code while load is high and
+// the stored reference otherwise; until the registers exist its output leaves on next_reference.
 module matcher (
     input  [7:0] code,
     input  [7:0] reference,
-    output       match
+    input        load,
+    output       match,
+    output [7:0] next_reference
 );
     wire       high;
     wire       low;
@@ -53,4 +57,14 @@ module matcher (
 
     // port driver
     bijou_inv_4 drive_match (.A(match_low), .Y(match));
+
+    // select mux, load = 1 passes the code
+    bijou_mux2_1 select_0 (.D0(reference[0]), .D1(code[0]), .S(load), .Y(next_reference[0]));
+    bijou_mux2_1 select_1 (.D0(reference[1]), .D1(code[1]), .S(load), .Y(next_reference[1]));
+    bijou_mux2_1 select_2 (.D0(reference[2]), .D1(code[2]), .S(load), .Y(next_reference[2]));
+    bijou_mux2_1 select_3 (.D0(reference[3]), .D1(code[3]), .S(load), .Y(next_reference[3]));
+    bijou_mux2_1 select_4 (.D0(reference[4]), .D1(code[4]), .S(load), .Y(next_reference[4]));
+    bijou_mux2_1 select_5 (.D0(reference[5]), .D1(code[5]), .S(load), .Y(next_reference[5]));
+    bijou_mux2_1 select_6 (.D0(reference[6]), .D1(code[6]), .S(load), .Y(next_reference[6]));
+    bijou_mux2_1 select_7 (.D0(reference[7]), .D1(code[7]), .S(load), .Y(next_reference[7]));
 endmodule

@@ -1,22 +1,26 @@
-// every code against every reference, match checked against code == reference
+// every code against every reference at both levels of load: match against code == reference,
+// next_reference against the select mux's choice
 `timescale 1ns/1ps
 module matcher_bench;
     reg  [7:0] code;
     reg  [7:0] reference;
+    reg        load;
     wire       match;
+    wire [7:0] next_reference;
     integer    pair;
     integer    wrong;
 
-    matcher dut (.code(code), .reference(reference), .match(match));
+    matcher dut (.code(code), .reference(reference), .load(load), .match(match), .next_reference(next_reference));
 
     initial begin
         wrong = 0;
-        for (pair = 0; pair < 65536; pair = pair + 1) begin
-            {code, reference} = pair;
+        for (pair = 0; pair < 131072; pair = pair + 1) begin
+            {load, code, reference} = pair;
             #5;
-            if (match !== (code == reference)) begin
+            if (match !== (code == reference) || next_reference !== (load ? code : reference)) begin
                 if (wrong < 10)
-                    $display("wrong: code %h reference %h match %b", code, reference, match);
+                    $display("wrong: load %b code %h reference %h match %b next_reference %h",
+                             load, code, reference, match, next_reference);
                 wrong = wrong + 1;
             end
         end

@@ -1,14 +1,18 @@
 # matcher
 
 The matcher compares the received 8-bit code with the reference word and raises match while the
-two are equal. Until the flip-flop and the XOR exist, the reference comes in on ports and the block
-is combinational. `make block` takes it from matcher.v to a routed GDS on the bijou platform.
+two are equal. A select mux, one bijou_mux2_1 per bit, chooses what the reference registers will
+store: the code while load is high, the stored reference otherwise. Until the flip-flop and the XOR
+exist, the reference comes in on ports, the mux outputs leave on next_reference, and the block is
+combinational. `make block` takes it from matcher.v to a routed GDS on the bijou platform.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | code[7:0] | in | the received code |
-| reference[7:0] | in | the word to wake on |
+| reference[7:0] | in | the word to wake on, the registers' output once they exist |
+| load | in | select mux: 1 passes code as the next reference |
 | match | out | high while code equals reference |
+| next_reference[7:0] | out | the select mux's output, the value that the registers will take |
 
 ## Cells
 
@@ -25,11 +29,12 @@ the make block run of 2026-12-20 (reports/block.txt).
 | bijou_nor2_1 | 1 | AND of the two three-input NANDs | matcher.v |
 | bijou_inv_1 | 1 | inverts the NAND of bits 6 and 7 | matcher.v |
 | bijou_inv_4 | 1 | drives match | matcher.v |
+| bijou_mux2_1 | 8 | select mux, D0 the reference bit, D1 the code bit, S load | matcher.v |
 | bijou_tiehi | 8 | D of each XNOR | matcher.v, one per load by the flow's repair_tie_fanout |
 | bijou_tielo | 2 | B of the three-input NANDs | matcher.v, one per load by the flow's repair_tie_fanout |
-| bijou_buf_2 | 16 | a buffer on every input port | the flow (buffer_ports -inputs) |
+| bijou_buf_2 | 17 | a buffer on every input port | the flow (buffer_ports -inputs) |
 | bijou_tap | 26 | both ends of every row, and columns at the tap pitch | the platform's tapcell.tcl |
-| bijou_fill_1, bijou_fill_2 | 25, 180 | empty sites | the flow (FILL_CELLS) |
+| bijou_fill_1, bijou_fill_2 | 30, 135 | empty sites | the flow (FILL_CELLS) |
 
 ## Timing
 
@@ -37,4 +42,4 @@ matcher.sdc bounds the compare with a virtual clock, code_clock, of 10 ns. The c
 and match are taken as launched and captured by registers outside the block, 2 ns from the ports
 on either side (set_input_delay and set_output_delay), so the compare has 6 ns. Inputs are driven
 like a bijou_buf_2 output and match is loaded with 13.5 fF, four bijou_inv_1 inputs. The worst path
-takes 0.44 ns at the typical corner and 0.72 ns at the slow one (reports/block.txt).
+takes 0.44 ns at the typical corner and 0.73 ns at the slow one (reports/block.txt).
