@@ -44,6 +44,17 @@ Every run has its own folder under build/characterise/CORNER/CELL/, with a copy 
 .spiceinit and ``set num_threads=1``. The runs are spread over the cores by a count
 (``--jobs``, from ``make``'s JOBS, by default the number of cores).
 
+Arcs that move both ways
+------------------------
+
+An input that moves an output both ways, such as S of bijou_mux2_1, gives a non_unate arc. Each
+side state is simulated with its own sense, and the Liberty holds one timing and internal_power
+group per side state with its ``when`` (for S, ``!D0&D1`` positive_unate and ``D0&!D1``
+negative_unate), as the kit's sg13g2_mux2_1 does. A non_unate group without ``when`` holds the
+entry-by-entry worst of them, which is the slowest side state, and the Verilog specify delay
+reads that group. The measurement names in the decks no longer share names with pins, since the
+mux's D1 pin once hid the delay measurement d1.
+
 Drive against the kit
 ---------------------
 
@@ -55,7 +66,9 @@ slope of the 50% delay between those loads, and for each edge the worst arc and 
 taken on both sides. The specification bounds ``rise_over_kit`` and ``fall_over_kit`` at 1.10. The
 kit's published Liberty is read too and printed beside the simulation, for the record only.
 
-The figures below are from ``signoff run signoff/bijou.toml --only spec`` on 2026-12-20, in kohm.
+The figures below are from ``signoff run signoff/bijou.toml --only spec`` on 2026-12-20, and for
+mux2_1 from ``signoff sim signoff/bijou.toml drive_mux2_1`` at each corner on the same day, in kohm.
+The kit's mux has other pin names (A0, A1, S, X), so the bench maps D0, D1 and Y onto them.
 
 =========  ===============  ====================  ====================  =====  =====
 Cell       Corner           Rise, ours / kit      Fall, ours / kit      Rise   Fall
@@ -71,6 +84,8 @@ nand2_1    typ_1p20V_25C    2.295 / 2.761         3.895 / 4.069         0.831  0
 nand2_1    slow_1p08V_125C  3.567 / 4.318         6.461 / 6.756         0.826  0.956
 nor2_1     typ_1p20V_25C    4.523 / 5.742         2.209 / 2.209         0.788  1.000
 nor2_1     slow_1p08V_125C  7.120 / 9.039         3.669 / 3.667         0.788  1.001
+mux2_1     typ_1p20V_25C    2.273 / 2.760         2.206 / 2.210         0.824  0.998
+mux2_1     slow_1p08V_125C  3.571 / 4.325         3.684 / 3.689         0.826  0.999
 =========  ===============  ====================  ====================  =====  =====
 
 The fall ratios sit at 1.00 because our NMOS widths are the kit's (nand2_1 draws 0.77 um against the

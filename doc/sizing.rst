@@ -199,6 +199,33 @@ rail and so less gate drive and more body effect.
 tests/test_paths.py checks the path A-B against the hand calculation at the typical corner, within
 a band that a factor of 2 or a path measured on the wrong edge falls outside.
 
+bijou_mux2_1
+------------
+
+bijou_mux2_1 takes D0 and D1 each through an inverter onto a transmission gate and drives the
+select gates from S and its own inverter, so every input that a port reaches is a gate input
+(design review, case 11). Only the output inverter drives Y, so it is sized as bijou_inv_1. The
+other stages load only inner nodes and take the widths that the layout allows.
+
+================  ========  ========  ====================================================
+Stage             NMOS      PMOS      Why
+                  (um)      (um)
+================  ========  ========  ====================================================
+Output inverter   0.74      1.365     as bijou_inv_1, since it alone drives Y
+D0, D1 inverters  0.74      1.10      the PMOS at most 1.165, so that the D1 gate contact
+                                      fits under its pin
+S inverter        0.74      1.10      the PMOS keeps the D1 gate pad clear of it
+Pass gates        0.74      0.85      NMOS and PMOS together at most 1.59, which leaves
+                                      1.23 um between the diffusions for the crossed S and
+                                      S_bar gates
+================  ========  ========  ====================================================
+
+The two transmission gates need S and S_bar crossed, so S runs in poly and S_bar crosses it in
+Metal1, and the node between the gates reaches the output inverter by wires along the diffusion
+edges. The cell is 10 sites, 16.128 um2, 0.889 of sg13g2_mux2_1's 18.144 um2. Nine sites came out
+about 55 nm too narrow for the two full-height pin wires and the D0 pin. Its drive rows are met at
+both corners (doc/characterisation.rst).
+
 Header switch
 -------------
 

@@ -19,6 +19,7 @@ extraction, abutment, LEF and logic against the transistors.
 | bijou_nand2_1 | Y = !(A & B) | 4 | 6.4512 | sg13g2_nand2_1 (7.2576) |
 | bijou_nor2_1 | Y = !(A \| B) | 4 | 6.4512 | sg13g2_nor2_1 (7.2576) |
 | bijou_aoai211_1 | Y = !(A (B + C D)), sized by its worst paths | 12 | 19.3536 | sg13g2_a21oi_1 and sg13g2_nand2b_1 together (18.144) |
+| bijou_mux2_1 | Y = S ? D1 : D0, transmission gates behind input inverters | 10 | 16.128 | sg13g2_mux2_1 (18.144) |
 | bijou_tiehi | HI = 1 | 3 | 4.8384 | sg13g2_tiehi (7.2576) |
 | bijou_tielo | LO = 0 | 3 | 4.8384 | sg13g2_tielo (7.2576) |
 | bijou_tap | NWell tie to VDD, substrate tie to VSS | 2 | 3.2256 | none, the kit's cells are tapped |
@@ -114,7 +115,7 @@ CI fails when either fails. It prints signoff/pending and the wall time of each 
 ## State
 
 `signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty,
-arcs and faults pass for the eleven cells, the drive rows of the five cells with a kit twin are met,
+arcs and faults pass for the twelve cells, the drive rows of the six cells with a kit twin are met,
 and every other failure is on signoff/pending with its reason. The pending list also names every
 cell, bench, spec row and fault of the plan that is not built yet, and no release is cut while it
 holds a row.
