@@ -52,6 +52,7 @@ TWINS = {
     "bijou_tap": None,
     "bijou_aoai211_1": None,
     "bijou_hdrsw_8": None,
+    "bijou_mux2_1": "sg13g2_mux2_1",
 }
 NO_TWIN = "none, the kit's cells are tapped"
 NO_TWINS = {"bijou_hdrsw_8": "none, the kit has no power switch"}

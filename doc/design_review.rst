@@ -110,8 +110,11 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        all ones through sleep.
      - studies/sleep_code_input/run.sh, run on 2026-12-19: the case holds, with VDDV settled at
        0.328 V (tt) and 0.381 V (ss) and 25.5 uA drawn from the port at tt; with the bit on a gate
-       only, VDDV falls to 5.1 uV (tt) and 71 uV (ss). The cells' own tests (build steps 6 and 8);
-       leakage and retention benches with code at all ones (build step 10).
+       only, VDDV falls to 5.1 uV (tt) and 71 uV (ss). bijou_mux2_1: tests/test_mux2.py,
+       test_every_input_is_a_gate_input, and the same study rerun on its extracted netlist on
+       2026-12-20 with D0, D1 and S held at 1, where VDDV settles at 5.1 uV (tt) and 71 uV (ss).
+       bijou_xor2_1's own test (build step 8); leakage and retention benches with code at all ones
+       (build step 10).
    * - 12
      - match has no isolation. On wake-up the slave latches power up in any state, the compare
        sees equal values before RESTORE, and match can pulse high as VDDV rises.
@@ -135,25 +138,32 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - A header of 11.2 um has 263 ohm at ss, past the 250 ohm row.
      - high
      - bijou_hdrsw_8 is at least 14 um of PMOS.
-     - hdrsw_8_on_ohm at both corners (build step 7).
+     - hdrsw_8_on_ohm at both corners: 144 ohm (tt) and 212 ohm (ss) for 8 fingers of 1.75 um
+       (doc/header.rst).
    * - 15
      - Compensating aoai211 for an 11.2 um header takes its penalty to 10.4% at tt, because the
        cell on VDD gets faster too.
      - high
      - A 14 um header, small k, and a sweep of the penalty over k in doc/header.rst.
-     - aoai211_1_header_penalty_pct and the k sweep (build step 7).
+     - aoai211_1_header_penalty_pct at both corners and the sweep over k in doc/header.rst.
    * - 16
      - The compensated aoai211 pull-up, split equally, needs twelve gate columns.
      - medium
      - The sizing may split a series path unequally at the same path resistance.
-     - The path table of doc/sizing.rst and the cell's column count (build step 7). Without the
-       header today the cell takes 11 columns (tests/test_aoai211.py).
+     - The path table of doc/sizing.rst, behind one header, and the cell's column count:
+       bijou/sizing.py splits B at two fingers and C and D at three, 11 columns
+       (tests/test_sizing.py and tests/test_aoai211.py). The columns fit 14 sites, not the 12 of
+       the cell sized without the header, because every PMOS gap then needs a contact
+       (doc/sizing.rst).
    * - 17
      - A header well lowered to the cell sides meets bijou_inv_1's NMOS (NW.d) and bijou_tap's
        substrate tie (NW.f) when abutted.
      - medium
-     - The header's well edge stays at 1.35 um near its sides.
-     - abutment in `signoff run` (build step 7).
+     - The header's well edge stays at 1.35 um near its sides. It drops from 0.31 um inside each
+       side, not 0.205 um, because two headers side by side would otherwise leave a 0.41 um notch
+       that breaks NW.b.
+     - abutment in `signoff run`, every pair of row cells with bijou_hdrsw_8 among them
+       (doc/header.rst).
 
 Found in the work
 -----------------

@@ -18,9 +18,11 @@ extraction, abutment, LEF and logic against the transistors.
 | bijou_buf_2 | X = A, output of two fingers | 5 | 8.064 | sg13g2_buf_2 (9.072) |
 | bijou_nand2_1 | Y = !(A & B) | 4 | 6.4512 | sg13g2_nand2_1 (7.2576) |
 | bijou_nor2_1 | Y = !(A \| B) | 4 | 6.4512 | sg13g2_nor2_1 (7.2576) |
-| bijou_aoai211_1 | Y = !(A (B + C D)), sized by its worst paths | 12 | 19.3536 | sg13g2_a21oi_1 and sg13g2_nand2b_1 together (18.144) |
+| bijou_aoai211_1 | Y = !(A (B + C D)), sized by its worst paths behind one header | 14 | 22.5792 | sg13g2_a21oi_1 and sg13g2_nand2b_1 together (18.144) |
+| bijou_mux2_1 | Y = S ? D1 : D0, transmission gates behind input inverters | 10 | 16.128 | sg13g2_mux2_1 (18.144) |
 | bijou_tiehi | HI = 1 | 3 | 4.8384 | sg13g2_tiehi (7.2576) |
 | bijou_tielo | LO = 0 | 3 | 4.8384 | sg13g2_tielo (7.2576) |
+| bijou_hdrsw_8 | header switch, VDDV from VDD while SLEEP is low; VDD on a Metal2 spine | 14 | 22.5792 | none, the kit has no power switch |
 | bijou_tap | NWell tie to VDD, substrate tie to VSS | 2 | 3.2256 | none, the kit's cells are tapped |
 | bijou_fill_1 | rails and wells | 1 | 1.6128 | sg13g2_fill_1 (1.8144) |
 | bijou_fill_2 | rails and wells | 2 | 3.2256 | sg13g2_fill_2 (3.6288) |
@@ -28,8 +30,9 @@ extraction, abutment, LEF and logic against the transistors.
 The areas are the `signoff run` figures of the run on 2026-12-20 (signoff 1.6c). In the same run
 the drive_CELL benches, which simulate each cell beside its kit twin, found every rise and fall
 output resistance at 0.79 to 1.00 times the twin's (doc/characterisation.rst). bijou_aoai211_1 has
-no goal against the kit, and each of its conducting paths lies within 5% of bijou_inv_1
-(doc/sizing.rst). Logic cells have no well ties, so every row needs bijou_tap at each end and every 83 sites
+no goal against the kit, and each of its conducting paths lies within 5% of bijou_inv_1, on VDD
+and behind one header (doc/sizing.rst). bijou_hdrsw_8 meets every locked header row at both
+corners (doc/header.rst). Logic cells have no well ties, so every row needs bijou_tap at each end and every 83 sites
 (doc/template.rst). Each cell has a datasheet with its layout beside its views in cells/FUNCTION/.
 
 ## Use
@@ -54,7 +57,11 @@ resistance and FO4 delay stand beside sg13g2_inv_1's, read from both typical Lib
 same slew and loads. `make area` writes reports/area.txt, each cell's area and drive beside its
 nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a list
 of misses. `make paths` writes reports/paths.txt, the output resistance of every single conducting
-path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one page per cell.
+path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one page per cell. The
+header bench (`python3 -m bijou.benches.header --corner CORNER`, or `--sweep 1 2 4 8` for the
+penalty of k cells on one header) simulates bijou_hdrsw_8's extracted netlist with 48 idle
+bijou_inv_1 and bijou_aoai211_1 from build/extracted, and prints the figures of the header's locked
+rows; the sign-off runs it as the bench `header`.
 
 `make platform` writes an OpenROAD-flow-scripts platform for the library into build/platform/bijou
 from the committed LEF and Liberty and the GDS just built, and `make block` takes the matcher
@@ -114,7 +121,7 @@ CI fails when either fails. It prints signoff/pending and the wall time of each 
 ## State
 
 `signoff run` ends SIGNOFF OPEN: drc, abutment, lvs, pex, lef, original, rebuilt, logic, liberty,
-arcs and faults pass for the eleven cells, the drive rows of the five cells with a kit twin are met,
-and every other failure is on signoff/pending with its reason. The pending list also names every
+arcs and faults pass for the thirteen cells, the drive rows of the six cells with a kit twin and the
+header's rows are met, and every other failure is on signoff/pending with its reason. The pending list also names every
 cell, bench, spec row and fault of the plan that is not built yet, and no release is cut while it
 holds a row.
