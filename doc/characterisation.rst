@@ -98,8 +98,8 @@ The kit's cells as a reference
 ------------------------------
 
 To measure the characteriser itself we run it on the kit's own cells and compare the result with
-the kit's published tables. ``make kit-reference`` extracts sg13g2_inv_1, inv_4, buf_2, nand2_1 and
-nor2_1 from the kit's layouts with ``signoff extract signoff/kit_reference.toml``, with capacitance
+the kit's published tables. ``make kit-reference`` extracts sg13g2_inv_1, inv_4, buf_2, nand2_1,
+nor2_1 and mux2_1 from the kit's layouts with ``signoff extract signoff/kit_reference.toml``, with capacitance
 only as for our own cells, and characterises them with ``python3 -m bijou.characterise --cells
 kit`` into build/kit_reference/. The thresholds, input ramp, decks and runner are our library's.
 The pins, functions, arcs and load axes are checked against the kit's Liberty before any run, and
@@ -123,16 +123,21 @@ and its sign were worked out from models/reference.CORNER.csv of the same run.
 =================  =======  ===========  ==================  ==================  ==============
 Corner             Entries  Median, all  Median, kit points  Signed, kit points  Furthest cell
 =================  =======  ===========  ==================  ==================  ==============
-typ_1p20V_25C      2240     4.46%        3.62%               -2.8%               inv_4, 6.93%
-slow_1p08V_125C    2240     3.62%        2.88%               -2.3%               inv_4, 5.34%
+typ_1p20V_25C      3840     2.89%        2.14%               -1.4%               inv_4, 6.93%
+slow_1p08V_125C    3840     2.41%        1.70%               -0.9%               inv_4, 5.34%
 =================  =======  ===========  ==================  ==================  ==============
 
 At the added points the kit's value is itself interpolated, so the median over all entries carries
-the kit grid's own interpolation error too. Our delays are about 3% faster than the kit's at the
-median, most at middle slews (about 5% at 0.64 ns), which agrees with the drive comparison above,
-where the kit's published tables are slower than its own cells in ngspice. No cause of that bias
-was found in our characteriser. The run took 3 min 5 s on 8 jobs, 181 s of it in 24 ngspice runs,
-and the sign-off 6 s.
+the kit grid's own interpolation error too. For the five cells other than the mux our delays are
+about 3% faster than the kit's at the median, most at middle slews (about 5% at 0.64 ns), which
+agrees with the drive comparison above, where the kit's published tables are slower than its own
+cells in ngspice. No cause of that bias was found in our characteriser. The mux on its own lies
+within about 1.5% at the median. The kit's non_unate S to X group of sg13g2_mux2_1 is an exact copy
+of its ``(!A0 * A1)`` group, not the slower side state, which is up to 47% slower at the fastest
+slew and lightest load. The sign-off compares our default group with the slower of the kit's two
+``when`` groups, so the copy does not enter the medians. Earlier that day the five cells took 3 min 5 s
+on 8 jobs. With the mux the characteriser took 740 s for 38 ngspice runs on 8 jobs, on a machine
+loaded to twice its cores by other runs, and the sign-off 15 s.
 
 Budget
 ------

@@ -50,12 +50,83 @@ def test_arcs_come_out_as_the_kit_liberty_has_them(kit_libraries):
         for cell in kit_cells.KIT_CELLS:
             found = [group for group in library.get_groups("cell") if name_of(group.args[0]) == cell.name]
             assert len(found) == 1, cell.name
-            theirs = {(name_of(timing["related_pin"]), name_of(pin.args[0]), name_of(timing["timing_sense"]))
-                      for pin in found[0].get_groups("pin") for timing in pin.get_groups("timing")}
-            ours = {(arc.input, arc.output, arc.sense) for arc in logic.arcs(cell.inputs, cell.outputs, cell.logic)}
-            assert ours == theirs, cell.name
+            theirs = sorted((name_of(timing["related_pin"]), name_of(pin.args[0]), name_of(timing["timing_sense"]),
+                             kit_cells.held(kit_cells.kit_function(name_of(timing["when"])), cell.inputs)
+                             if timing["when"] is not None else "")
+                            for pin in found[0].get_groups("pin") for timing in pin.get_groups("timing"))
+            assert sorted(kit_cells.table_arcs(cell)) == theirs, cell.name
             kit_cells.check_cell(cell, library, path)
             kit_cells.check_conditions(library, corner, path)
+
+
+def test_mux_arcs_from_the_table_are_the_kit_liberty_ones(kit_libraries):
+    mux = table_cell("sg13g2_mux2_1")
+    wanted = [("A0", "X", "positive_unate", None), ("A1", "X", "positive_unate", None),
+              ("S", "X", "positive_unate", "(!A0 * A1)"), ("S", "X", "non_unate", None),
+              ("S", "X", "negative_unate", "(A0 * !A1)")]
+    for corner in CORNERS:
+        path, library = kit_libraries[corner.name]
+        found = kit_cells.library_cell(library, mux.name, path)
+        theirs = [(name_of(timing["related_pin"]), name_of(pin.args[0]), name_of(timing["timing_sense"]),
+                   name_of(timing["when"]) if timing["when"] is not None else None)
+                  for pin in found.get_groups("pin") for timing in pin.get_groups("timing")]
+        assert sorted(theirs, key=str) == sorted(wanted, key=str), corner.name
+        kit_cells.check_cell(mux, library, path)
+
+    # our groups: each side state of S with its when, then the non_unate one
+    assert kit_cells.table_arcs(mux) == [
+        ("A0", "X", "positive_unate", ""), ("A1", "X", "positive_unate", ""),
+        ("S", "X", "positive_unate", "!A0&A1&!S | !A0&A1&S"), ("S", "X", "negative_unate", "A0&!A1&!S | A0&!A1&S"),
+        ("S", "X", "non_unate", "")]
+
+
+def timing_groups(text):
+    """(start, end) of each timing group of a cell's text."""
+    starts = [index for index in range(len(text)) if text.startswith("      timing () {", index)]
+    ends = starts[1:] + [text.index("      internal_power () {")]
+    return list(zip(starts, ends))
+
+
+def test_mux_with_a_wrong_sense_or_when_fails(tmp_path):
+    typical = CORNERS[0]
+    mux = table_cell("sg13g2_mux2_1")
+    header, text = kit_cell_text(typical, mux.name)
+    check_text(tmp_path, typical, (header, text), mux)
+
+    # groups in another order pass
+    groups = timing_groups(text)
+    (first, _), (_, last) = groups[0], groups[-1]
+    reordered = text[:first] + "".join(text[start:end] for start, end in reversed(groups)) + text[last:]
+    assert reordered != text
+    check_text(tmp_path, typical, (header, reordered), mux)
+
+    positive = "sdf_cond : \"A0 == 1'b0 && A1 == 1'b1\";\n        timing_sense : positive_unate;"
+    negative = "sdf_cond : \"A0 == 1'b1 && A1 == 1'b0\";\n        timing_sense : negative_unate;"
+    assert positive in text and negative in text
+    (start, end), (negative_start, negative_end) = groups[3], groups[4]
+    assert "non_unate" in text[start:end] and "negative_unate" in text[negative_start:negative_end]
+
+    # senses flipped, whens missing, wrong or unreadable, groups missing or twice
+    garbled = [text.replace(positive, positive.replace("positive_unate", "negative_unate"), 1),
+               text.replace(negative, negative.replace("negative_unate", "positive_unate"), 1),
+               text.replace("timing_sense : non_unate;", "timing_sense : positive_unate;", 1),
+               text.replace('        when : "(!A0 * A1)";\n', "", 1),
+               text.replace('        when : "(A0 * !A1)";\n', "", 1),
+               text.replace('when : "(!A0 * A1)"', 'when : "(A0 * !A1)"', 1),
+               text.replace('when : "(!A0 * A1)"', 'when : "(!A0 * A1 * S)"', 1),
+               text.replace('when : "(!A0 * A1)"', 'when : "(A0 * !A0)"', 1),
+               text.replace('when : "(!A0 * A1)"', 'when : "(!A0 * B)"', 1),
+               text.replace('when : "(!A0 * A1)"', 'when : "(!A0 ? A1)"', 1),
+               text.replace("timing_sense : non_unate;", 'timing_sense : non_unate;\n        when : "(A0 * !A1)";', 1),
+               text.replace('related_pin : "A0";\n        timing_sense : positive_unate;',
+                            'related_pin : "A0";\n        timing_sense : positive_unate;\n        when : "!S";', 1),
+               text[:start] + text[end:],
+               text[:negative_start] + text[negative_end:],
+               text[:negative_start] + text[negative_start:negative_end] * 2 + text[negative_end:]]
+    for case in garbled:
+        assert case != text
+        with pytest.raises(kit_cells.KitCellError):
+            check_text(tmp_path, typical, (header, case), mux)
 
 
 def test_grid_holds_every_kit_point():

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from bijou import ROOT
 from bijou.area import KIT_LEF, AreaError, macro_size, read_lef
-from bijou.characterise import logic, spice
+from bijou.characterise import liberty, logic, spice
 from bijou.characterise.conditions import SLEWS_NS, loads_for
 from bijou.drive import DriveError, attribute, name_of, number, read_grid, read_library
 from bijou.kit import KitError, kit_root
@@ -57,6 +57,7 @@ KIT_CELLS = [
     KitCell("sg13g2_buf_2", ("A",), ("X",), {"X": "A"}, 2),
     KitCell("sg13g2_nand2_1", ("A", "B"), ("Y",), {"Y": "!(A & B)"}, 1),
     KitCell("sg13g2_nor2_1", ("A", "B"), ("Y",), {"Y": "!(A | B)"}, 1),
+    KitCell("sg13g2_mux2_1", ("A0", "A1", "S"), ("X",), {"X": "(S & A1) | (!S & A0)"}, 1),
 ]
 
 
@@ -97,6 +98,28 @@ def kit_function(text):
     return text
 
 
+def held(expression, inputs):
+    """A condition in a canonical form: the input states where it holds, as a sum of minterms."""
+    levels = truth_table(expression, inputs)
+    states = itertools.product((0, 1), repeat=len(inputs))
+    terms = [liberty.condition(zip(inputs, state)) for state, level in zip(states, levels) if level]
+    if not terms:
+        raise KitCellError(f"condition {expression!r} holds in no state of {', '.join(inputs)}")
+    return " | ".join(terms)
+
+
+def table_arcs(cell):
+    """(input, output, sense, when) of each timing group that our Liberty writes for the cell: every
+    arc, and ahead of a non_unate arc one group for each side state with its when."""
+    found = []
+    for arc in logic.arcs(cell.inputs, cell.outputs, cell.logic):
+        if arc.sense == "non_unate":
+            found += [(arc.input, arc.output, part.sense, held(liberty.condition(part.sides[0]), cell.inputs))
+                      for part in arc.parts()]
+        found.append((arc.input, arc.output, arc.sense, ""))
+    return found
+
+
 def library_cell(library, name, path):
     found = [group for group in library.get_groups("cell") if group.args and name_of(group.args[0]) == name]
     if len(found) != 1:
@@ -129,8 +152,8 @@ def check_cell(cell, library, path):
         if sorted(pins[direction]) != sorted(names):
             raise KitCellError(f"{where} has {direction} pins {sorted(pins[direction])}, the table {sorted(names)}")
 
-    ours = {(arc.input, arc.output, arc.sense) for arc in logic.arcs(cell.inputs, cell.outputs, cell.logic)}
-    theirs = set()
+    ours = sorted(table_arcs(cell))
+    theirs = []
     wanted_loads = [round(value, 6) for value in loads_for(cell.drive)]
     for output, pin in pins["output"].items():
         function = pin["function"]
@@ -142,7 +165,9 @@ def check_cell(cell, library, path):
             related, sense = timing["related_pin"], timing["timing_sense"]
             if related is None or sense is None:
                 raise KitCellError(f"{where} pin {output} has a timing group with no related_pin or timing_sense")
-            theirs.add((name_of(related), output, name_of(sense)))
+            when = timing["when"]
+            theirs.append((name_of(related), output, name_of(sense),
+                           "" if when is None else held(kit_function(name_of(when)), cell.inputs)))
             for table in TABLES:
                 try:
                     slews, loads, _ = read_grid(timing, table, f"{where} pin {output}")
@@ -153,8 +178,8 @@ def check_cell(cell, library, path):
                 if [round(value, 6) for value in loads] != wanted_loads:
                     raise KitCellError(f"{where} pin {output} {table} has loads {loads}, "
                                        f"loads_for({cell.drive}) {wanted_loads}")
-    if ours != theirs:
-        raise KitCellError(f"{where} has arcs {sorted(theirs)}, the table {sorted(ours)}")
+    if ours != sorted(theirs):
+        raise KitCellError(f"{where} has arcs {sorted(theirs)}, the table {ours}")
 
 
 def check_netlist(cell, netlist):
