@@ -67,6 +67,7 @@ area: extract
 # exits 2 when a path of a complex gate is weaker than bijou_inv_1 by more than 10%
 paths: extract
 	$(PYTHON) -m bijou.benches.paths --jobs $(JOBS)
+	$(PYTHON) -m bijou.benches.paths --jobs $(JOBS) --header transistor --out reports/paths_header.txt
 
 datasheets: gds
 	$(PYTHON) -m bijou.datasheet

@@ -51,25 +51,27 @@ final GDS, checks the tracks and writes ``reports/block.txt`` (``BLOCK_REPORT=``
 file). It fails when any step fails. The flow runs on ``nproc`` cores with ``OR_SEED = 1``, and two
 runs gave the same databases.
 
-The figures below are from the make block run of 2026-12-20 on 8 cores, with the select mux in
-the block. Earlier runs that day without it took 50 s on an idle machine and 97 s on a busy one,
-most of the difference in global placement.
+The figures below are from the make block run of 2026-12-20 on 8 cores, with the select mux and
+bijou_aoai211_1 re-sized for the header (14 sites). Earlier runs that day took 50 s on an idle
+machine and 97 s on a busy one, most of the difference in global placement.
 
 ======================================  ===================================
 Item                                    Value
 ======================================  ===================================
 Die, core                               40.32 x 40.32 um, 34.56 x 33.6 um
-Instances, fill included                249
-Core utilisation, cells and taps        58.3%
+Instances, fill included                236
+Core utilisation, cells and taps        61.1%
 Largest tap gap                         70 sites (pitch 83)
 Detailed routing                        0 violations after 2 iterations
-Worst path, typical and slow corner     0.444 ns and 0.732 ns
-Flow wall time                          58 s
+Worst path, typical and slow corner     0.449 ns and 0.740 ns
+Flow wall time                          61 s
 ======================================  ===================================
 
 ``signoff run signoff/bijou.toml --only routed`` (signoff 1.6c, 2026-12-20) passes every item on
-this block: all twelve row cells used as drawn, LVS on 452 devices and the kit's DRC deck with no
-marker. It notes that timing, antennas and density are not judged there.
+this block but one: twelve of the thirteen row cells used as drawn, LVS on 482 devices and the
+kit's DRC deck with no marker. The block has no bijou_hdrsw_8 yet. The header comes into it with
+the always-on column, its well break and the VDD and VDDV nets, and until then the item stands on
+signoff/pending. The check notes that timing, antennas and density are not judged there.
 
 Density
 -------

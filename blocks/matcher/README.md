@@ -34,7 +34,10 @@ the make block run of 2026-12-20 (reports/block.txt).
 | bijou_tielo | 2 | B of the three-input NANDs | matcher.v, one per load by the flow's repair_tie_fanout |
 | bijou_buf_2 | 17 | a buffer on every input port | the flow (buffer_ports -inputs) |
 | bijou_tap | 26 | both ends of every row, and columns at the tap pitch | the platform's tapcell.tcl |
-| bijou_fill_1, bijou_fill_2 | 30, 135 | empty sites | the flow (FILL_CELLS) |
+| bijou_fill_1, bijou_fill_2 | 24, 128 | empty sites | the flow (FILL_CELLS) |
+
+bijou_hdrsw_8 is not in the block yet. It comes with the always-on column at the core's left edge,
+its well break and the VDD and VDDV supply nets, and signoff/pending holds the item until then.
 
 ## Timing
 
@@ -42,4 +45,4 @@ matcher.sdc bounds the compare with a virtual clock, code_clock, of 10 ns. The c
 and match are taken as launched and captured by registers outside the block, 2 ns from the ports
 on either side (set_input_delay and set_output_delay), so the compare has 6 ns. Inputs are driven
 like a bijou_buf_2 output and match is loaded with 13.5 fF, four bijou_inv_1 inputs. The worst path
-takes 0.44 ns at the typical corner and 0.73 ns at the slow one (reports/block.txt).
+takes 0.45 ns at the typical corner and 0.74 ns at the slow one (reports/block.txt).
