@@ -30,10 +30,10 @@ extraction, abutment, LEF and logic against the transistors.
 The areas are the `signoff run` figures of the run on 2026-12-20 (signoff 1.6c). In the same run
 the drive_CELL benches, which simulate each cell beside its kit twin, found every rise and fall
 output resistance at 0.79 to 1.00 times the twin's (doc/characterisation.rst). bijou_aoai211_1 has
-no goal against the kit, and each of its conducting paths lies within 5% of bijou_inv_1, on VDD
-and behind one header (doc/sizing.rst). bijou_hdrsw_8 meets every locked header row at both
-corners (doc/header.rst). Logic cells have no well ties, so every row needs bijou_tap at each end and every 83 sites
-(doc/template.rst). Each cell has a datasheet with its layout beside its views in cells/FUNCTION/.
+no goal against the kit, and none of its conducting paths is more than 4% weaker than
+bijou_inv_1, on VDD or behind one header (doc/sizing.rst). bijou_hdrsw_8 meets every locked header
+row at both corners (doc/header.rst). Logic cells have no well ties, so every row needs bijou_tap
+at each end and every 83 sites (doc/template.rst). Each cell has a datasheet with its layout beside its views in cells/FUNCTION/.
 
 ## Use
 
