@@ -150,5 +150,11 @@ bijou_inv_4's 44 s, almost all of it in the 49 transients; the heavy loads of th
 take longest. The work grows with the number of arc side states times the corners, and the wall time
 with the longest of them once the jobs outnumber the runs. The plan's cells other than the flop
 have about 27 arc side states at a corner (aoai211 alone has 10), so about 55 arc runs for two
-corners. At 30 s each that is about half an hour of runs, or about four minutes on 8 jobs. That is well inside
-the plan's 15 minutes, and leaves room for the flop and the fast corner.
+corners. At 30 s each that is about half an hour of runs, or about four minutes on 8 jobs.
+
+That estimate was short. bijou_aoai211_1's arc runs take about two minutes each, since every
+one of its ten side states sweeps 49 points into loads up to 0.3 pF, and they set the wall time.
+In the CI run of 2026-12-20 on a clean clone (.ci/run, 8 cores, nothing else running) the
+liberty step, extraction and characterisation of the thirteen cells at both corners, took 478 s,
+and the kit reference, six kit cells on their denser grid, 364 s. Both together stay inside the
+plan's 15 minutes, with less room for the flop and the fast corner than the estimate promised.
