@@ -39,7 +39,7 @@ WAKE_WINDOW_NS = 20.0
 DELAY_WINDOW_NS = 5.0
 SETTLED = spice.SETTLED
 
-OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
+OPTIONS = spice.OPTIONS
 A_TO_NA = 1e9
 A_TO_UA = 1e6
 S_TO_NS = 1e9

@@ -14,6 +14,7 @@ from bijou.characterise.conditions import (DELAY_THRESHOLD, LOADS_PF, SLEW_LOWER
 KIT = "ihp-sg13g2"
 START_NS = 0.1
 SETTLED = 0.01   # share of the supply an output may still be from its rail at the end of a window
+OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
 SETTLE_NS_PER_PF = 25.0   # window after an edge, beyond 1 ns and the ramp
 
 # figures of a table point, in the order echoed: delays, slews, input charges, supply charges, and
@@ -107,7 +108,7 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, h
     lines += [".param ramp=1n first=1n second=2n",
               f"vin {pin} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} {{second+ramp}} 0)",
               f"cload {out} 0 1f",
-              ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16",
+              OPTIONS,
               ".control", "set num_threads=1"]
     half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd
 
