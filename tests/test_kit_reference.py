@@ -240,7 +240,7 @@ def fake_characterise(calls):
     return characterise
 
 
-def test_cell_set_option_leaves_our_library_unchanged(tmp_path, monkeypatch):
+def test_cell_set_option_leaves_our_library_unchanged(tmp_path, monkeypatch, extracted):
     calls = []
     monkeypatch.setattr(cells, "characterise", fake_characterise(calls))
     monkeypatch.setattr(command, "area", lambda cell, folder: 1.0 + cell.sites)
@@ -249,7 +249,9 @@ def test_cell_set_option_leaves_our_library_unchanged(tmp_path, monkeypatch):
     default_calls = list(calls)
     calls.clear()
     assert command.main(["--cells", "bijou", "--out", str(tmp_path / "bijou")]) == 0
-    assert calls == default_calls
+
+    # the pool's threads start in any order, so the calls are compared as sets of one each
+    assert len(set(calls)) == len(calls) and set(calls) == set(default_calls)
     assert {settle for _, _, settle, _, _ in calls} == {spice.SETTLE_NS_PER_PF}
     assert {(loads, slews) for _, _, _, loads, slews in calls} == {(None, SLEWS_NS)}
     assert {name for name, *_ in calls} == {cell.name for cell in CELLS if cell.outputs}
