@@ -55,8 +55,8 @@ instance for each, in ``ALWAYS_ON_COLUMN_CELLS``. ``always_on.tcl`` does the pla
 rest, makes the rows whole again and places the listed instances and a well break in every row as
 fixed cells, in the row's orientation. An empty slot gets a placement blockage. A filled one needs
 none, and detailed placement would count a fixed cell under a blockage as out of its row. The
-script stops if a header of the netlist has no slot, a listed instance is missing or too wide, or
-two instances share a row.
+script stops if a header of the netlist has no slot, a listed instance is missing or too wide, two
+instances share a row, or cells are listed without a column width.
 
 The supplies of a gated block are:
 

@@ -18,13 +18,16 @@ def slots(names):
 
 
 def column(folder, cells, sites="14", before=""):
-    """The matcher's floorplan with taps and column from the platform's tapcell.tcl."""
+    """The matcher's floorplan with taps and column from the platform's tapcell.tcl; a `sites` of
+    None leaves ALWAYS_ON_COLUMN_SITES unset."""
     scripts = folder / "platform"
     scripts.mkdir(exist_ok=True)
     (scripts / "template.tcl").write_text(template_tcl(default()))
     for name in ("tapcell.tcl", "always_on.tcl"):
         shutil.copy(SCRIPTS / name, scripts / name)
-    environment = {"ALWAYS_ON_COLUMN_SITES": sites, "ALWAYS_ON_COLUMN_CELLS": cells}
+    environment = {"ALWAYS_ON_COLUMN_CELLS": cells}
+    if sites is not None:
+        environment["ALWAYS_ON_COLUMN_SITES"] = sites
     return matcher_floorplan(folder, f"{before}\nsource {scripts / 'tapcell.tcl'}", environment=environment)
 
 
@@ -74,3 +77,9 @@ def test_a_garbled_column_width_stops_the_floorplan(tmp_path):
     _, status, output = column(tmp_path, slots(HEADERS), sites="fourteen")
     assert status != 0
     assert "not a positive whole number" in output
+
+
+def test_column_cells_without_a_column_width_stop_the_floorplan(tmp_path):
+    _, status, output = column(tmp_path, slots(HEADERS), sites=None)
+    assert status != 0, output
+    assert "ALWAYS_ON_COLUMN_CELLS lists cells, but ALWAYS_ON_COLUMN_SITES is not set" in output

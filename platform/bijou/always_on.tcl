@@ -3,6 +3,9 @@
 
 proc bijou_column_sites { } {
   if { ![info exists ::env(ALWAYS_ON_COLUMN_SITES)] || $::env(ALWAYS_ON_COLUMN_SITES) == "" } {
+    if { [llength [bijou_column_cells]] > 0 } {
+      error "always_on: ALWAYS_ON_COLUMN_CELLS lists cells, but ALWAYS_ON_COLUMN_SITES is not set"
+    }
     return 0
   }
   set sites $::env(ALWAYS_ON_COLUMN_SITES)
