@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all library gds views extract liberty refresh bench kit-reference drive area paths datasheets platform block signoff test clean
+.PHONY: all library gds views extract liberty refresh bench kit-reference drive area paths datasheets flow-home platform block signoff test clean
 
 all: library liberty kit-reference block latchup signoff
 
@@ -79,7 +79,7 @@ latchup: $(INSTALLED)
 	$(PYTHON) -m bijou.latchup $(LATCHUP_GDS) --check
 
 # OpenROAD-flow-scripts platform from our views, in build/platform/bijou
-platform: gds
+platform: flow-home gds
 	$(PYTHON) -m bijou.platform --out build/platform/bijou
 
 # The matcher from RTL to GDS, each time from scratch, then its track check and report. The flow
@@ -89,8 +89,14 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/matcher/base
 BLOCK_REPORT ?= reports/block.txt
 FLOW_PATH := $(subst $(CURDIR)/$(VENV)/bin:,,$(PATH))
 
-block: platform
-	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+# checked before anything is built, by the first prerequisite of platform
+flow-home:
+	@test -n "$(FLOW_HOME)" || \
+		{ echo "FLOW_HOME is not set; make platform and make block need OpenROAD-flow-scripts under it" >&2; exit 1; }
+	@test -f "$(FLOW_HOME)/Makefile" || \
+		{ echo "FLOW_HOME ($(FLOW_HOME)) holds no Makefile of OpenROAD-flow-scripts" >&2; exit 1; }
+
+block: flow-home platform
 	rm -rf $(BLOCK_WORK)
 	mkdir -p $(BLOCK_WORK)
 	start=$$(date +%s) && \

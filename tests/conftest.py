@@ -116,10 +116,21 @@ def extracted():
     return folder
 
 
+def flow_home():
+    """The folder of OpenROAD-flow-scripts from FLOW_HOME; fails the test where there is none."""
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        pytest.fail("FLOW_HOME is not set; make block needs OpenROAD-flow-scripts under it", pytrace=False)
+    if not (Path(home) / "Makefile").is_file():
+        pytest.fail(f"FLOW_HOME ({home}) holds no Makefile of OpenROAD-flow-scripts", pytrace=False)
+    return Path(home)
+
+
 @pytest.fixture(scope="session")
 def routed_block():
     """The results folder of the routed matcher, made with make block when it is missing."""
     folder = ROOT / "build" / "block" / "results" / "ihp-sg13g2" / "matcher" / "base"
     if not (folder / "6_final.odb").is_file():
+        flow_home()
         subprocess.run(["make", "block", "BLOCK_REPORT=build/block/report.txt"], cwd=ROOT, check=True)
     return folder

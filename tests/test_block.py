@@ -1,12 +1,16 @@
+import os
 import re
 import shutil
+import subprocess
 
 import pytest
 
+from bijou import ROOT
 from bijou.block import (BlockError, always_on_column, cell_areas, check_tap_gap, parse_worst, read_flow_time,
                          report, tap_gaps, utilisation, worst_paths)
 from bijou.database import read
 from bijou.database import DatabaseError
+from conftest import flow_home
 
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
 
@@ -242,3 +246,24 @@ def test_routed_matcher_has_supply_pins_on_vdd_and_vss_only(routed_block):
     pins = text[text.index("\nPINS "):text.index("\nEND PINS")]
     supplies = set(re.findall(r"^\s*- (\S+) \+ NET \S+ \+ SPECIAL", pins, re.M))
     assert supplies == {"VDD", "VSS"}
+
+
+def test_routed_block_without_flow_home_fails_with_one_line(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    message = r"^FLOW_HOME is not set; make block needs OpenROAD-flow-scripts under it$"
+    with pytest.raises(pytest.fail.Exception, match=message):
+        flow_home()
+
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match=r"holds no Makefile of OpenROAD-flow-scripts"):
+        flow_home()
+
+
+def test_make_block_without_flow_home_stops_before_building():
+    # MAKEFLAGS of an outer make -j would let the platform start beside the check
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("FLOW_HOME", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    result = subprocess.run(["make", "block"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "FLOW_HOME is not set; make platform and make block need OpenROAD-flow-scripts under it" in result.stderr
+    assert "bijou." not in result.stdout, "make block started building before it checked FLOW_HOME"
