@@ -3,6 +3,7 @@
 import json
 import os
 import re
+import sys
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -15,6 +16,26 @@ TECH_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 
 class KitError(Exception):
     """A kit, or one of its files, is missing or cannot be read."""
+
+
+def command():
+    """The short name of the running command, gds for python3 -m bijou.gds."""
+    spec = getattr(sys.modules.get("__main__"), "__spec__", None)
+    name = spec.name if spec else Path(sys.argv[0]).stem
+    parts = [part for part in name.split(".") if part and part != "__main__"]
+    return parts[-1] if parts else "bijou"
+
+
+def report(kind, value, trace, previous=sys.excepthook):
+    # The cell table reads the kit when it is imported, before any command's main can catch the
+    # error, so a KitError that no one caught ends the command here with one line.
+    if issubclass(kind, KitError):
+        print(f"{command()}: {value}", file=sys.stderr)
+    else:
+        previous(kind, value, trace)
+
+
+sys.excepthook = report
 
 
 def kit_root(name=KIT, pdk_root=None):

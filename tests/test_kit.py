@@ -1,10 +1,14 @@
 import json
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
-from bijou.kit import RULE_FILE, TECH_LEF, Kit, KitError
+from bijou import ROOT
+from bijou.kit import KIT, RULE_FILE, TECH_LEF, Kit, KitError
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -109,3 +113,22 @@ def test_technology_lef_without_resistances_fails(tmp_path, fake_kit, kit_folder
     stripped.write_text("\n".join(line for line in text.splitlines() if "RESISTANCE" not in line) + "\n")
     with pytest.raises(KitError, match="no layer resistance"):
         Kit(pdk_root=fake_kit(lef=stripped))
+
+
+# commands that read the kit when they start, through the cell table
+COMMANDS = ["gds", "lef", "verilog", "schematic", "datasheet", "devices", "characterise", "benches.header",
+            "benches.paths", "benches.rails", "latchup", "supply"]
+
+
+@pytest.mark.parametrize("command", COMMANDS)
+@pytest.mark.parametrize("pdk_root", [None, "empty"])
+def test_a_command_without_the_kit_stops_with_one_line(tmp_path, command, pdk_root):
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    if pdk_root:
+        environment["PDK_ROOT"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", f"bijou.{command}"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    name = command.split(".")[-1]
+    problem = f"kit {KIT!r} not found under {tmp_path}" if pdk_root else "PDK_ROOT is not set"
+    assert result.returncode != 0
+    assert result.stderr.splitlines() == [f"{name}: {problem}"]
