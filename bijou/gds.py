@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder
 from bijou.cells import CELLS
 from bijou.library import NAME, TECHNOLOGY, library
 from bijou.pcell import DBU
@@ -87,6 +87,11 @@ def main(argv=None):
     missing = set(args.cells) - {cell.name for cell in chosen}
     if missing:
         parser.error(f"unknown cells: {' '.join(sorted(missing))}")
+    try:
+        make_folder(args.out)
+    except FolderError as problem:
+        print(f"gds: {problem}", file=sys.stderr)
+        return 1
     failed = 0
     for cell in chosen:
         try:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder
 from bijou import gds as gds_file
 from bijou.cells import CELLS
 from bijou.template import default
@@ -161,7 +161,11 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="one folder for all files, in place of cells/FUNCTION/ and lef/")
     args = parser.parse_args(argv)
     site = (args.out or ROOT / "lef") / f"{SITE}.lef"
-    site.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        make_folder(site.parent)
+    except FolderError as problem:
+        print(f"lef: {problem}", file=sys.stderr)
+        return 1
     site.write_text(site_lef())
     print(site)
     for cell in CELLS:

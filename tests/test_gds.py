@@ -38,3 +38,12 @@ def test_the_gds_step_passes_on_good_cells(tmp_path, monkeypatch):
     monkeypatch.setattr(bijou.gds, "CELLS", [bijou.cells.cell("bijou_fill_2")])
     assert main(["--out", str(tmp_path)]) == 0
     assert (tmp_path / "bijou_fill_2.gds").is_file()
+
+
+@pytest.mark.parametrize("below", ["", "sub"])
+def test_an_out_folder_on_a_file_stops_with_one_line(tmp_path, capsys, below):
+    blocker = tmp_path / "somefile"
+    blocker.write_text("not a folder")
+    out = blocker / below if below else blocker
+    assert main(["--out", str(out), "bijou_fill_1"]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"gds: cannot make the folder {out}: {blocker} is a file"]

@@ -122,6 +122,15 @@ def test_wrong_height_fails(template, gds_folder, tmp_path):
         abstract(INVERTER, edited(gds_folder, tmp_path, edit), template)
 
 
+@pytest.mark.parametrize("below", ["", "sub"])
+def test_an_out_folder_on_a_file_stops_with_one_line(gds_folder, tmp_path, capsys, below):
+    blocker = tmp_path / "somefile"
+    blocker.write_text("not a folder")
+    out = blocker / below if below else blocker
+    assert write_lef(["--gds", str(gds_folder), "--out", str(out)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"lef: cannot make the folder {out}: {blocker} is a file"]
+
+
 def test_site_lef_size(template, gds_folder, tmp_path):
     assert write_lef(["--gds", str(gds_folder), "--out", str(tmp_path)]) == 0
     text = (tmp_path / "bijou_site.lef").read_text()
