@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bijou import ROOT, drive
+from bijou import ROOT, FolderError, drive, make_folder
 from bijou.cells import CELLS
 from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, loads_for
 
@@ -69,7 +69,7 @@ def delays(library, cell, path=TYPICAL):
     return found
 
 
-def model(cell, library=None):
+def model(cell, library=None, path=TYPICAL):
     lines = [GENERATED, "`timescale 1ns/1ps", "`celldefine",
              f"module {cell.name} ({', '.join(cell.ports)});"]
     lines += [f"  input {port};" for port in cell.inputs]
@@ -81,11 +81,16 @@ def model(cell, library=None):
         lines.append(f"  assign {output} = {CONSTANTS.get(expression.strip(), expression)};")
     if cell.logic and cell.inputs:
         lines += ["", "  specify"]
-        for (pin, output), (rise, fall) in sorted(delays(library, cell).items()):
+        for (pin, output), (rise, fall) in sorted(delays(library, cell, path).items()):
             lines.append(f"    ({pin} => {output}) = ({rise:.3f}, {fall:.3f});")
         lines.append("  endspecify")
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
+
+
+def view(cell, out=None):
+    """Where the cell's model is written: in `out`, or beside the cell's other views."""
+    return (out / f"{cell.name}.v") if out else cell.view("v")
 
 
 def main(argv=None):
@@ -93,21 +98,21 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, help="one folder for all files, in place of cells/FUNCTION/")
     parser.add_argument("--liberty", type=Path, default=TYPICAL, help="the typical Liberty of the specify delays")
     args = parser.parse_args(argv)
+
+    # every model first, so that a cell missing from the Liberty leaves no file written
     try:
         library = read_library(args.liberty)
-    except VerilogError as problem:
+        models = [(view(cell, args.out), model(cell, library, args.liberty)) for cell in CELLS]
+        for folder in sorted({path.parent for path, _ in models}):
+            make_folder(folder)
+    except (VerilogError, FolderError) as problem:
         print(f"verilog: {problem}", file=sys.stderr)
         return 1
-    for cell in CELLS:
-        path = (args.out / f"{cell.name}.v") if args.out else cell.view("v")
-        path.parent.mkdir(parents=True, exist_ok=True)
-        try:
-            text = model(cell, library)
-        except VerilogError as problem:
-            print(f"verilog: {problem}", file=sys.stderr)
-            return 1
+
+    for path, text in models:
         path.write_text(text)
         print(path)
+    return 0
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from bijou.cells import cell
-from bijou.verilog import SPECIFY_LOAD, SPECIFY_SLEW, TYPICAL, VerilogError, delays, read_library
+from bijou.verilog import SPECIFY_LOAD, SPECIFY_SLEW, TYPICAL, VerilogError, delays, main, read_library
 
 INVERTER = cell("bijou_inv_1")
 
@@ -97,3 +97,20 @@ def test_liberty_with_other_axes_fails(tmp_path, axis, old, new):
 
     # the unchanged Liberty gives the delays
     assert set(delays(read_library(TYPICAL), INVERTER)) == {("A", "Y")}
+
+
+def test_a_cell_missing_from_the_given_liberty_names_it_and_writes_nothing(tmp_path, capsys):
+    # the multiplexer comes after five cells that the Liberty still holds
+    given = tmp_path / "without_mux2.lib"
+    given.write_text(TYPICAL.read_text().replace("cell (bijou_mux2_1)", "cell (bijou_mux2_9)"))
+    out = tmp_path / "verilog"
+    assert main(["--out", str(out), "--liberty", str(given)]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"verilog: {given} has no cell bijou_mux2_1"]
+    assert not out.exists() or not any(out.iterdir())
+
+
+def test_an_out_folder_on_a_file_stops_with_one_line(tmp_path, capsys):
+    blocker = tmp_path / "somefile"
+    blocker.write_text("not a folder")
+    assert main(["--out", str(blocker / "sub")]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"verilog: cannot make the folder {blocker / 'sub'}: {blocker} is a file"]
