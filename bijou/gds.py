@@ -92,17 +92,19 @@ def main(argv=None):
     except FolderError as problem:
         print(f"gds: {problem}", file=sys.stderr)
         return 1
-    failed = 0
+
+    # the cells that cannot be drawn last, so that the last line names one and its cause
+    failed = []
     for cell in chosen:
         try:
             print(write(cell, args.out))
         except BuildError as problem:
-            print(f"gds: {problem}", file=sys.stderr)
-            failed += 1
-    if failed:
-        print(f"gds: {failed} of {len(chosen)} cells could not be drawn", file=sys.stderr)
-        return 1
-    return 0
+            failed.append(problem)
+    if len(failed) > 1:
+        print(f"gds: {len(failed)} of {len(chosen)} cells could not be drawn", file=sys.stderr)
+    for problem in failed:
+        print(f"gds: {problem}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

@@ -95,6 +95,7 @@ class Template:
         self.poly_endcap = rule("Gat_c")
         self.poly_to_activ = rule("Gat_d")
         self.diffusion = self.contact_to_gate + self.contact + self.activ_enclosure
+        self.contacted_width = self.contact + 2 * self.activ_enclosure
 
         # pins: a Via1 landing, with Metal1 endcaps across the pin and sides along it
         self.via = rule("V1_a")
@@ -182,12 +183,15 @@ class Template:
             raise TemplateError("ptap Activ is closer to the NWell than NW.f")
 
     def check_column(self, wn, wp):
-        if wn > self.wn_max:
-            raise TemplateError(f"NMOS width {wn} nm does not fit the column ({self.wn_max} nm)")
-        if wp > self.wp_max:
-            raise TemplateError(f"PMOS width {wp} nm does not fit the column ({self.wp_max} nm)")
-        self.check_grid("NMOS width", wn)
-        self.check_grid("PMOS width", wp)
+        for name, width, most in (("NMOS", wn, self.wn_max), ("PMOS", wp, self.wp_max)):
+            if isinstance(width, bool) or not isinstance(width, int):
+                raise TemplateError(f"{name} width {width!r} is not a whole number of nm")
+            if width > most:
+                raise TemplateError(f"{name} width {width} nm does not fit the column ({most} nm)")
+            if width < self.contacted_width:
+                raise TemplateError(f"{name} width {width} nm is under the {self.contacted_width} nm of Activ "
+                                    "that holds a contact")
+            self.check_grid(f"{name} width", width)
 
     def numbers(self):
         """The template's numbers in um, for the documents and tests."""
