@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder
 from bijou.cells import CELLS
 from bijou.library import NAME, TECHNOLOGY, library
 from bijou.pcell import DBU
@@ -87,17 +87,24 @@ def main(argv=None):
     missing = set(args.cells) - {cell.name for cell in chosen}
     if missing:
         parser.error(f"unknown cells: {' '.join(sorted(missing))}")
-    failed = 0
+    try:
+        make_folder(args.out)
+    except FolderError as problem:
+        print(f"gds: {problem}", file=sys.stderr)
+        return 1
+
+    # the cells that cannot be drawn last, so that the last line names one and its cause
+    failed = []
     for cell in chosen:
         try:
             print(write(cell, args.out))
         except BuildError as problem:
-            print(f"gds: {problem}", file=sys.stderr)
-            failed += 1
-    if failed:
-        print(f"gds: {failed} of {len(chosen)} cells could not be drawn", file=sys.stderr)
-        return 1
-    return 0
+            failed.append(problem)
+    if len(failed) > 1:
+        print(f"gds: {len(failed)} of {len(chosen)} cells could not be drawn", file=sys.stderr)
+    for problem in failed:
+        print(f"gds: {problem}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
