@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all library gds views extract liberty refresh bench kit-reference drive area paths datasheets platform block signoff test clean
+.PHONY: all library gds views extract liberty refresh bench kit-reference area paths datasheets platform block signoff test clean
 
 all: library liberty kit-reference block latchup signoff
 
@@ -57,10 +57,7 @@ kit-reference: $(INSTALLED)
 	signoff extract signoff/kit_reference.toml
 	$(PYTHON) -m bijou.characterise --cells kit --jobs $(JOBS) --out build/kit_reference
 
-drive: $(INSTALLED)
-	$(PYTHON) -m bijou.drive
-
-# exits 2 when a cell misses its kit twin's area or drive
+# exits 2 when a cell misses its kit twin's area or drive, 1 when bijou_inv_1 fails a check of its edges
 area: extract
 	$(PYTHON) -m bijou.area --extracted build/extracted --jobs $(JOBS)
 

@@ -1,6 +1,7 @@
 """Compares the area and drive of every cell with the nearest sg13g2_stdcell cell and writes reports/area.txt."""
 
 import argparse
+import math
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,66 +10,27 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from bijou import ROOT
-from bijou import drive
 from bijou.cells import CELLS, cell as table_cell
 from bijou.characterise import spice
-from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, ConditionsError, corner as spec_corner, loads_for
-from bijou.drive import DriveError, name_of
+from bijou.characterise.conditions import SLEWS_NS, ConditionsError, corner as spec_corner
 from bijou.kit import KitError, kit_root
+from bijou.kit_compare import (COMBINED, EDGES, FANOUT, FAR_LOAD, FAR_PF, NEAR_LOAD, NEAR_PF, OURS, SLEW, SLEW_NS,
+                               TYPICAL, CompareError, check_arcs, kit_liberty, library_arcs, library_cell, loads_of,
+                               no_twin, pair, read_drive, read_library, resistance, shown, side_by_side, twin_of,
+                               worst)
 
-OURS = drive.OURS
-KIT_LIBERTY = drive.KIT_LIBERTY
 KIT_LEF = "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 REPORT = ROOT / "reports" / "area.txt"
-TYPICAL = "typ_1p20V_25C"
 WORK = ROOT / "build" / "drive" / "area"
 
 # equal drive: an output resistance at most this many times the kit cell's
 BOUND = 1.10
-EDGES = ("rise", "fall")
 
-# The slope of delay against load is taken at this input slew between two loads, as in bijou/drive.py.
-# The loads are those of the cell's own axis, which grows with its drive as the kit's does.
-SLEW = SLEWS_NS[drive.SLEW]
-NEAR = LOADS_PF[drive.NEAR_LOAD]
-FAR = LOADS_PF[drive.FAR_LOAD]
-
-
-def loads_of(entry):
-    axis = loads_for(entry.drive)
-    return axis[drive.NEAR_LOAD], axis[drive.FAR_LOAD]
-
-# nearest sg13g2_stdcell cell; None where the kit has no such cell
-TWINS = {
-    "bijou_inv_1": "sg13g2_inv_1",
-    "bijou_inv_4": "sg13g2_inv_4",
-    "bijou_buf_2": "sg13g2_buf_2",
-    "bijou_tiehi": "sg13g2_tiehi",
-    "bijou_tielo": "sg13g2_tielo",
-    "bijou_nand2_1": "sg13g2_nand2_1",
-    "bijou_nor2_1": "sg13g2_nor2_1",
-    "bijou_fill_1": "sg13g2_fill_1",
-    "bijou_fill_2": "sg13g2_fill_2",
-    "bijou_tap": None,
-    "bijou_wellbreak": None,
-    "bijou_aoai211_1": None,
-    "bijou_hdrsw_8": None,
-    "bijou_mux2_1": "sg13g2_mux2_1",
-}
-NO_TWIN = "none, the kit's cells are tapped"
-NO_TWINS = {"bijou_hdrsw_8": "none, the kit has no power switch",
-            "bijou_wellbreak": "none, the kit has no well break"}
-
-
-def no_twin(name):
-    """Why a cell has no kit cell beside it."""
-    return NO_TWINS.get(name, NO_TWIN)
-
-# Cells that the kit makes from two of its cells: the area of both, the drive of the last one's
-# output. The specification sets no goal for them, so they are listed and never missed.
-COMBINED = {
-    "bijou_aoai211_1": ("sg13g2_a21oi_1", "sg13g2_nand2b_1"),
-}
+# the inverters whose FO4 delays stand side by side, and the checks of our inverter's edges
+INVERTER = "bijou_inv_1"
+KIT_INVERTER = "sg13g2_inv_1"
+EDGE_TIME = math.log(4)      # 20 to 80% of an RC edge, in time constants
+EDGE_FACTOR = 1.5
 
 
 class AreaError(Exception):
@@ -87,63 +49,6 @@ class Size:
 
 
 @dataclass(frozen=True)
-class Table:
-    where: str
-    slews: tuple       # ns
-    loads: tuple       # pF
-    values: tuple      # rows by slew of entries by load, ns
-
-    def row(self, slew):
-        for index, value in enumerate(self.slews):
-            if round(value, 6) == round(slew, 6):
-                return index
-        raise AreaError(f"{self.where} has no input slew of {slew:g} ns")
-
-    def holds(self, load):
-        return any(round(value, 6) == round(load, 6) for value in self.loads)
-
-    def point(self, slew, load):
-        """The entry at a slew and a load that are both on the table's axes."""
-        if not self.holds(load):
-            raise AreaError(f"{self.where} has no load of {load:g} pF")
-        column = [round(value, 6) for value in self.loads].index(round(load, 6))
-        return self.values[self.row(slew)][column]
-
-    def at(self, slew, load):
-        """The entry at a slew of the table, linear in load between the two table loads around it."""
-        values = self.values[self.row(slew)]
-        if not self.loads[0] <= load <= self.loads[-1]:
-            raise AreaError(f"{self.where} does not reach the load {load:g} pF ({self.loads[0]:g} to {self.loads[-1]:g})")
-        for index, value in enumerate(self.loads):
-            if round(value, 6) == round(load, 6):
-                return values[index]
-        upper = next(index for index, value in enumerate(self.loads) if value > load)
-        lower = upper - 1
-        share = (load - self.loads[lower]) / (self.loads[upper] - self.loads[lower])
-        return values[lower] + share * (values[upper] - values[lower])
-
-
-@dataclass(frozen=True)
-class Arc:
-    pin: str
-    output: str
-    when: str
-    tables: dict       # name: Table
-
-    @property
-    def name(self):
-        text = f"{self.pin}->{self.output}"
-        return f"{text} when {self.when}" if self.when else text
-
-
-@dataclass(frozen=True)
-class Worst:
-    arc: str
-    resistance: float  # kohm
-    interpolated: bool = False
-
-
-@dataclass(frozen=True)
 class Row:
     cell: str
     size: Size
@@ -158,14 +63,8 @@ class Row:
 class Simulated:
     cell: str
     twin: str
-    drive: dict        # edge: resistance in kohm and worst arc, from bijou/benches/drive.py
+    drive: dict        # edge: Worst, simulated by bijou/kit_compare.py
     twin_drive: dict
-
-
-def twin_of(name):
-    if name not in TWINS:
-        raise AreaError(f"{name} has no nearest kit cell in bijou/area.py")
-    return TWINS[name]
 
 
 # LEF
@@ -211,95 +110,13 @@ def our_lef(entry, folder=None):
     return (Path(folder) / f"{entry.name}.lef") if folder else entry.view("lef")
 
 
-# Liberty
-
-def read_library(path):
-    try:
-        return drive.read_library(path)
-    except DriveError as problem:
-        raise AreaError(str(problem)) from None
-
-
-def attribute(group, name, where):
-    """One attribute of a Liberty group, or None."""
-    try:
-        return drive.attribute(group, name, where)
-    except DriveError as problem:
-        raise AreaError(str(problem)) from None
-
-
-def string(group, name, where):
-    """A name or expression attribute, or the empty string."""
-    value = attribute(group, name, where)
-    return "" if value is None else name_of(value)
-
-
-def library_cell(library, name, path):
-    found = [group for group in library.get_groups("cell") if group.args and name_of(group.args[0]) == name]
-    if not found:
-        raise AreaError(f"Liberty {path} has no cell {name}")
-    if len(found) > 1:
-        raise AreaError(f"Liberty {path} has {len(found)} cells {name}")
-    return found[0]
-
-
-def arcs(found, path, names=("cell_rise", "cell_fall")):
-    """Every timing group on an output pin of a Liberty cell, with the named tables."""
-    where = f"{path} cell {name_of(found.args[0])}"
-    result = []
-    for pin in found.get_groups("pin"):
-        output = name_of(pin.args[0])
-        if string(pin, "direction", f"{where} pin {output}") != "output":
-            continue
-        for timing in pin.get_groups("timing"):
-            related = string(timing, "related_pin", f"{where} pin {output} timing")
-            if not related:
-                raise AreaError(f"{where} pin {output} has a timing group without related_pin")
-            when = string(timing, "when", f"{where} pin {output} timing")
-            tables = {}
-            for name in names:
-                place = f"{where} pin {output} from {related}"
-                try:
-                    slews, loads, values = drive.read_grid(timing, name, place)
-                except DriveError as problem:
-                    raise AreaError(str(problem)) from None
-                tables[name] = Table(f"{place} {name}", tuple(slews), tuple(loads), tuple(map(tuple, values)))
-            result += [Arc(pin_name, output, when, tables) for pin_name in related.split()]
-    return result
-
-
-def resistance(table, near=NEAR, far=FAR):
-    """Slope of a delay table against load at the stated slew and loads, in ns/pF = kohm."""
-    return (table.at(SLEW, far) - table.at(SLEW, near)) / (far - near)
-
-
-def worst(found_arcs, near=NEAR, far=FAR):
-    """The arc of greatest output resistance on each edge; empty without arcs."""
-    result = {}
-    for edge in EDGES:
-        for arc in found_arcs:
-            table = arc.tables[f"cell_{edge}"]
-            value = resistance(table, near, far)
-            if edge not in result or value > result[edge].resistance:
-                result[edge] = Worst(arc.name, value, not (table.holds(near) and table.holds(far)))
-    return result
-
-
-def check_arcs(entry, found_arcs, path):
-    """Our cell's arcs must be exactly its inputs to its outputs in the cell table."""
-    found = {(arc.pin, arc.output) for arc in found_arcs}
-    expected = {(pin, output) for output in entry.outputs for pin in entry.inputs}
-    if found != expected:
-        raise AreaError(f"Liberty {path}: {entry.name} has arcs {sorted(found)}, not {sorted(expected)}")
-
-
 # comparison
 
 def compare(entry, ours, kit, lef_text, kit_lef_text, paths):
     """One row of the report. paths: ours, kit, lef, kit_lef, for the messages."""
     size = macro_size(lef_text, entry.name, paths["lef"])
     found = library_cell(ours, entry.name, paths["ours"])
-    our_arcs = arcs(found, paths["ours"])
+    our_arcs = library_arcs(found, paths["ours"])
     check_arcs(entry, our_arcs, paths["ours"])
     twin = twin_of(entry.name)
     judged = True
@@ -313,17 +130,17 @@ def compare(entry, ours, kit, lef_text, kit_lef_text, paths):
         twin_found = library_cell(kit, parts[-1], paths["kit"])
         judged = False
     elif twin is None:
-        return Row(entry.name, size, None, None, worst(our_arcs, *loads_of(entry)), {})
+        return Row(entry.name, size, None, None, worst(our_arcs, *loads_of(entry.drive)), {})
     else:
         twin_size = macro_size(kit_lef_text, twin, paths["kit_lef"])
         twin_found = library_cell(kit, twin, paths["kit"])
     twin_drive = {}
     if our_arcs:
-        twin_arcs = arcs(twin_found, paths["kit"])
+        twin_arcs = library_arcs(twin_found, paths["kit"])
         if not twin_arcs:
             raise AreaError(f"Liberty {paths['kit']}: {twin} has no arc to compare with {entry.name}'s")
-        twin_drive = worst(twin_arcs, *loads_of(entry))
-    return Row(entry.name, size, twin, twin_size, worst(our_arcs, *loads_of(entry)), twin_drive, judged)
+        twin_drive = worst(twin_arcs, *loads_of(entry.drive))
+    return Row(entry.name, size, twin, twin_size, worst(our_arcs, *loads_of(entry.drive)), twin_drive, judged)
 
 
 def misses(row):
@@ -364,13 +181,90 @@ def figure(worst):
     return f"{worst.resistance:7.3f}{'*' if worst.interpolated else ' '}"
 
 
-def report(rows, sources, simulated=None):
-    """The report text. sources: what the first line names, in order; simulated: [Simulated], or None."""
+# the inverters
+def fo4(drive):
+    """FO4 load and delays of a one-input cell, by row name."""
+    load = FANOUT * drive.capacitance
+    rise = drive.tables["cell_rise"].at(SLEW_NS, load)
+    fall = drive.tables["cell_fall"].at(SLEW_NS, load)
+    return {"input capacitance (pF)": drive.capacitance,
+            "FO4 load (pF)": load,
+            "FO4 delay, rise (ns)": rise,
+            "FO4 delay, fall (ns)": fall,
+            "FO4 delay, mean (ns)": (rise + fall) / 2,
+            "FO4 delay, worse (ns)": max(rise, fall)}
+
+
+def transition_check(drive):
+    """Output transition at max_capacitance at the fastest and the slowest slew: (slew, rise, fall, worse, passed)."""
+    rows = []
+    for slew in (SLEWS_NS[0], SLEWS_NS[-1]):
+        rise = drive.tables["rise_transition"].at(slew, drive.max_capacitance)
+        fall = drive.tables["fall_transition"].at(slew, drive.max_capacitance)
+        worse = max(rise, fall)
+        rows.append((slew, rise, fall, worse, worse < drive.max_transition))
+    return rows
+
+
+def edge_check(drive):
+    """Table transition at max_capacitance and the middle slew against ln(4) R C: (edge, table, estimate, ratio, passed)."""
+    rows = []
+    for edge in EDGES:
+        table = drive.tables[f"{edge}_transition"].at(SLEW_NS, drive.max_capacitance)
+        estimate = EDGE_TIME * resistance(drive.tables[f"cell_{edge}"]) * drive.max_capacitance
+        if estimate <= 0:
+            raise AreaError(f"{drive.cell} has no positive output resistance on {edge}")
+        ratio = table / estimate
+        rows.append((edge, table, estimate, ratio, 1 / EDGE_FACTOR <= ratio <= EDGE_FACTOR))
+    return rows
+
+
+def failed_checks(drive):
+    """Each check of the cell's own edges that fails."""
+    found = [f"{drive.cell}: output transition {worse:.4f} ns at max_capacitance and the slew {slew:g} ns is not "
+             f"below max_transition {drive.max_transition:g} ns"
+             for slew, _, _, worse, passed in transition_check(drive) if not passed]
+    return found + [f"{drive.cell}: {edge} output transition at max_capacitance is {ratio:.3f} times ln(4) R C, "
+                    f"beyond a factor {EDGE_FACTOR:g}" for edge, _, _, ratio, passed in edge_check(drive) if not passed]
+
+
+def inverter_table(ours, kit):
+    """Lines of the FO4 table and of the checks of our inverter's edges."""
+    ours_figures, kit_figures = fo4(ours), fo4(kit)
+    lines = [f"FO4 delay of {ours.cell} and {kit.cell}, each from its own typical Liberty at the input slew",
+             f"{SLEW_NS:g} ns. The FO4 load is {FANOUT} times the capacitance of the cell's input pin, and the delay is",
+             "read from cell_rise and cell_fall at that load, linear in load between the two table loads around",
+             "it. Worse is the greater of rise and fall.", ""]
+    width = max(len(name) for name in ours_figures)
+    lines.append(f"{'':{width}}  {ours.cell:>12}  {kit.cell:>12}  {'ours/kit':>8}")
+    for name, value in ours_figures.items():
+        digits = 6 if "(pF)" in name else 4
+        lines.append(f"{name:{width}}  {value:12.{digits}f}  {kit_figures[name]:12.{digits}f}"
+                     f"  {value / kit_figures[name]:8.3f}")
+
+    lines += ["", f"Output transition of {ours.cell} at max_capacitance {ours.max_capacitance:g} pF, which must stay "
+              f"below max_transition {ours.max_transition:g} ns.", "",
+              f"{'slew (ns)':>10}  {'rise (ns)':>10}  {'fall (ns)':>10}  {'worse (ns)':>10}  check"]
+    for slew, rise, fall, worse, passed in transition_check(ours):
+        lines.append(f"{slew:10g}  {rise:10.4f}  {fall:10.4f}  {worse:10.4f}  {'pass' if passed else 'FAIL'}")
+
+    lines += ["", f"Output transition of {ours.cell} at max_capacitance and the slew {SLEW_NS:g} ns against an RC",
+              f"edge, whose 20 to 80% time is ln(4) R C = {EDGE_TIME:.3f} R C with R the output resistance of the",
+              f"first drive table. They must agree within a factor {EDGE_FACTOR:g}.", "",
+              f"{'edge':>4}  {'table (ns)':>10}  {'RC (ns)':>10}  {'table/RC':>8}  check"]
+    for edge, table, estimate, ratio, passed in edge_check(ours):
+        lines.append(f"{edge:>4}  {table:10.4f}  {estimate:10.4f}  {ratio:8.3f}  {'pass' if passed else 'FAIL'}")
+    return lines
+
+
+def report(rows, sources, inverters, simulated=None):
+    """The report text. sources: what the first line names, in order; inverters: our and the kit's
+    inverter as Drive; simulated: [Simulated], or None."""
     lines = [f"Generated by bijou/area.py from {', '.join(sources[:-1])} and {sources[-1]}; do not edit.", "",
              "Area is the width times the height of the SIZE of each cell's LEF macro, ours and the kit's.",
-             f"The output resistance is the slope of the delay against load at the input slew {SLEW:g} ns",
-             f"(index {drive.SLEW}), between the loads of index {drive.NEAR_LOAD} and {drive.FAR_LOAD} of the cell's own load axis",
-             f"({NEAR:g} and {FAR:g} pF at drive 1, scaled by the drive beyond), in ns/pF = kohm. Where a cell has",
+             f"The output resistance is the slope of the delay against load at the input slew {SLEW_NS:g} ns",
+             f"(index {SLEW}), between the loads of index {NEAR_LOAD} and {FAR_LOAD} of the cell's own load axis",
+             f"({NEAR_PF:g} and {FAR_PF:g} pF at drive 1, scaled by the drive beyond), in ns/pF = kohm. Where a cell has",
              "several arcs, the worst one (the greatest resistance) is given for each edge.",
              "",
              "The first drive table reads both resistances from Liberty: ours from our typical Liberty, and the",
@@ -381,10 +275,11 @@ def report(rows, sources, simulated=None):
              "",
              "The second drive table simulates our cell and the kit cell side by side, as the drive_CELL benches",
              f"of the sign-off do: both extracted by signoff extract, both in ngspice at {TYPICAL} with the same",
-             "straight input ramp, slew and loads, worst over arcs and side states (bijou/benches/drive.py).",
+             "straight input ramp, slew and loads, worst over arcs and side states (bijou/kit_compare.py).",
              "",
              "A miss is an area above the kit cell's, or an output resistance in either drive table more than",
-             f"{BOUND:.2f} times the kit cell's.",
+             f"{BOUND:.2f} times the kit cell's. A failed check of {INVERTER}'s own edges, at the end, fails the",
+             "report.",
              ""]
     for cell, parts in COMBINED.items():
         lines += [f"The kit has no single cell for {cell}. It stands beside {' and '.join(parts)}, which together",
@@ -423,6 +318,7 @@ def report(rows, sources, simulated=None):
                          f"  {ours.resistance / kit.resistance:8.3f}")
 
     lines += [""] + simulated_table(rows, simulated, cell_width, twin_width)
+    lines += [""] + inverter_table(*inverters)
 
     found = every_miss(rows, simulated)
     lines += ["", f"Misses: {len(found)}" if found else "Misses: none"]
@@ -455,9 +351,6 @@ def simulated_table(rows, simulated, cell_width, twin_width):
 
 def simulate(entries, extracted, folder, jobs=1):
     """[Simulated] of every cell with arcs and a kit cell, on the netlists in the extracted folder."""
-    # imported here because the bench reads the kit cells from this module
-    from bijou.benches import drive as bench
-
     try:
         corner = spec_corner(TYPICAL)
         spice.set_jobs(jobs)
@@ -466,18 +359,16 @@ def simulate(entries, extracted, folder, jobs=1):
     chosen = [entry for entry in entries if entry.inputs and entry.outputs and twin_of(entry.name)]
 
     def one(entry):
-        try:
-            pair = bench.pair(entry.name, Path(extracted) / f"{entry.name}.spice", extracted)
-            ours, kit = bench.side_by_side(pair, corner, Path(folder) / entry.name)
-        except bench.BenchError as problem:
-            raise AreaError(str(problem)) from None
-        return Simulated(entry.name, pair.twin, ours, kit)
+        found = pair(entry.name, Path(extracted) / f"{entry.name}.spice", extracted)
+        ours, kit = side_by_side(found, corner, Path(folder) / entry.name)
+        return Simulated(entry.name, found.twin, ours, kit)
 
     with ThreadPoolExecutor(max_workers=max(1, len(chosen))) as pool:
         return list(pool.map(one, chosen))
 
 
 def rows(entries, ours_path, kit_path, lef_folder, kit_lef_path):
+    """The rows of the cells, and our and the kit's inverter."""
     ours, kit = read_library(ours_path), read_library(kit_path)
     kit_lef_text = read_lef(kit_lef_path)
     found = []
@@ -485,7 +376,7 @@ def rows(entries, ours_path, kit_path, lef_folder, kit_lef_path):
         lef = our_lef(entry, lef_folder)
         paths = {"ours": ours_path, "kit": kit_path, "lef": lef, "kit_lef": kit_lef_path}
         found.append(compare(entry, ours, kit, read_lef(lef), kit_lef_text, paths))
-    return found
+    return found, (read_drive(ours, INVERTER, ours_path), read_drive(kit, KIT_INVERTER, kit_path))
 
 
 def main(argv=None):
@@ -506,16 +397,17 @@ def main(argv=None):
     except KeyError as problem:
         parser.error(str(problem))
     try:
-        kit_path = args.kit or kit_root() / KIT_LIBERTY
+        kit_path = args.kit or kit_liberty()
         kit_lef_path = args.kit_lef or kit_root() / KIT_LEF
-        found = rows(entries, args.ours, kit_path, args.lef, kit_lef_path)
+        found, inverters = rows(entries, args.ours, kit_path, args.lef, kit_lef_path)
         simulated = simulate(entries, args.extracted, args.work, args.jobs) if args.extracted else None
-        lef_files = drive.shown(args.lef) + "/bijou_*.lef" if args.lef else "cells/*/bijou_*.lef"
-        sources = [drive.shown(args.ours), lef_files, drive.shown(kit_path), drive.shown(kit_lef_path)]
+        lef_files = shown(args.lef) + "/bijou_*.lef" if args.lef else "cells/*/bijou_*.lef"
+        sources = [shown(args.ours), lef_files, shown(kit_path), shown(kit_lef_path)]
         if args.extracted:
-            sources.append(drive.shown(args.extracted) + "/*.spice")
-        text = report(found, sources, simulated)
-    except (AreaError, KitError) as problem:
+            sources.append(shown(args.extracted) + "/*.spice")
+        text = report(found, sources, inverters, simulated)
+        failed = failed_checks(inverters[0])
+    except (AreaError, CompareError, KitError) as problem:
         print(f"area: {problem}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
@@ -524,6 +416,10 @@ def main(argv=None):
     missed = every_miss(found, simulated)
     for miss in missed:
         print(f"miss: {miss}")
+    if failed:
+        more = f" and {len(failed) - 1} more" if len(failed) > 1 else ""
+        print(f"area: {failed[0]}{more}; see {args.out}", file=sys.stderr)
+        return 1
     return 2 if missed else 0
 
 

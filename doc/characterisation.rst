@@ -58,9 +58,10 @@ mux's D1 pin once hid the delay measurement d1.
 Drive against the kit
 ---------------------
 
-Each core cell with a kit twin has a bench drive_CELL (bijou/benches/drive.py) that simulates
-our extracted cell and the kit cell, extracted the same way by ``signoff extract``, side by side in
-one run at each corner. Both get the characteriser's straight input ramp at 0.3294 ns and the same
+Each core cell with a kit twin has a bench drive_CELL (``python3 -m bijou.benches.drive CELL``)
+that simulates our extracted cell and the kit cell, extracted the same way by ``signoff extract``,
+side by side in one run at each corner. The simulation and the reading of both Liberty files are in
+bijou/kit_compare.py, which the area report (``make area``) uses as well. Both get the characteriser's straight input ramp at 0.3294 ns and the same
 two loads of the cell's own load axis (0.039 and 0.18 pF at drive 1). The output resistance is the
 slope of the 50% delay between those loads, and for each edge the worst arc and side state is
 taken on both sides. The specification bounds ``rise_over_kit`` and ``fall_over_kit`` at 1.10. The

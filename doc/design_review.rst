@@ -73,8 +73,9 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        test_check_column_refuses_a_device_5nm_too_wide; tests/test_views.py,
        test_inverter_layout_sizes_match_the_table and test_inverter_is_three_sites; the area goal
        of bijou_inv_1 in `signoff run`; the n and p bench (benches/n_p.sp), whose saturation ratio
-       of 1.84, the geometric mean of tt and ss, sets the PMOS (doc/sizing.rst); reports/drive.txt (run of 2026-12-20), where
-       bijou_inv_1's output resistance is 0.78 (rise) and 0.88 (fall) times sg13g2_inv_1's.
+       of 1.84, the geometric mean of tt and ss, sets the PMOS (doc/sizing.rst); the first drive table of
+       reports/area.txt (run of 2026-12-20), where bijou_inv_1's output resistance is 0.78 (rise) and
+       0.88 (fall) times sg13g2_inv_1's.
    * - 8
      - A tap pitch one site past the limit does not trip the kit's LU.b, and the plan measured from
        the tap's outline instead of its tie Activ.

@@ -9,9 +9,9 @@ import pytest
 
 import bijou.kit
 from bijou import ROOT
-from bijou.benches.drive import KIT_LOGIC
 from bijou.cells import CELLS
 from bijou.gds import write
+from bijou.kit_compare import KIT_LOGIC
 from bijou.template import Template
 
 CASES = Path(__file__).resolve().parent / "cases"

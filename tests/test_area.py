@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 from decimal import Decimal
@@ -5,10 +6,12 @@ from decimal import Decimal
 import pytest
 from liberty.parser import parse_liberty
 
-from bijou import area
+from bijou import area, kit_compare
 from bijou.cells import cell
 from bijou.characterise.conditions import LOADS_PF, SLEWS_NS
 from bijou.kit import kit_root
+
+OURS = kit_compare.OURS
 
 # the cells built today; every one stays in the table as more are added
 BUILT = ["bijou_inv_1", "bijou_tap", "bijou_wellbreak", "bijou_fill_1", "bijou_fill_2"]
@@ -16,7 +19,7 @@ BUILT = ["bijou_inv_1", "bijou_tap", "bijou_wellbreak", "bijou_fill_1", "bijou_f
 
 @pytest.fixture(scope="module")
 def kit_files():
-    return {"kit": kit_root() / area.KIT_LIBERTY, "kit_lef": kit_root() / area.KIT_LEF}
+    return {"kit": kit_compare.kit_liberty(), "kit_lef": kit_root() / area.KIT_LEF}
 
 
 @pytest.fixture
@@ -36,7 +39,7 @@ def report(tmp_path_factory, kit_files):
     return out.read_text()
 
 
-def run(tmp_path, kit_files, ours=area.OURS, kit=None, lef=None, kit_lef=None, cells=BUILT):
+def run(tmp_path, kit_files, ours=OURS, kit=None, lef=None, kit_lef=None, cells=BUILT):
     out = tmp_path / "area.txt"
     arguments = ["--ours", str(ours), "--kit", str(kit or kit_files["kit"]),
                  "--kit-lef", str(kit_lef or kit_files["kit_lef"]), "--out", str(out)]
@@ -48,18 +51,35 @@ def run(tmp_path, kit_files, ours=area.OURS, kit=None, lef=None, kit_lef=None, c
 def straight(slope, loads=LOADS_PF):
     """A delay table that is a straight line in load on every row."""
     values = tuple(tuple(0.01 * (row + 1) + slope * load for load in loads) for row in range(len(SLEWS_NS)))
-    return area.Table("made_up", SLEWS_NS, tuple(loads), values)
+    return kit_compare.Table("made_up", SLEWS_NS, tuple(loads), values)
+
+
+def flat(value):
+    """A transition table that does not depend on load; value may be a function of the row."""
+    values = tuple(tuple(value(row) if callable(value) else value for _ in LOADS_PF) for row in range(len(SLEWS_NS)))
+    return kit_compare.Table("made_up", SLEWS_NS, LOADS_PF, values)
 
 
 def made_up(pin, rise, fall):
-    return area.Arc(pin, "Y", "", {"cell_rise": straight(rise), "cell_fall": straight(fall)})
+    return kit_compare.Arc(pin, "Y", "", {"cell_rise": straight(rise), "cell_fall": straight(fall)})
+
+
+def made_up_drive(rise_slope, fall_slope, rise_transition=0.5, fall_transition=0.5, capacitance=0.003):
+    """A one-input cell whose delays are straight lines in load and whose transitions do not depend on load."""
+    return kit_compare.Drive("made_up", capacitance, LOADS_PF[-1], SLEWS_NS[-1],
+                             {"cell_rise": straight(rise_slope), "cell_fall": straight(fall_slope),
+                              "rise_transition": flat(rise_transition), "fall_transition": flat(fall_transition)})
+
+
+INVERTERS = (made_up_drive(2.0, 2.0), made_up_drive(2.0, 2.0))
 
 
 def row_of(ours_rise, ours_fall, kit_rise, kit_fall, ours_area="4.8384", kit_area="5.4432"):
     def size(value):
         return area.Size("made_up", Decimal(value), Decimal(1))
     return area.Row("bijou_made_up", size(ours_area), "sg13g2_made_up", size(kit_area),
-                    area.worst([made_up("A", ours_rise, ours_fall)]), area.worst([made_up("A", kit_rise, kit_fall)]))
+                    kit_compare.worst([made_up("A", ours_rise, ours_fall)]),
+                    kit_compare.worst([made_up("A", kit_rise, kit_fall)]))
 
 
 def test_report_names_its_maker_and_inputs(report):
@@ -80,17 +100,19 @@ def test_inverter_row_against_a_hand_calculation(report):
     assert float(words[3]) == pytest.approx(float(width) * float(height), abs=1e-9)
     assert words[4:6] == ["sg13g2_inv_1", "5.4432"]
 
-    # fall resistance from two table entries at the slew 0.3294 ns
-    library = parse_liberty(area.OURS.read_text())
+    # resistances from two table entries at the slew 0.3294 ns
+    library = parse_liberty(OURS.read_text())
     (found,) = [group for group in library.get_groups("cell") if str(group.args[0]) == "bijou_inv_1"]
     (output,) = [pin for pin in found.get_groups("pin") if str(pin.args[0]) == "Y"]
     (timing,) = output.get_groups("timing")
-    values = timing.get_groups("cell_fall")[0].get_array("values")
-    slope = (float(values[3][5]) - float(values[3][2])) / (0.18 - 0.039)
-    (line,) = [line for line in lines if line.startswith("bijou_inv_1 ") and " fall " in line]
-    words = line.split()
-    assert words[:3] == ["bijou_inv_1", "fall", "A->Y"]
-    assert abs(float(words[3]) - slope) <= 0.0005
+    for edge in ("rise", "fall"):
+        values = timing.get_groups(f"cell_{edge}")[0].get_array("values")
+        slope = (float(values[3][5]) - float(values[3][2])) / (0.18 - 0.039)
+        (line,) = [line for line in lines if line.startswith("bijou_inv_1 ") and f" {edge} " in line]
+        words = line.split()
+        assert words[:3] == ["bijou_inv_1", edge, "A->Y"]
+        assert abs(float(words[3]) - slope) <= 0.0005
+        assert float(words[-1]) == pytest.approx(float(words[3]) / float(words[-2]), abs=0.002)
 
 
 def test_cells_without_an_arc_say_so(report):
@@ -108,18 +130,25 @@ def test_missing_liberty_fails(tmp_path, kit_files):
 
     # a cell of the table that the Liberty does not hold
     other = tmp_path / "bijou_typ_1p20V_25C.lib"
-    other.write_text(area.OURS.read_text().replace("cell (bijou_fill_2)", "cell (bijou_fill_3)"))
+    other.write_text(OURS.read_text().replace("cell (bijou_fill_2)", "cell (bijou_fill_3)"))
     code, out = run(tmp_path, kit_files, ours=other)
+    assert code == 1 and not out.exists()
+
+    # the inverter of the FO4 table, even where it is not among the cells
+    other.write_text(OURS.read_text().replace("cell (bijou_inv_1)", "cell (bijou_inv_2)"))
+    code, out = run(tmp_path, kit_files, ours=other, cells=["bijou_tap"])
     assert code == 1 and not out.exists()
 
 
 def test_garbled_liberty_fails(tmp_path, kit_files):
-    text = area.OURS.read_text()
+    text = OURS.read_text()
     garbled = tmp_path / "bijou_typ_1p20V_25C.lib"
     for changed in (text[:len(text) // 2],
                     re.sub(r'(values \( \\\s*")[-\d.e]+', r"\1abc", text, count=1),
                     re.sub(r'(values \( \\\s*")[-\d.e]+', r"\1", text, count=1),
-                    text.replace('related_pin : "A";', 'related_pin : "B";', 1)):
+                    text.replace('related_pin : "A";', 'related_pin : "B";', 1),
+                    re.sub(r"(\n\s*capacitance : )[^;]+;", r"\1abc;", text, count=1),
+                    text.replace("index_2 (\"0.001, 0.0234", "index_2 (\"0.002, 0.0234")):
         assert changed != text
         garbled.write_text(changed)
         code, out = run(tmp_path, kit_files, ours=garbled)
@@ -165,20 +194,20 @@ def test_garbled_lef_fails(tmp_path, kit_files, lef_folder):
 
 
 def test_cell_without_a_stated_kit_cell_fails():
-    assert area.twin_of("bijou_tap") is None
-    with pytest.raises(area.AreaError):
-        area.twin_of("bijou_made_up")
+    assert kit_compare.twin_of("bijou_tap") is None
+    with pytest.raises(kit_compare.CompareError):
+        kit_compare.twin_of("bijou_made_up")
 
 
 def test_unequal_rise_and_fall_in_both_orders_give_the_worst_arc():
     for first, second in (((2.0, 3.0), (3.0, 2.0)), ((3.0, 2.0), (2.0, 3.0))):
         for arcs in ([made_up("A", *first), made_up("B", *second)], [made_up("B", *second), made_up("A", *first)]):
-            found = area.worst(arcs)
+            found = kit_compare.worst(arcs)
             assert found["rise"].resistance == pytest.approx(3.0)
             assert found["fall"].resistance == pytest.approx(3.0)
             assert found["rise"].arc == ("A->Y" if first[0] > second[0] else "B->Y")
             assert found["fall"].arc == ("A->Y" if first[1] > second[1] else "B->Y")
-    assert area.worst([]) == {}
+    assert kit_compare.worst([]) == {}
 
 
 def test_drive_just_past_the_bound_is_a_miss():
@@ -215,43 +244,144 @@ def test_loads_off_the_axis_are_interpolated_and_marked():
     loads = tuple(4 * load if index else load for index, load in enumerate(LOADS_PF))
     assert not any(round(load, 6) in (0.039, 0.18) for load in loads)
     table = straight(2.5, loads)
-    assert area.resistance(table) == pytest.approx(2.5, rel=1e-12)
-    (found,) = {worst.interpolated for worst in area.worst([area.Arc("A", "Y", "", {"cell_rise": table,
-                                                                                     "cell_fall": table})]).values()}
+    assert kit_compare.resistance(table) == pytest.approx(2.5, rel=1e-12)
+    arc = kit_compare.Arc("A", "Y", "", {"cell_rise": table, "cell_fall": table})
+    (found,) = {worst.interpolated for worst in kit_compare.worst([arc]).values()}
     assert found
 
     # one bend between two table loads, checked by hand
     values = [list(row) for row in straight(2.0).values]
     values[3][2] += 0.01
-    bent = area.Table("made_up", SLEWS_NS, (0.001, 0.0234, 0.05, 0.0648, 0.108, 0.18, 0.3), tuple(map(tuple, values)))
+    bent = kit_compare.Table("made_up", SLEWS_NS, (0.001, 0.0234, 0.05, 0.0648, 0.108, 0.18, 0.3), tuple(map(tuple, values)))
     near = values[3][1] + (0.039 - 0.0234) / (0.05 - 0.0234) * (values[3][2] - values[3][1])
-    assert area.resistance(bent) == pytest.approx((values[3][5] - near) / (0.18 - 0.039), rel=1e-12)
-    assert area.resistance(straight(2.0)) == pytest.approx(2.0, rel=1e-12)
-    assert not area.worst([made_up("A", 2.0, 2.0)])["rise"].interpolated
+    assert kit_compare.resistance(bent) == pytest.approx((values[3][5] - near) / (0.18 - 0.039), rel=1e-12)
+    assert kit_compare.resistance(straight(2.0)) == pytest.approx(2.0, rel=1e-12)
+    assert not kit_compare.worst([made_up("A", 2.0, 2.0)])["rise"].interpolated
 
     row = area.Row("bijou_made_up", area.Size("bijou_made_up", Decimal(1), Decimal(1)), "sg13g2_made_up",
-                   area.Size("sg13g2_made_up", Decimal(1), Decimal(1)), area.worst([made_up("A", 2.0, 2.0)]),
-                   area.worst([area.Arc("A", "Y", "", {"cell_rise": table, "cell_fall": table})]))
-    lines = [line for line in area.report([row], ["a", "b"]).splitlines() if line.startswith("bijou_made_up  rise")]
+                   area.Size("sg13g2_made_up", Decimal(1), Decimal(1)), kit_compare.worst([made_up("A", 2.0, 2.0)]),
+                   kit_compare.worst([arc]))
+    lines = [line for line in area.report([row], ["a", "b"], INVERTERS).splitlines()
+             if line.startswith("bijou_made_up  rise")]
     assert len(lines) == 1 and "2.000 " in lines[0] and "2.500*" in lines[0]
 
 
 def test_table_short_of_the_loads_or_the_slew_fails():
     short = straight(2.0, LOADS_PF[:5])
-    with pytest.raises(area.AreaError):
-        area.resistance(short)
-    other = area.Table("made_up", SLEWS_NS[:3] + (0.33,) + SLEWS_NS[4:], LOADS_PF, straight(2.0).values)
-    with pytest.raises(area.AreaError):
-        area.resistance(other)
-    with pytest.raises(area.AreaError):
+    with pytest.raises(kit_compare.CompareError):
+        kit_compare.resistance(short)
+    other = kit_compare.Table("made_up", SLEWS_NS[:3] + (0.33,) + SLEWS_NS[4:], LOADS_PF, straight(2.0).values)
+    with pytest.raises(kit_compare.CompareError):
+        kit_compare.resistance(other)
+    with pytest.raises(kit_compare.CompareError):
         straight(2.0, [4 * load for load in LOADS_PF]).point(SLEWS_NS[1], LOADS_PF[1])
 
+
+
+# the inverters' FO4 delay and our inverter's edges
+@pytest.fixture(scope="module")
+def inverter():
+    return kit_compare.read_drive(kit_compare.read_library(OURS), "bijou_inv_1", OURS)
+
+
+def fo4_row(text, name):
+    """The figures of one row of the FO4 table."""
+    (line,) = [line for line in text.splitlines() if line.startswith(name)]
+    return [float(word) for word in line[len(name):].split()]
+
+
+def test_fo4_rows_against_a_hand_calculation(inverter, report):
+    load = 4 * inverter.capacitance
+    assert LOADS_PF[0] < load < LOADS_PF[1]
+    share = (load - LOADS_PF[0]) / (LOADS_PF[1] - LOADS_PF[0])
+    delays = {}
+    for edge in ("rise", "fall"):
+        values = inverter.tables[f"cell_{edge}"].values
+        delays[edge] = values[3][0] + share * (values[3][1] - values[3][0])
+        assert abs(fo4_row(report, f"FO4 delay, {edge} (ns)")[0] - delays[edge]) <= 0.00005
+    assert abs(fo4_row(report, "input capacitance (pF)")[0] - inverter.capacitance) <= 0.0000005
+    assert abs(fo4_row(report, "FO4 load (pF)")[0] - load) <= 0.0000005
+    assert abs(fo4_row(report, "FO4 delay, mean (ns)")[0] - (delays["rise"] + delays["fall"]) / 2) <= 0.00005
+    mine, kit, ratio = fo4_row(report, "FO4 delay, worse (ns)")
+    assert abs(mine - max(delays.values())) <= 0.00005
+    assert ratio == pytest.approx(mine / kit, abs=0.002)
+
+
+def test_fo4_load_beyond_the_table_is_refused():
+    area.fo4(made_up_drive(2.0, 3.0, capacitance=LOADS_PF[-1] / 4))
+    with pytest.raises(kit_compare.CompareError):
+        area.fo4(made_up_drive(2.0, 3.0, capacitance=LOADS_PF[-1] / 4 + 1e-6))
+
+
+def test_unequal_rise_and_fall_in_both_orders_give_the_worse():
+    capacitance = 0.005
+    load = 4 * capacitance
+    for rise_slope, fall_slope in ((2.0, 3.0), (3.0, 2.0)):
+        figures = area.fo4(made_up_drive(rise_slope, fall_slope, capacitance=capacitance))
+        assert figures["FO4 delay, worse (ns)"] == pytest.approx(0.04 + 3.0 * load)
+        assert figures["FO4 delay, mean (ns)"] == pytest.approx(0.04 + 2.5 * load)
+
+    for rise, fall in ((0.9, 1.1), (1.1, 0.9)):
+        rows = area.transition_check(made_up_drive(2.0, 2.0, rise, fall))
+        assert [worse for _, _, _, worse, _ in rows] == [1.1, 1.1]
+
+
+def test_transition_at_max_capacitance_stays_below_max_transition(inverter):
+    rows = area.transition_check(inverter)
+    assert [slew for slew, *_ in rows] == [SLEWS_NS[0], SLEWS_NS[-1]]
+    for (slew, rise, fall, worse, passed), index in zip(rows, (0, -1)):
+        assert (rise, fall) == (inverter.tables["rise_transition"].values[index][-1],
+                                inverter.tables["fall_transition"].values[index][-1])
+        assert worse == max(rise, fall) < inverter.max_transition
+        assert passed
+
+    # just past the limit, on either edge and at either end of the slew axis
+    limit = SLEWS_NS[-1]
+    for rise, fall in ((limit * 0.999, 0.5), (0.5, limit * 0.999)):
+        assert all(passed for *_, passed in area.transition_check(made_up_drive(2.0, 2.0, rise, fall)))
+    for rise, fall in ((limit * 1.001, 0.5), (0.5, limit * 1.001), (limit, 0.5)):
+        assert not any(passed for *_, passed in area.transition_check(made_up_drive(2.0, 2.0, rise, fall)))
+    for slowest in (True, False):
+        value = lambda row: limit * 1.001 if (row == len(SLEWS_NS) - 1) == slowest else 0.5
+        rows = area.transition_check(made_up_drive(2.0, 2.0, value, 0.5))
+        assert [passed for *_, passed in rows] == ([True, False] if slowest else [False, True])
+
+
+def test_edge_at_max_capacitance_against_an_rc_estimate(inverter, report):
+    for (edge, table, estimate, ratio, passed) in area.edge_check(inverter):
+        values = inverter.tables[f"cell_{edge}"].values
+        slope = (values[3][5] - values[3][2]) / (LOADS_PF[5] - LOADS_PF[2])
+        assert estimate == pytest.approx(math.log(4) * slope * 0.3, rel=1e-12)
+        assert table == inverter.tables[f"{edge}_transition"].values[3][-1]
+        assert 1 / 1.5 <= table / estimate <= 1.5 and passed
+    assert "ln(4) R C" in report and "factor 1.5" in report
+    assert "FAIL" not in report
+
+    # just inside and just past the factor, in both directions
+    rc = math.log(4) * 2.0 * LOADS_PF[-1]
+    for factor, expected in ((1.49, True), (1 / 1.49, True), (1.51, False), (1 / 1.51, False)):
+        value = lambda row: rc * factor
+        rows = area.edge_check(made_up_drive(2.0, 2.0, value, value))
+        assert [passed for *_, passed in rows] == [expected, expected]
+    for rise, fall in ((1.51, 1.0), (1.0, 1.51)):
+        rows = area.edge_check(made_up_drive(2.0, 2.0, rc * rise, rc * fall))
+        assert [passed for *_, passed in rows] == [rise == 1.0, fall == 1.0]
+
+
+def test_a_failed_check_fails_the_command(tmp_path, kit_files):
+    text = OURS.read_text()
+    output = text.index("direction : output;")
+    ours = tmp_path / "bijou_typ_1p20V_25C.lib"
+    ours.write_text(text[:output] + text[output:].replace("max_transition : 2.5074;", "max_transition : 1;", 1))
+    code, out = run(tmp_path, kit_files, ours=ours)
+    assert code == 1
+    assert "FAIL" in out.read_text()
 
 
 # side by side simulation
 def simulated_of(ours_rise, ours_fall, kit_rise, kit_fall, name="bijou_made_up"):
     def figures(rise, fall):
-        return {"rise": area.Worst("A->Y", rise), "fall": area.Worst("A->Y", fall)}
+        return {"rise": kit_compare.Worst("A->Y", rise), "fall": kit_compare.Worst("A->Y", fall)}
     return area.Simulated(name, "sg13g2_made_up", figures(ours_rise, ours_fall), figures(kit_rise, kit_fall))
 
 
@@ -267,7 +397,7 @@ def test_simulated_drive_just_past_the_bound_is_a_miss():
 
 def test_report_keeps_the_liberty_and_the_simulated_ratio_apart():
     row = row_of(2.0, 2.0, 2.5, 2.2)
-    text = area.report([row], ["a", "b"], [simulated_of(2.0, 2.4, 2.0, 2.0)])
+    text = area.report([row], ["a", "b"], INVERTERS, [simulated_of(2.0, 2.4, 2.0, 2.0)])
     assert "reads both resistances from Liberty" in text and "simulates our cell and the kit cell side by side" in text
     lines = text.split("Simulated side by side")[1].splitlines()
     (rise,) = [line for line in lines if line.startswith("bijou_made_up  rise")]
@@ -277,9 +407,9 @@ def test_report_keeps_the_liberty_and_the_simulated_ratio_apart():
     (miss,) = [line for line in text.splitlines() if "bijou_made_up: simulated" in line]
     assert "fall" in miss
 
-    assert "not run" in area.report([row], ["a", "b"])
+    assert "not run" in area.report([row], ["a", "b"], INVERTERS)
     with pytest.raises(area.AreaError):
-        area.report([row], ["a", "b"], [simulated_of(2.0, 2.0, 2.0, 2.0, "bijou_other")])
+        area.report([row], ["a", "b"], INVERTERS, [simulated_of(2.0, 2.0, 2.0, 2.0, "bijou_other")])
 
 
 def test_simulation_without_extracted_netlists_fails(tmp_path, kit_files):
@@ -309,7 +439,7 @@ def test_aoai211_stands_beside_two_kit_cells_and_is_never_missed(tmp_path, kit_f
 
 
 def test_a_combined_twin_with_a_missing_kit_cell_fails(tmp_path, kit_files, monkeypatch):
-    monkeypatch.setitem(area.COMBINED, "bijou_aoai211_1", ("sg13g2_a21oi_1", "nokit_nand2b_1"))
+    monkeypatch.setitem(kit_compare.COMBINED, "bijou_aoai211_1", ("sg13g2_a21oi_1", "nokit_nand2b_1"))
     folder = tmp_path / "lef"
     folder.mkdir()
     shutil.copy(cell("bijou_aoai211_1").view("lef"), folder)

@@ -7,7 +7,7 @@ from bijou.cells import CELLS
 from bijou.characterise import __main__ as command
 from bijou.characterise import cells, kit_cells, liberty, logic, spice
 from bijou.characterise.conditions import SLEWS_NS, corners, loads_for
-from bijou.drive import name_of, read_library
+from bijou.kit_compare import name_of, read_library
 
 CASES = Path(__file__).resolve().parent / "cases"
 CORNERS = corners(kit_cells.LIMITS)

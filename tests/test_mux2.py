@@ -3,8 +3,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 import bijou.cells
-from bijou import verilog
-from bijou.benches import drive as bench
+from bijou import kit_compare, verilog
 from bijou.cells import NMOS, PMOS, SIZES, Cell, cell
 from bijou.characterise import cells, liberty, logic, spice
 from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, corner
@@ -159,13 +158,13 @@ def test_specify_delay_of_the_select_is_its_default_group(mux_liberty, tmp_path)
         verilog.delays(verilog.read_library(other), entry, other)
 
 
-# the drive bench against the kit's mux
+# the side by side comparison with the kit's mux
 
 def test_kit_arcs_take_our_names_through_the_pin_map(extracted):
-    found = bench.pair(NAME, extracted / f"{NAME}.spice", extracted)
+    found = kit_compare.pair(NAME, extracted / f"{NAME}.spice", extracted)
     assert found.twin == TWIN
     assert found.kit.inputs == ("A0", "A1", "S") and found.kit.outputs == ("X",)
-    renamed = bench.renamed(found.kit, found.ours, bench.PIN_MAPS[TWIN])
+    renamed = kit_compare.renamed(found.kit, found.ours, kit_compare.PIN_MAPS[TWIN])
     assert {(arc.input, arc.output, arc.sense) for arc in renamed} == {
         ("D0", "Y", "positive_unate"), ("D1", "Y", "positive_unate"), ("S", "Y", "non_unate")}
     (select,) = [arc for arc in renamed if arc.input == "S"]
@@ -174,20 +173,21 @@ def test_kit_arcs_take_our_names_through_the_pin_map(extracted):
 
 
 def test_a_missing_mapped_pin_fails(extracted, tmp_path):
-    found = bench.pair(NAME, extracted / f"{NAME}.spice", extracted)
-    short = bench.Circuit(TWIN, found.kit.netlist, ("A0", "S"), ("X",), {"X": "S | A0"})
-    with pytest.raises(bench.BenchError, match="no pin A1"):
-        bench.renamed(short, found.ours, bench.PIN_MAPS[TWIN])
-    longer = bench.Circuit(TWIN, found.kit.netlist, ("A0", "A1", "S", "B"), ("X",), {"X": "(S & A1) | (!S & A0) | B"})
-    with pytest.raises(bench.BenchError, match="leaves out"):
-        bench.renamed(longer, found.ours, bench.PIN_MAPS[TWIN])
-    with pytest.raises(bench.BenchError, match="pin map"):
-        bench.renamed(found.kit, found.ours, {"D0": "A0", "D1": "A1", "S": "S"})
+    found = kit_compare.pair(NAME, extracted / f"{NAME}.spice", extracted)
+    short = kit_compare.Circuit(TWIN, found.kit.netlist, ("A0", "S"), ("X",), {"X": "S | A0"})
+    with pytest.raises(kit_compare.CompareError, match="no pin A1"):
+        kit_compare.renamed(short, found.ours, kit_compare.PIN_MAPS[TWIN])
+    longer = kit_compare.Circuit(TWIN, found.kit.netlist, ("A0", "A1", "S", "B"), ("X",),
+                                 {"X": "(S & A1) | (!S & A0) | B"})
+    with pytest.raises(kit_compare.CompareError, match="leaves out"):
+        kit_compare.renamed(longer, found.ours, kit_compare.PIN_MAPS[TWIN])
+    with pytest.raises(kit_compare.CompareError, match="pin map"):
+        kit_compare.renamed(found.kit, found.ours, {"D0": "A0", "D1": "A1", "S": "S"})
 
     # the kit's netlist without A1
     (tmp_path / f"{TWIN}.spice").write_text((extracted / f"{TWIN}.spice").read_text().replace(" A1 ", " A2 "))
-    with pytest.raises(bench.BenchError):
-        bench.pair(NAME, extracted / f"{NAME}.spice", tmp_path)
+    with pytest.raises(kit_compare.CompareError):
+        kit_compare.pair(NAME, extracted / f"{NAME}.spice", tmp_path)
 
 
 def test_a_port_named_as_a_measurement_fails(tmp_path):

@@ -2,6 +2,7 @@ import pytest
 
 from bijou.benches import paths as bench
 from bijou.characterise.conditions import corner
+from bijou.kit_compare import CompareError
 
 TYPICAL = "typ_1p20V_25C"
 CELL = "bijou_aoai211_1"
@@ -65,11 +66,11 @@ def test_a_path_just_past_the_bound_is_a_miss_in_either_order():
 
 
 def test_a_missing_or_garbled_netlist_fails(tmp_path):
-    with pytest.raises(bench.bench.BenchError):
+    with pytest.raises(CompareError):
         bench.measure(CELL, tmp_path / "missing.spice", corner(TYPICAL), tmp_path)
     garbled = tmp_path / "garbled.spice"
     garbled.write_text("* no subcircuit here\n")
-    with pytest.raises(bench.bench.BenchError):
+    with pytest.raises(CompareError):
         bench.measure(CELL, garbled, corner(TYPICAL), tmp_path)
     assert bench.main([CELL, "--extracted", str(tmp_path), "--corner", TYPICAL, "--out", str(tmp_path / "r.txt")]) == 1
 

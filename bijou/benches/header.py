@@ -8,11 +8,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bijou import ROOT, drive
-from bijou.benches import drive as drive_bench
+from bijou import ROOT
+from bijou.benches.drive import BenchError, from_environment
 from bijou.cells import cell as table_entry
 from bijou.characterise import logic, spice
-from bijou.characterise.conditions import SLEWS_NS, ConditionsError, corner as spec_corner, ramp_ns
+from bijou.characterise.conditions import ConditionsError, corner as spec_corner, ramp_ns
+from bijou.kit_compare import (FANOUT, SLEW_NS, CompareError, attribute, label as arc_label, name_of, number,
+                               read_library)
 
 HEADER = "bijou_hdrsw_8"
 IDLE = "bijou_inv_1"
@@ -27,8 +29,6 @@ VDDV_LOAD_FF = 200.0
 ON_DROP_V = 0.05
 COLLAPSE_SHARE = 0.1
 WAKE_SHARE = 0.9
-FANOUT = drive.FANOUT
-SLEW_NS = SLEWS_NS[drive.SLEW]
 SWEEP = (1, 2, 4, 8)
 
 # Times of the transients, in ns. A level still not reached at the end of its window gives the
@@ -172,21 +172,21 @@ def penalty(gated, supplied):
 def fo4_load(library, path, cell=GATED):
     """pF: four times the cell's largest input capacitance in a Liberty."""
     where = f"Liberty {path} cell {cell}"
-    found = [group for group in library.get_groups("cell") if group.args and drive.name_of(group.args[0]) == cell]
+    found = [group for group in library.get_groups("cell") if group.args and name_of(group.args[0]) == cell]
     if len(found) != 1:
         raise HeaderError(f"Liberty {path} has {len(found)} cells {cell}, not one")
     capacitances = []
     for pin in found[0].get_groups("pin"):
-        name = drive.name_of(pin.args[0])
+        name = name_of(pin.args[0])
         try:
-            direction = drive.attribute(pin, "direction", f"{where} pin {name}")
-            if drive.name_of(direction) != "input":
+            direction = attribute(pin, "direction", f"{where} pin {name}")
+            if name_of(direction) != "input":
                 continue
-            value = drive.attribute(pin, "capacitance", f"{where} pin {name}")
+            value = attribute(pin, "capacitance", f"{where} pin {name}")
             if value is None:
                 raise HeaderError(f"{where} pin {name} has no capacitance")
-            capacitances.append(drive.number(value, f"{where} pin {name} capacitance"))
-        except drive.DriveError as problem:
+            capacitances.append(number(value, f"{where} pin {name} capacitance"))
+        except CompareError as problem:
             raise HeaderError(str(problem)) from None
     if not capacitances or min(capacitances) <= 0:
         raise HeaderError(f"{where} has no input with a positive capacitance")
@@ -380,7 +380,7 @@ def delays(setup, load_pf, shared=1):
 
     def one(job):
         arc, side = job
-        label = drive_bench.label(arc, side)
+        label = arc_label(arc, side)
         name = f"{arc.input}_" + "".join(f"{pin}{level}" for pin, level in side)
         folder = setup.folder / f"delay_{shared}" / name
         run(delay_deck(setup, arc, side, load_pf, shared), folder, "delay")
@@ -403,8 +403,8 @@ def delays(setup, load_pf, shared=1):
 def read_load(corner, liberty=None):
     path = Path(liberty) if liberty else Path(str(LIBERTY).format(corner=corner.name))
     try:
-        library = drive.read_library(path)
-    except drive.DriveError as problem:
+        library = read_library(path)
+    except CompareError as problem:
         raise HeaderError(str(problem)) from None
     return fo4_load(library, path)
 
@@ -445,8 +445,8 @@ def setup_of(args, environment):
     netlists = lambda header: Netlists(Path(header), args.extracted / f"{IDLE}.spice", args.extracted / f"{GATED}.spice")
     if environment.get("SIGNOFF_CORNER"):
         try:
-            corner, header_file = drive_bench.from_environment(environment)
-        except drive_bench.BenchError as problem:
+            corner, header_file = from_environment(environment)
+        except BenchError as problem:
             raise HeaderError(str(problem)) from None
         if args.corner and args.corner != corner.name:
             raise HeaderError(f"--corner {args.corner} and SIGNOFF_CORNER {corner.name} differ")

@@ -7,10 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bijou import ROOT
-from bijou.benches import drive as bench
 from bijou.cells import SIZES, cell as table_entry
 from bijou.characterise import logic, spice
-from bijou.characterise.conditions import ConditionsError, corner as spec_corner, corners as spec_corners, loads_for
+from bijou.characterise.conditions import ConditionsError, corner as spec_corner, corners as spec_corners
+from bijou.kit_compare import (EXTRACTED, FAR_LOAD, NEAR_LOAD, SLEW, CompareError, circuit_arcs, loads_of,
+                               our_circuit, simulate, simulated_worst)
 from bijou.sizing import parse, paths
 
 REFERENCE = "bijou_inv_1"
@@ -133,14 +134,14 @@ def measure(name, netlist, corner, folder, header=None, switch=None):
     entry = table_entry(name)
     if len(entry.outputs) != 1:
         raise PathError(f"{name} has {len(entry.outputs)} outputs, not one")
-    circuit = bench.ours(name, netlist)
-    loads = (loads_for(entry.drive)[bench.NEAR_LOAD], loads_for(entry.drive)[bench.FAR_LOAD])
+    circuit = our_circuit(name, netlist)
+    loads = loads_of(entry.drive)
     results = []
     for path in single_paths(entry.inputs, *NETWORKS[name]):
         arc = logic.Arc(path.toggled, entry.outputs[0], "negative_unate", (path.side,))
         try:
-            (_, values), = bench.simulate(circuit, [arc], corner, loads, Path(folder) / path.name, header, switch)
-        except (spice.SpiceError, bench.BenchError) as problem:
+            (_, values), = simulate(circuit, [arc], corner, loads, Path(folder) / path.name, header, switch)
+        except (spice.SpiceError, CompareError) as problem:
             raise PathError(f"{name} path {path.name}: {problem}") from None
         if values[path.edge] <= 0:
             raise PathError(f"{name} path {path.name}: {path.edge} resistance {values[path.edge]:g} kohm is not positive")
@@ -150,12 +151,11 @@ def measure(name, netlist, corner, folder, header=None, switch=None):
 
 def reference(netlist, corner, folder, header=None):
     """{edge: kohm} of bijou_inv_1."""
-    circuit = bench.ours(REFERENCE, netlist)
-    loads = (loads_for(1)[bench.NEAR_LOAD], loads_for(1)[bench.FAR_LOAD])
+    circuit = our_circuit(REFERENCE, netlist)
     try:
-        found = bench.simulate(circuit, bench.arcs_of(circuit), corner, loads, folder, header)
-        return {edge: figure.resistance for edge, figure in bench.worst(found, REFERENCE).items()}
-    except (spice.SpiceError, bench.BenchError) as problem:
+        found = simulate(circuit, circuit_arcs(circuit), corner, loads_of(1), folder, header)
+        return {edge: figure.resistance for edge, figure in simulated_worst(found, REFERENCE).items()}
+    except (spice.SpiceError, CompareError) as problem:
         raise PathError(f"{REFERENCE}: {problem}") from None
 
 
@@ -177,7 +177,7 @@ def report(name, tables, header=None):
              f"{datetime.date.today().isoformat()}; do not edit.", "",
              f"Every single conducting path of {name}, with the inputs that turn on exactly that path and the",
              "path's first input toggling. The output resistance is the slope of the 50% delay between the loads",
-             f"of index {bench.NEAR_LOAD} and {bench.FAR_LOAD} at the input slew of index {bench.SLEW}, as in the drive benches, "
+             f"of index {NEAR_LOAD} and {FAR_LOAD} at the input slew of index {SLEW}, as in the drive benches, "
              f"beside {REFERENCE}'s on the same edge.",
              "The hand ratio is the notes' resistance model: the sum over the path of the reference width over",
              "the drawn width. A path more than 10% weaker than the reference is a miss.", ""]
@@ -203,7 +203,7 @@ def report(name, tables, header=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell", nargs="?", default="bijou_aoai211_1")
-    parser.add_argument("--extracted", type=Path, default=bench.EXTRACTED)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
     parser.add_argument("--work", type=Path, default=WORK)
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
@@ -224,7 +224,7 @@ def main(argv=None):
             inverter = reference(args.extracted / f"{REFERENCE}.spice", corner, folder / REFERENCE)
             tables.append((corner.name, measured, inverter))
         text, found = report(args.cell, tables, header)
-    except (PathError, bench.BenchError, ConditionsError, ValueError, KeyError) as problem:
+    except (PathError, CompareError, ConditionsError, ValueError, KeyError) as problem:
         print(f"paths: {problem}", file=sys.stderr)
         return 1
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -9,14 +9,12 @@ from bijou import ROOT
 from bijou.area import KIT_LEF, AreaError, macro_size, read_lef
 from bijou.characterise import liberty, logic, spice
 from bijou.characterise.conditions import SLEWS_NS, loads_for
-from bijou.drive import DriveError, attribute, name_of, number, read_grid, read_library
 from bijou.kit import KitError, kit_root
+from bijou.kit_compare import KIT_LIBERTY, TABLES, CompareError, attribute, name_of, number, read_grid, read_library
 
 LIMITS = ROOT / "signoff" / "kit_reference.limits.toml"
 OUT = ROOT / "build" / "kit_reference"
 PREFIX = "sg13g2_kit_reference"
-KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 # Twice our own cells' window: the kit's sg13g2_nor2_1 rises through two 1.12 um PMOS in series,
 # and at the slow corner it is still 2% from the rail at the end of the usual window at 0.3 pF.
@@ -132,7 +130,7 @@ def check_conditions(library, corner, path):
     for key, wanted in (("nom_voltage", corner.vdd), ("nom_temperature", corner.temp)):
         try:
             value = number(attribute(library, key, f"Liberty {path}"), f"Liberty {path} {key}")
-        except DriveError as problem:
+        except CompareError as problem:
             raise KitCellError(str(problem)) from None
         if abs(value - wanted) > 1e-6:
             raise KitCellError(f"Liberty {path} has {key} {value:g}, not the {wanted:g} of {corner.name}")
@@ -171,7 +169,7 @@ def check_cell(cell, library, path):
             for table in TABLES:
                 try:
                     slews, loads, _ = read_grid(timing, table, f"{where} pin {output}")
-                except DriveError as problem:
+                except CompareError as problem:
                     raise KitCellError(str(problem)) from None
                 if [round(value, 6) for value in slews] != list(SLEWS_NS):
                     raise KitCellError(f"{where} pin {output} {table} has input slews {slews}, ours {list(SLEWS_NS)}")
@@ -195,7 +193,7 @@ def check(cells, corners, netlists, pdk_root=None):
         path = kit_liberty(corner, pdk_root)
         try:
             library = read_library(path)
-        except DriveError as problem:
+        except CompareError as problem:
             raise KitCellError(str(problem)) from None
         check_conditions(library, corner, path)
         for cell in cells:

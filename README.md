@@ -54,11 +54,10 @@ alone signs off what the last `make` built.
 `make refresh` rewrites the committed Liberty, LEF, Verilog and CDL after a change to a cell;
 `signoff run` compares the committed views with the ones just built. `make liberty` characterises
 the cells at both corners (doc/characterisation.rst) and `make bench` records how long that takes in
-reports/characterisation.txt. `make drive` writes reports/drive.txt, where bijou_inv_1's output
-resistance and FO4 delay stand beside sg13g2_inv_1's, read from both typical Liberty files at the
-same slew and loads. `make area` writes reports/area.txt, each cell's area and drive beside its
-nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a list
-of misses. `make paths` writes reports/paths.txt, the output resistance of every single conducting
+reports/characterisation.txt. `make area` writes reports/area.txt, each cell's area and drive beside
+its nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a
+list of misses. The same report gives bijou_inv_1's FO4 delay beside sg13g2_inv_1's and checks
+bijou_inv_1's output edges at max_capacitance against its own limits. `make paths` writes reports/paths.txt, the output resistance of every single conducting
 path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one page per cell. The
 header bench (`python3 -m bijou.benches.header --corner CORNER`, or `--sweep 1 2 4 8` for the
 penalty of k cells on one header) simulates bijou_hdrsw_8's extracted netlist with 48 idle
@@ -89,7 +88,7 @@ layout the sg13g2 technology; the library is called bijou.
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the row template, sizing, characterisation and the design review |
 | benches/ | sign-off benches written as ngspice decks |
-| reports/ | short generated reports: characterisation time, drive and area against the kit, the paths of bijou_aoai211_1 |
+| reports/ | short generated reports: characterisation time, area and drive against the kit, the paths of bijou_aoai211_1 |
 | platform/bijou/ | the flow settings, track, tap and supply scripts of our OpenROAD-flow-scripts platform |
 | blocks/matcher/ | the matcher's RTL, SDC and flow settings |
 | studies/ | short simulations behind design decisions |
@@ -121,7 +120,7 @@ characterisation and the kit's is on record (doc/characterisation.rst).
 CI (`.ci/run`) checks that the machine's tools and kit are there, then runs the commands above:
 `make test`, then the steps of `make` one by one (`make library`, `make liberty`, `make
 kit-reference`, `make block`, `make latchup`, `make signoff`), so that both configurations run
-whole on what was just built and CI fails when either fails. It prints the drive and area reports,
+whole on what was just built and CI fails when either fails. It prints the area report,
 signoff/pending and the wall time of each step.
 
 ## State
