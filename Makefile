@@ -73,11 +73,11 @@ datasheets: gds
 .PHONY: latchup
 LATCHUP_GDS := build/block/results/ihp-sg13g2/matcher/base/6_final.gds
 latchup: $(INSTALLED)
-	$(PYTHON) -m bijou.latchup $(LATCHUP_GDS) --check
+	$(PYTHON) -m bijou.block.latchup $(LATCHUP_GDS) --check
 
 # OpenROAD-flow-scripts platform from our views, in build/platform/bijou
 platform: gds
-	$(PYTHON) -m bijou.platform --out build/platform/bijou
+	$(PYTHON) -m bijou.block.platform --out build/platform/bijou
 
 # The matcher from RTL to GDS, each time from scratch, then its track check and report. The flow
 # runs with the machine's own python3, which has the PyYAML that the flow's scripts import.
@@ -96,8 +96,8 @@ block: platform
 		NUM_CORES=$(JOBS) finish && \
 	printf 'seconds %s\ncores %s\ndate %s\n' $$(( $$(date +%s) - start )) $(JOBS) $$(date +%F) \
 		> $(BLOCK_WORK)/flow_time.txt
-	$(PYTHON) -m bijou.tracks $(BLOCK_RESULTS)/6_final.odb
-	$(PYTHON) -m bijou.block --work $(BLOCK_WORK) --out $(BLOCK_REPORT)
+	$(PYTHON) -m bijou.block.tracks $(BLOCK_RESULTS)/6_final.odb
+	$(PYTHON) -m bijou.block.report --work $(BLOCK_WORK) --out $(BLOCK_REPORT)
 
 # signs off what was last built, the library and the characteriser on the kit's cells; `make` builds first
 signoff: $(INSTALLED)

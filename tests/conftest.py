@@ -21,7 +21,7 @@ def matcher_floorplan(folder, commands, site_lef=None, environment=None):
     """The matcher's floorplan on the bijou site, then the given OpenROAD commands, saved in
     folder/floorplan.odb; returns the database, the exit status and the output."""
     from bijou.kit import TECH_LEF, kit_root
-    from bijou.platform import SITE_LEF, merged_lef
+    from bijou.block.platform import SITE_LEF, merged_lef
 
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not installed")

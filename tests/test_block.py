@@ -3,10 +3,9 @@ import shutil
 
 import pytest
 
-from bijou.block import (BlockError, always_on_column, cell_areas, check_tap_gap, parse_worst, read_flow_time,
-                         report, tap_gaps, utilisation, worst_paths)
-from bijou.database import read
-from bijou.database import DatabaseError
+from bijou.block.database import DatabaseError, read
+from bijou.block.report import (BlockError, always_on_column, cell_areas, check_tap_gap, parse_worst, read_flow_time,
+                                report, tap_gaps, utilisation, worst_paths)
 
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
 

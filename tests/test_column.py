@@ -3,9 +3,9 @@ import shutil
 import pytest
 
 from bijou import ROOT
-from bijou.block import always_on_column
-from bijou.database import read
-from bijou.platform import template_tcl
+from bijou.block.database import read
+from bijou.block.platform import template_tcl
+from bijou.block.report import always_on_column
 from bijou.template import default
 from conftest import matcher_floorplan
 

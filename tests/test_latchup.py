@@ -9,7 +9,7 @@ import pytest
 
 from bijou import ROOT
 from bijou.cells import cell
-from bijou.latchup import main
+from bijou.block.latchup import main
 from bijou.template import TAP_SITES, Box
 
 # a figure may lie this far above and below the exact distance
@@ -382,7 +382,7 @@ def test_a_missing_kit_fails(tmp_path, capsys, template, monkeypatch):
 
 def test_the_module_runs_as_a_command(tmp_path, template):
     path = corners(template, (12, 5), (8, 6)).write(tmp_path / "hand.gds")
-    result = subprocess.run([sys.executable, "-m", "bijou.latchup", str(path)], cwd=ROOT,
+    result = subprocess.run([sys.executable, "-m", "bijou.block.latchup", str(path)], cwd=ROOT,
                             capture_output=True, text=True)
     assert result.returncode == 0
     names = [line.partition(" = ")[0] for line in result.stdout.splitlines()]

@@ -1,7 +1,7 @@
 import pytest
 
 from bijou import ROOT
-from bijou.netlist import (HEADER, NetlistError, check_controls, check_headers, column_cells, control_problems,
+from bijou.block.netlist import (HEADER, NetlistError, check_controls, check_headers, column_cells, control_problems,
                            count, parse, read)
 
 CASES = ROOT / "tests" / "cases"

@@ -5,7 +5,7 @@ import json
 import pytest
 
 from bijou import ROOT
-from bijou.supply import SupplyError, figure, load, main
+from bijou.block.supply import SupplyError, figure, load, main
 
 CASES = ROOT / "tests" / "cases"
 

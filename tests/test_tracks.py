@@ -1,9 +1,9 @@
 import pytest
 
 from bijou import ROOT
-from bijou.database import DatabaseError, read
-from bijou.platform import SITE_LEF
-from bijou.tracks import TrackError, check, off_centre
+from bijou.block.database import DatabaseError, read
+from bijou.block.platform import SITE_LEF
+from bijou.block.tracks import TrackError, check, off_centre
 from conftest import matcher_floorplan
 
 OUR_TRACKS = f"source {ROOT / 'platform' / 'bijou' / 'make_tracks.tcl'}"

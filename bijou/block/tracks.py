@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from bijou.database import DatabaseError, read
+from bijou.block.database import DatabaseError, read
 
 
 class TrackError(Exception):

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bijou.cells import CELLS
-from bijou.database import DatabaseError, read
+from bijou.block.database import DatabaseError, read
 from bijou.kit import Kit, KitError
 
 NET = "VDDV"

@@ -1,4 +1,4 @@
-"""Reads an OpenROAD database through the tool's own Python (bijou/odb_dump.py)."""
+"""Reads an OpenROAD database through the tool's own Python (bijou/block/odb_dump.py)."""
 
 import json
 import shutil

@@ -1,6 +1,6 @@
 """Rows, tracks, instances and supply wiring of an OpenROAD database as JSON; run by `openroad -python`.
 
-Usage: openroad -python -exit bijou/odb_dump.py DATABASE.odb OUT.json [NET ...]
+Usage: openroad -python -exit bijou/block/odb_dump.py DATABASE.odb OUT.json [NET ...]
 The special wires of the named supply nets are dumped, of VDDV when none is named.
 Runs in the tool's own Python, so it imports nothing of the project.
 """
