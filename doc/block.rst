@@ -5,7 +5,8 @@ Blocks are placed and routed with OpenROAD-flow-scripts as installed under ``$FL
 platform that ``make platform`` writes into ``build/platform/bijou`` from the library's own views.
 The design keeps ``PLATFORM = ihp-sg13g2``, so that the flow streams the GDS with the kit's layer
 map, and points ``PLATFORM_DIR`` at the generated folder. Only the generator
-(``bijou/platform.py``) and six small scripts in ``platform/bijou/`` are in the repository.
+(``bijou/block/platform.py``) and six small scripts in ``platform/bijou/`` are in the repository.
+The generator, the checks of the routed block and its report are the package ``bijou/block/``.
 
 ======================  ====================================================================
 File                    Source
@@ -29,7 +30,7 @@ site is not one Metal2 pitch wide. Every signal pin is a Metal1 bar on a site ce
 always lands on a pin's centre line. With the kit's own tracks a via could land off the centre,
 and two pins 0.19 um apart in neighbouring cells then broke M1.b.
 
-``make block`` runs ``bijou.tracks`` on the routed database, which fails unless every vertical
+``make block`` runs ``bijou.block.tracks`` on the routed database, which fails unless every vertical
 track lies on a site centre of every row, and ``tests/test_tracks.py`` holds it to a floorplan with
 every track at offset 0.
 
@@ -102,8 +103,8 @@ The matcher
 
 ``blocks/matcher`` holds the RTL, the SDC and the flow settings; its README lists which cell is used
 how. ``make block`` deletes ``build/block``, runs the flow from synthesis with our Liberty to the
-final GDS, checks the tracks and writes ``reports/block.txt`` (``BLOCK_REPORT=`` names another
-file). It fails when any step fails. The flow runs on ``nproc`` cores with ``OR_SEED = 1``, and two
+final GDS, checks the tracks and writes ``reports/block.txt`` with ``python3 -m bijou.block.report``
+(``BLOCK_REPORT=`` names another file). It fails when any step fails. The flow runs on ``nproc`` cores with ``OR_SEED = 1``, and two
 runs gave the same databases.
 
 The figures below are from the make block run of 2026-12-20 on 8 cores, with the always-on column

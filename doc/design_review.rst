@@ -59,7 +59,7 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - Pins are centred on site centres (0.24 + 0.48 k) and span two Metal1 tracks with room for a
        Via1 pad on each; our own track script writes the Metal2 tracks at the site centres.
      - tests/test_template.py, test_pins_on_site_centres, for every cell with a signal pin;
-       platform/bijou/make_tracks.tcl, whose vertical tracks bijou/tracks.py finds on the site
+       platform/bijou/make_tracks.tcl, whose vertical tracks bijou/block/tracks.py finds on the site
        centres of the routed matcher (420 of 420, make block on 2026-12-20) and tests/test_tracks.py
        holds to a floorplan with its tracks at offset 0; the matcher routed with 0 violations and
        passed `signoff run --only routed` on the same day.
@@ -81,7 +81,7 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        the tap's outline instead of its tie Activ.
      - medium
      - The pitch is derived from the tie Activ (40.48 um, kept at 83 sites); the template refuses a
-       pitch past the limit. Our own latch-up script (bijou/latchup.py) measures every portion of
+       pitch past the limit. Our own latch-up script (bijou/block/latchup.py) measures every portion of
        Activ on the routed block.
      - tests/test_template.py, test_tap_pitch_from_tie_activ,
        test_tap_pitch_one_site_beyond_the_limit_is_refused and test_tap_pitch_at_the_limit_is_accepted;

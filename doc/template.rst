@@ -102,7 +102,7 @@ margin and gives a pitch of 83 sites (39.84 um), with a tap column at each row e
 ``Template(tap_pitch_sites=85)`` is refused.
 The kit's LU.b flags only a whole N+ polygon beyond the limit, so a pitch one site too long can
 still pass its deck. We therefore measure the routed block with our own script, ``python3 -m
-bijou.latchup GDS`` (``make latchup``). As in the kit, P+ Activ is Activ inside pSD and N+ Activ is
+bijou.block.latchup GDS`` (``make latchup``). As in the kit, P+ Activ is Activ inside pSD and N+ Activ is
 Activ outside pSD and nSD.block. A tie is Activ of the well's own doping that a contact reaches and
 no gate touches, so a source or drain never counts, while an abutted tie beside one does. Each
 NWell is measured only against the ties inside it, because a tie in the next pair of rows across

@@ -65,15 +65,16 @@ bijou_inv_1 and bijou_aoai211_1 from build/extracted, and prints the figures of 
 rows; the sign-off runs it as the bench `header`.
 
 `make platform` writes an OpenROAD-flow-scripts platform for the library into build/platform/bijou
-from the committed LEF and Liberty and the GDS just built, and `make block` takes the matcher
-(blocks/matcher) from its RTL to a routed GDS in build/block with the flow under $FLOW_HOME, checks
-that every vertical track lies on a site centre, and writes reports/block.txt. The matcher is
-gated: ten bijou_hdrsw_8 in an always-on column at the core's left edge feed its VDDV, and
-reports/block.txt gives the column's area and the VDDV resistance from the farthest cell to the
-headers (`python3 -m bijou.supply DATABASE.odb` prints that figure alone). `make latchup`
-measures every portion of Activ in that GDS to its nearest tie and exits 2 past the kit's LU.a or
-LU.b. The sign-off's `routed` item judges the block. doc/block.rst describes the platform and the
-block.
+(`python3 -m bijou.block.platform`) from the committed LEF and Liberty and the GDS just built, and
+`make block` takes the matcher (blocks/matcher) from its RTL to a routed GDS in build/block with
+the flow under $FLOW_HOME, checks that every vertical track lies on a site centre
+(`python3 -m bijou.block.tracks DATABASE.odb`), and writes reports/block.txt
+(`python3 -m bijou.block.report`). The matcher is gated: ten bijou_hdrsw_8 in an always-on column
+at the core's left edge feed its VDDV, and reports/block.txt gives the column's area and the VDDV
+resistance from the farthest cell to the headers (`python3 -m bijou.block.supply DATABASE.odb`
+prints that figure alone). `make latchup` (`python3 -m bijou.block.latchup GDS --check`) measures
+every portion of Activ in that GDS to its nearest tie and exits 2 past the kit's LU.a or LU.b. The
+sign-off's `routed` item judges the block. doc/block.rst describes the platform and the block.
 
 To open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
@@ -81,7 +82,8 @@ layout the sg13g2 technology; the library is called bijou.
 
 | Folder | Holds |
 |---|---|
-| bijou/ | the row template, drawing helpers, cell table, PCell library and the view writers |
+| bijou/ | the library's code: the row template, drawing helpers, cell table, PCell library, view writers, characterisation, benches and the comparison with the kit |
+| bijou/block/ | the flow platform's generator, and the checks and report of the routed block: netlist, supply, tracks, latch-up |
 | cells/FUNCTION/ | each function's PCell source and its committed views (CDL, LEF, Verilog) |
 | lef/ | the site LEF |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C |
