@@ -54,11 +54,10 @@ alone signs off what the last `make` built.
 `make refresh` rewrites the committed Liberty, LEF, Verilog and CDL after a change to a cell;
 `signoff run` compares the committed views with the ones just built. `make liberty` characterises
 the cells at both corners (doc/characterisation.rst) and `make bench` records how long that takes in
-reports/characterisation.txt. `make drive` writes reports/drive.txt, where bijou_inv_1's output
-resistance and FO4 delay stand beside sg13g2_inv_1's, read from both typical Liberty files at the
-same slew and loads. `make area` writes reports/area.txt, each cell's area and drive beside its
-nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a list
-of misses. `make paths` writes reports/paths.txt, the output resistance of every single conducting
+reports/characterisation.txt. `make area` writes reports/area.txt, each cell's area and drive beside
+its nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a
+list of misses. The same report gives bijou_inv_1's FO4 delay beside sg13g2_inv_1's and checks
+bijou_inv_1's output edges at max_capacitance against its own limits. `make paths` writes reports/paths.txt, the output resistance of every single conducting
 path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one page per cell. The
 header bench (`python3 -m bijou.benches.header --corner CORNER`, or `--sweep 1 2 4 8` for the
 penalty of k cells on one header) simulates bijou_hdrsw_8's extracted netlist with 48 idle
@@ -66,15 +65,16 @@ bijou_inv_1 and bijou_aoai211_1 from build/extracted, and prints the figures of 
 rows; the sign-off runs it as the bench `header`.
 
 `make platform` writes an OpenROAD-flow-scripts platform for the library into build/platform/bijou
-from the committed LEF and Liberty and the GDS just built, and `make block` takes the matcher
-(blocks/matcher) from its RTL to a routed GDS in build/block with the flow under $FLOW_HOME, checks
-that every vertical track lies on a site centre, and writes reports/block.txt. The matcher is
-gated: ten bijou_hdrsw_8 in an always-on column at the core's left edge feed its VDDV, and
-reports/block.txt gives the column's area and the VDDV resistance from the farthest cell to the
-headers (`python3 -m bijou.supply DATABASE.odb` prints that figure alone). `make latchup`
-measures every portion of Activ in that GDS to its nearest tie and exits 2 past the kit's LU.a or
-LU.b. The sign-off's `routed` item judges the block. doc/block.rst describes the platform and the
-block.
+(`python3 -m bijou.block.platform`) from the committed LEF and Liberty and the GDS just built, and
+`make block` takes the matcher (blocks/matcher) from its RTL to a routed GDS in build/block with
+the flow under $FLOW_HOME, checks that every vertical track lies on a site centre
+(`python3 -m bijou.block.tracks DATABASE.odb`), and writes reports/block.txt
+(`python3 -m bijou.block.report`). The matcher is gated: ten bijou_hdrsw_8 in an always-on column
+at the core's left edge feed its VDDV, and reports/block.txt gives the column's area and the VDDV
+resistance from the farthest cell to the headers (`python3 -m bijou.block.supply DATABASE.odb`
+prints that figure alone). `make latchup` (`python3 -m bijou.block.latchup GDS --check`) measures
+every portion of Activ in that GDS to its nearest tie and exits 2 past the kit's LU.a or LU.b. The
+sign-off's `routed` item judges the block. doc/block.rst describes the platform and the block.
 
 To open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
@@ -82,14 +82,15 @@ layout the sg13g2 technology; the library is called bijou.
 
 | Folder | Holds |
 |---|---|
-| bijou/ | the row template, drawing helpers, cell table, PCell library and the view writers |
+| bijou/ | the library's code: the row template, drawing helpers, cell table, PCell library, view writers, characterisation, benches and the comparison with the kit |
+| bijou/block/ | the flow platform's generator, and the checks and report of the routed block: netlist, supply, tracks, latch-up |
 | cells/FUNCTION/ | each function's PCell source and its committed views (CDL, LEF, Verilog) |
 | lef/ | the site LEF |
 | lib/ | Liberty at typ_1p20V_25C and slow_1p08V_125C |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
 | doc/ | the row template, sizing, characterisation and the design review |
 | benches/ | sign-off benches written as ngspice decks |
-| reports/ | short generated reports: characterisation time, drive and area against the kit, the paths of bijou_aoai211_1 |
+| reports/ | short generated reports: characterisation time, area and drive against the kit, the paths of bijou_aoai211_1 |
 | platform/bijou/ | the flow settings, track, tap and supply scripts of our OpenROAD-flow-scripts platform |
 | blocks/matcher/ | the matcher's RTL, SDC and flow settings |
 | studies/ | short simulations behind design decisions |
@@ -121,7 +122,7 @@ characterisation and the kit's is on record (doc/characterisation.rst).
 CI (`.ci/run`) checks that the machine's tools and kit are there, then runs the commands above:
 `make test`, then the steps of `make` one by one (`make library`, `make liberty`, `make
 kit-reference`, `make block`, `make latchup`, `make signoff`), so that both configurations run
-whole on what was just built and CI fails when either fails. It prints the drive and area reports,
+whole on what was just built and CI fails when either fails. It prints the area report,
 signoff/pending and the wall time of each step.
 
 ## State
