@@ -117,7 +117,8 @@ def test_technology_lef_without_resistances_fails(tmp_path, fake_kit, kit_folder
 
 # commands that read the kit when they start, through the cell table
 COMMANDS = ["gds", "lef", "verilog", "schematic", "datasheet", "devices", "characterise", "benches.header",
-            "benches.paths", "benches.rails", "latchup", "supply"]
+            "benches.paths", "benches.rails", "block.latchup", "block.supply",
+            "block.platform", "block.report", "block.netlist", "area", "benches.drive"]
 
 
 @pytest.mark.parametrize("command", COMMANDS)
