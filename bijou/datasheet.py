@@ -24,7 +24,7 @@ WIDTH = 400
 HEIGHT = 800
 MARGIN = 0.05
 
-UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW"}
+UNITS = {**kit_compare.UNITS, "leakage_power_unit": "1pW"}
 SUPPLY_DIRECTIONS = {"primary_power": "power", "primary_ground": "ground",
                      "backup_power": "power", "backup_ground": "ground", "internal_power": "switched power"}
 
@@ -62,16 +62,6 @@ def number(group, name, where):
         return kit_compare.number(value, f"{where} {name}")
     except CompareError as problem:
         raise DatasheetError(str(problem)) from None
-
-
-def check_units(library, path):
-    for name, expected in UNITS.items():
-        found = kit_compare.string(library, name, f"Liberty {path}")
-        if found != expected:
-            raise DatasheetError(f"Liberty {path} has {name} {found or 'missing'}, not {expected}")
-    load = kit_compare.attribute(library, "capacitive_load_unit", f"Liberty {path}")
-    if not isinstance(load, list) or len(load) != 2 or str(load[1]).lower() != "pf" or str(load[0]) != "1":
-        raise DatasheetError(f"Liberty {path} has capacitive_load_unit {load}, not (1,pf)")
 
 
 def pins(entry, found, path):
@@ -263,7 +253,7 @@ def main(argv=None):
         if not layers.is_file():
             raise DatasheetError(f"layer properties {layers} are missing")
         library = kit_compare.read_library(args.liberty)
-        check_units(library, args.liberty)
+        kit_compare.check_units(library, args.liberty, UNITS)
         for entry in entries:
             sources = Sources(args.gds / f"{entry.name}.gds", args.liberty, area.our_lef(entry, args.lef), kit_lef, layers)
             frame(entry, sources.gds)

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -22,6 +23,9 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 EDGES = ("rise", "fall")
 SUPPLIES = ("VDD", "VSS")
 SECONDS_TO_NS = 1e9
+
+# the units that every figure read here is taken in
+UNITS = {"time_unit": "1ns"}
 
 # The output resistance is the slope of delay against load at this input slew, between two loads
 # of the cell's own load axis, which grows with its drive as the kit's does. Indices into the axes.
@@ -117,13 +121,30 @@ def shown(path):
 
 # Liberty
 def read_library(path):
+    """A parsed Liberty whose times are in ns and loads in pF."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"Liberty {path} is missing")
     try:
-        return parse_liberty(path.read_text())
+        library = parse_liberty(path.read_text())
     except Exception as problem:
         raise CompareError(f"Liberty {path} cannot be read: {problem}") from None
+    check_units(library, path)
+    return library
+
+
+def check_units(library, path, units=UNITS):
+    """The library's unit attributes must be the given ones, and its capacitive_load_unit (1,pf)."""
+    where = f"Liberty {path}"
+    for name, expected in units.items():
+        found = string(library, name, where)
+        if found != expected:
+            raise CompareError(f"{where} has {name} {found or 'missing'}, not {expected}")
+    load = attribute(library, "capacitive_load_unit", where)
+    words = [name_of(word) for word in load] if isinstance(load, list) else []
+    if len(words) != 2 or words[1].lower() != "pf" or not re.fullmatch(r"1(\.0*)?", words[0]):
+        found = f"({','.join(words)})" if words else load or "missing"
+        raise CompareError(f"{where} has capacitive_load_unit {found}, not (1,pf)")
 
 
 def name_of(value):

@@ -155,6 +155,27 @@ def test_garbled_liberty_fails(tmp_path, kit_files):
         assert code == 1 and not out.exists()
 
 
+OTHER_UNITS = [('time_unit : "1ns";', 'time_unit : "1ps";'),
+               ('time_unit : "1ns";', ""),
+               ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"),
+               ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1000,ff);"),
+               ("capacitive_load_unit (1,pf);", "")]
+
+
+@pytest.mark.parametrize("side", ["ours", "kit"])
+def test_liberty_in_other_units_fails(tmp_path, kit_files, capsys, side):
+    text = (OURS if side == "ours" else kit_files["kit"]).read_text()
+    other = tmp_path / f"{side}.lib"
+    for old, new in OTHER_UNITS:
+        changed = text.replace(old, new)
+        assert changed != text
+        other.write_text(changed)
+        code, out = run(tmp_path, kit_files, cells=["bijou_inv_1"], **{side: other})
+        error = capsys.readouterr().err
+        assert code == 1 and not out.exists()
+        assert error.count("\n") == 1 and str(other) in error and old.split()[0] in error
+
+
 def test_missing_lef_fails(tmp_path, kit_files, lef_folder):
     code, out = run(tmp_path, kit_files, lef=lef_folder)
     assert code == 0

@@ -33,6 +33,20 @@ def test_missing_or_garbled_kit_netlist_fails(tmp_path, extracted):
                 "--folder", str(tmp_path / "work")]) == 1
 
 
+def test_kit_liberty_in_other_units_fails(tmp_path, extracted, capsys):
+    text = kit_compare.kit_liberty().read_text()
+    other = tmp_path / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    for old, new in (('time_unit : "1ns";', 'time_unit : "1ps";'),
+                     ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);")):
+        assert old in text
+        other.write_text(text.replace(old, new))
+        assert run(["bijou_inv_1", "--corner", TYPICAL, "--kit-liberty", str(other),
+                    "--folder", str(tmp_path / "work")]) == 1
+        error = capsys.readouterr().err
+        assert error.count("\n") == 1 and str(other) in error and old.split()[0] in error
+        assert not (tmp_path / "work").exists()
+
+
 def test_signoff_environment_must_be_whole():
     whole = {"SIGNOFF_CORNER": TYPICAL, "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.2", "SIGNOFF_TEMP": "25",
              "SIGNOFF_HEADER": "header.spice"}

@@ -132,6 +132,8 @@ def test_penalty_of_differing_or_bad_arcs_fails():
 
 
 LIBERTY = """library (test) {{
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
   cell (bijou_aoai211_1) {{
     pin (A) {{ direction : input; capacitance : {a}; }}
     pin (B) {{ direction : input; capacitance : {b}; }}
@@ -160,6 +162,11 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
         bench.read_load(corner(TYPICAL), path)
     path.write_text("library (test) { cell (")
     with pytest.raises(bench.HeaderError):
+        bench.read_load(corner(TYPICAL), path)
+
+    # loads in fF
+    path.write_text(LIBERTY.format(a=2, b=3).replace("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"))
+    with pytest.raises(bench.HeaderError, match="capacitive_load_unit"):
         bench.read_load(corner(TYPICAL), path)
 
 

@@ -162,6 +162,19 @@ def test_missing_or_garbled_liberty_fails(tmp_path, extracted):
         kit_compare.published(found, OURS)
 
 
+@pytest.mark.parametrize("old, new", [('time_unit : "1ns";', 'time_unit : "1ps";'),
+                                      ('time_unit : "1ns";', ""),
+                                      ("capacitive_load_unit (1,pf);", "capacitive_load_unit (1,ff);"),
+                                      ("capacitive_load_unit (1,pf);", "")])
+def test_liberty_in_other_units_fails(tmp_path, old, new):
+    text = OURS.read_text()
+    assert old in text
+    other = tmp_path / "other.lib"
+    other.write_text(text.replace(old, new))
+    with pytest.raises(kit_compare.CompareError, match=rf"Liberty {other} has {old.split()[0]} "):
+        kit_compare.read_library(other)
+
+
 # worst arc and edges of a simulation
 def test_worst_arc_in_both_orders():
     first = ("A->Y", {"rise": 2.0, "fall": 3.5})

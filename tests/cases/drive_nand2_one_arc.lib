@@ -1,6 +1,8 @@
 /* sg13g2_nand2_1 with the arc from A only */
 library (nokit_cases) {
   delay_model : table_lookup;
+  time_unit : "1ns";
+  capacitive_load_unit (1,pf);
   cell (sg13g2_nand2_1) {
     pin (A) {
       direction : input;
