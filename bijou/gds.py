@@ -34,9 +34,16 @@ def read_cell(gds, name=None, error=RuntimeError):
         name = tops[0]
     if not layout.has_cell(name):
         raise error(f"GDS {gds} has no cell {name}")
+
+    # KLayout reads a reference to a structure that the file lacks as an empty ghost cell
+    top = layout.cell(name)
+    for index in [top.cell_index(), *top.called_cells()]:
+        if layout.cell(index).is_ghost_cell():
+            raise error(f"GDS {gds} references cell {layout.cell(index).name}, which it does not define")
+
     if abs(layout.dbu - DBU) > 1e-12:
         raise error(f"GDS {gds} has a database unit of {layout.dbu} um, not {DBU}")
-    return layout, layout.cell(name)
+    return layout, top
 
 
 def build(cell, layout=None):

@@ -18,7 +18,10 @@ config.mk, \*.tcl       links to platform/bijou: flow settings, tracks, taps, al
 setRC.tcl, sg13g2.ly\*  links to the flow's IHP platform, looked for beside config.mk
 ======================  ====================================================================
 
-The technology LEF is the kit's own, read from ``$PDK_ROOT``.
+The technology LEF is the kit's own, read from ``$PDK_ROOT``. Every GDS is read before anything
+is written, and each must hold its cell and every cell that it references. The generator replaces
+a folder that it wrote before, which it knows by the first line of ``bijou.lef``, and refuses any
+other folder that holds files.
 
 Tracks
 ------

@@ -342,6 +342,23 @@ def test_a_garbled_gds_fails(tmp_path, capsys):
     assert code == 1 and not values and "cannot be read" in error
 
 
+def test_a_cell_referenced_and_never_defined_fails(tmp_path, capsys, template):
+    drawing = corners(template, (3, 4), (3, 4))
+    ghost = drawing.layout.create_cell("ghost")
+    drawing.top.insert(db.CellInstArray(ghost.cell_index(), db.Trans()))
+    ghost.ghost_cell = True
+    path = drawing.write(tmp_path / "ghost.gds")
+
+    # the file holds a reference to ghost and no structure of it
+    written = db.Layout()
+    written.read(str(path))
+    assert written.cell("ghost").is_ghost_cell()
+
+    code, values, error = run(capsys, path)
+    assert code == 1 and not values
+    assert error == f"error: GDS {path} references cell ghost, which it does not define\n"
+
+
 def test_a_missing_top_cell_fails(tmp_path, capsys, template):
     path = corners(template, (3, 4), (3, 4)).write(tmp_path / "hand.gds")
     code, values, error = run(capsys, path, "--cell", "nocell")
