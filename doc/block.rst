@@ -85,8 +85,11 @@ none, because detailed placement refuses a cell with Metal2 under a supply strip
 instead. The VDD strap blocks Metal3 across the column, so no pin goes on the left edge
 (``PLACE_PINS_ARGS = -exclude left:*``).
 
-The sleep net must reach every SLEEP pin straight from its port (design review, case 4). The flow
-runs with ``DONT_BUFFER_PORTS = 1`` and sets ``set_dont_touch`` on sleep before the floorplan.
+The sleep net must reach every SLEEP pin straight from its port (design review, case 4), which
+``python3 -m bijou.block.netlist NETLIST`` checks on the routed netlist. It reads the ports from
+the module header or from its declarations, and checks every instance's pins against the cell's
+own ports, so a misspelt pin fails, as does a control pin (SLEEP, SAVE, RESTORE, ISO) that is left
+open or not connected at all. The flow runs with ``DONT_BUFFER_PORTS = 1`` and sets ``set_dont_touch`` on sleep before the floorplan.
 Setting it on the header instances as well would keep them out of global_connect, which leaves
 their supply pins open. The data inputs get their bijou_buf_2 in the RTL instead of from the
 flow. Timing-driven global placement removes every buffer first, so it is off

@@ -2,7 +2,7 @@ import pytest
 
 from bijou import ROOT
 from bijou.block.netlist import (HEADER, NetlistError, check_controls, check_headers, column_cells, control_problems,
-                           count, parse, read)
+                                 count, main, parse, read)
 
 CASES = ROOT / "tests" / "cases"
 CONFIG = ROOT / "blocks" / "matcher" / "config.mk"
@@ -68,6 +68,47 @@ def test_a_port_that_a_cell_also_drives_is_found():
     assert control_problems(parse(text)) == [("header_0", "SLEEP", "driven by invert/Y")]
 
 
+def test_an_open_sleep_is_found(capsys):
+    with pytest.raises(NetlistError, match="header_1/SLEEP is left open"):
+        check_controls(read(CASES / "netlist_sleep_open.v"))
+    assert main([str(CASES / "netlist_sleep_open.v")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "header_1/SLEEP is left open" in error
+
+
+def test_a_misspelt_sleep_is_found(capsys):
+    with pytest.raises(NetlistError, match="header_1: bijou_hdrsw_8 has no pin SLEPE"):
+        check_controls(read(CASES / "netlist_sleep_misspelt.v"))
+    assert main([str(CASES / "netlist_sleep_misspelt.v")]) == 1
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "SLEPE" in error
+
+
+def test_a_header_without_a_sleep_connection_is_found():
+    text = PORT_ONLY.replace(" bijou_hdrsw_8 header_0 (.SLEEP(sleep));", " bijou_hdrsw_8 header_0 ();")
+    with pytest.raises(NetlistError, match="header_0 has no SLEEP connection"):
+        check_controls(parse(text))
+
+
+def test_an_unknown_pin_of_a_logic_cell_is_found():
+    text = PORT_ONLY.replace(".Y(result)", ".Z(result)")
+    with pytest.raises(NetlistError, match="bijou_inv_1 has no pin Z"):
+        check_controls(parse(text))
+
+
+def test_ports_declared_in_the_module_header_are_read():
+    module = read(CASES / "netlist_ansi_ports.v")
+    assert module.inputs == {"sleep", "data[0]", "data[1]", "extra[0]", "extra[1]"}
+    assert module.outputs == {"result"}
+    assert check_controls(module) == 3
+
+
+def test_a_control_pin_on_an_undriven_net_of_an_ansi_header_is_found():
+    text = (CASES / "netlist_ansi_ports.v").read_text().replace("input sleep,", "input sleeping,")
+    problems = control_problems(parse(text))
+    assert [(name, pin) for name, pin, _ in problems] == [(f"header_{index}", "SLEEP") for index in range(3)]
+
+
 def test_a_netlist_without_control_pins_fails():
     text = PORT_ONLY.replace(" bijou_hdrsw_8 header_0 (.SLEEP(sleep));\n", "")
     with pytest.raises(NetlistError, match="no SLEEP"):
@@ -87,6 +128,8 @@ def test_a_missing_netlist_fails(tmp_path):
     PORT_ONLY.replace(" input data;", " input data"),
     PORT_ONLY.replace(" input data;", " always @(data) x = data;"),
     PORT_ONLY + "stray text\n",
+    PORT_ONLY.replace("module column (sleep, data, result);", "module column (sleep, input data, output result);"),
+    PORT_ONLY.replace(" bijou_hdrsw_8 header_0 (.SLEEP(sleep));", " bijou_hdrsw_8 header_0 (.SLEEP(sleep), .SLEEP(sleep));"),
     "",
 ])
 def test_a_garbled_netlist_fails(garbled):

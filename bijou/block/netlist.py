@@ -9,7 +9,7 @@ from pathlib import Path
 from bijou.cells import CELLS
 
 # pins that must come straight from a port: a buffer on them would sit in a gated row
-CONTROL_PINS = ("SLEEP", "SAVE", "RESTORE")
+CONTROL_PINS = ("SLEEP", "SAVE", "RESTORE", "ISO")
 HEADER = "bijou_hdrsw_8"
 
 
@@ -22,6 +22,7 @@ class Instance:
     name: str
     master: str
     pins: dict          # pin: net
+    open: list = field(default_factory=list)    # pins connected to nothing
 
 
 @dataclass
@@ -35,7 +36,9 @@ class Module:
 
 IDENTIFIER = r"(?:\\\S+|[A-Za-z_][A-Za-z0-9_$]*)"
 NET = re.compile(rf"({IDENTIFIER})\s*(\[\s*\d+\s*\])?")
-DECLARATION = re.compile(r"(input|output|inout|wire)\b\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)", re.S)
+DECLARATION = re.compile(r"(input|output|inout|wire)\b(?:\s*\bwire\b)?\s*(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*(.*)",
+                         re.S)
+DIRECTION = re.compile(r"(input|output|inout)\b")
 INSTANCE = re.compile(rf"({IDENTIFIER})\s+({IDENTIFIER})\s*\((.*)\)", re.S)
 CONNECTION = re.compile(rf"\.({IDENTIFIER})\s*\(\s*([^()]*?)\s*\)")
 
@@ -61,8 +64,8 @@ def strip_comments(text):
     return re.sub(r"//[^\n]*", " ", text)
 
 
-def statements(body):
-    """Statements ended by ';', with escaped names kept whole."""
+def split(body, separator):
+    """Parts between separators, with escaped names kept whole; the last part is what follows the last separator."""
     parts = []
     current = []
     position = 0
@@ -75,14 +78,20 @@ def statements(body):
             current.append(body[position:end])
             position = end
             continue
-        if character == ";":
+        if character == separator:
             parts.append("".join(current).strip())
             current = []
         else:
             current.append(character)
         position += 1
-    if "".join(current).strip():
-        raise NetlistError(f"text after the last statement: {''.join(current).strip()[:60]}")
+    return parts + ["".join(current).strip()]
+
+
+def statements(body):
+    """Statements ended by ';'."""
+    *parts, rest = split(body, ";")
+    if rest:
+        raise NetlistError(f"text after the last statement: {rest[:60]}")
     return [part for part in parts if part]
 
 
@@ -101,6 +110,40 @@ def declared_bits(match):
     return kind, bits
 
 
+def add_ports(module, kind, bits, context):
+    if kind == "input":
+        module.inputs.update(bits)
+    elif kind == "output":
+        module.outputs.update(bits)
+    elif kind == "inout":
+        raise NetlistError(f"{context}: inout ports are not read")
+
+
+def header_ports(module, header):
+    """Ports declared in the module header (ANSI style), where it declares them. A name without a
+    direction takes the direction and range of the one before it."""
+    if not header:
+        return
+    names = split(header.strip()[1:-1], ",")
+    if not any(DIRECTION.match(name) for name in names):
+        return
+    if not DIRECTION.match(names[0]):
+        raise NetlistError(f"{module.name}: the module header declares some ports and names others")
+    groups = []
+    for name in names:
+        if DIRECTION.match(name):
+            groups.append([name])
+        else:
+            groups[-1].append(name)
+    for group in groups:
+        text = ", ".join(group)
+        declaration = DECLARATION.fullmatch(text)
+        if not declaration:
+            raise NetlistError(f"{module.name}: cannot read the port declaration '{text}'")
+        kind, bits = declared_bits(declaration)
+        add_ports(module, kind, bits, f"{module.name}: '{text}'")
+
+
 def parse(text, top=None):
     """The module named top (or the only one) of a structural netlist."""
     text = strip_comments(text)
@@ -117,18 +160,13 @@ def parse(text, top=None):
         raise NetlistError(f"no module {top} in the netlist")
     found = chosen[0]
     module = Module(plain(found.group(1)))
+    header_ports(module, found.group(2))
 
     for statement in statements(found.group(3)):
         context = f"{module.name}: '{' '.join(statement.split())[:80]}'"
         declaration = DECLARATION.fullmatch(statement)
         if declaration:
-            kind, bits = declared_bits(declaration)
-            if kind == "input":
-                module.inputs.update(bits)
-            elif kind == "output":
-                module.outputs.update(bits)
-            elif kind == "inout":
-                raise NetlistError(f"{context}: inout ports are not read")
+            add_ports(module, *declared_bits(declaration), context)
             continue
         if statement.startswith("assign"):
             sides = statement[len("assign"):].split("=")
@@ -145,10 +183,16 @@ def parse(text, top=None):
         if leftover:
             raise NetlistError(f"{context}: cannot read the connections '{leftover[:40]}'")
         pins = {}
+        open_pins = []
         for pin, net in connections:
+            pin = plain(pin)
+            if pin in pins or pin in open_pins:
+                raise NetlistError(f"{context}: pin {pin} is connected twice")
             if net:
-                pins[plain(pin)] = net_name(net, context)
-        module.instances.append(Instance(plain(instance.group(2)), plain(instance.group(1)), pins))
+                pins[pin] = net_name(net, context)
+            else:
+                open_pins.append(pin)
+        module.instances.append(Instance(plain(instance.group(2)), plain(instance.group(1)), pins, open_pins))
     return module
 
 
@@ -169,6 +213,37 @@ def count(module, master):
 def output_pins():
     """{cell: output pins} of the library."""
     return {cell.name: set(cell.outputs) for cell in CELLS}
+
+
+def cell_ports():
+    """{cell: every port} of the library."""
+    return {cell.name: set(cell.ports) for cell in CELLS}
+
+
+def pin_problems(module, ports=None):
+    """Each connection to a pin that the cell lacks, and each control pin of a cell that is left
+    open or not connected at all."""
+    ports = ports if ports is not None else cell_ports()
+    problems = []
+    for instance in module.instances:
+        if instance.master not in ports:
+            raise NetlistError(f"{instance.name} is a {instance.master}, which is not in the library")
+        own = ports[instance.master]
+        for pin in [*instance.pins, *instance.open]:
+            if pin not in own:
+                problems.append(f"{instance.name}: {instance.master} has no pin {pin}")
+        for pin in (pin for pin in CONTROL_PINS if pin in own):
+            if pin in instance.open:
+                problems.append(f"{instance.name}/{pin} is left open")
+            elif pin not in instance.pins:
+                problems.append(f"{instance.name} has no {pin} connection")
+    return problems
+
+
+def check_pins(module):
+    problems = pin_problems(module)
+    if problems:
+        raise NetlistError(f"{module.name}: {'; '.join(problems)}")
 
 
 def control_problems(module, pins=CONTROL_PINS, outputs=None):
@@ -216,6 +291,7 @@ def check_headers(module, expected):
 
 
 def check_controls(module):
+    check_pins(module)
     problems = control_problems(module)
     if problems:
         listed = "; ".join(f"{name}/{pin} {reason}" for name, pin, reason in problems)
