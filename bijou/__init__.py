@@ -6,7 +6,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 class FolderError(Exception):
-    """An output folder cannot be made."""
+    """An output folder or file cannot be made."""
 
 
 def make_folder(path):
@@ -18,4 +18,15 @@ def make_folder(path):
         blocker = next((place for place in (path, *path.parents) if place.exists() and not place.is_dir()), None)
         reason = f"{blocker} is a file" if blocker else problem.strerror
         raise FolderError(f"cannot make the folder {path}: {reason}") from None
+    return path
+
+
+def write_file(path, text):
+    """Writes text to the file `path`, making its folder, and returns the path."""
+    path = Path(path)
+    make_folder(path.parent)
+    try:
+        path.write_text(text)
+    except OSError as problem:
+        raise FolderError(f"cannot write {path}: {problem.strerror}") from None
     return path

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder, write_file
 from bijou.cells import CELLS, cell as table_cell
 from bijou.characterise import spice
 from bijou.characterise.conditions import SLEWS_NS, ConditionsError, corner as spec_corner
@@ -396,6 +396,16 @@ def main(argv=None):
         entries = [table_cell(name) for name in args.cells] if args.cells else CELLS
     except KeyError as problem:
         parser.error(str(problem))
+    if args.jobs < 1:
+        print(f"area: --jobs {args.jobs}: the job count is one or more", file=sys.stderr)
+        return 1
+    try:
+        make_folder(args.out.parent)
+        if args.extracted:
+            make_folder(args.work)
+    except FolderError as problem:
+        print(f"area: {problem}", file=sys.stderr)
+        return 1
     try:
         kit_path = args.kit or kit_liberty()
         kit_lef_path = args.kit_lef or kit_root() / KIT_LEF
@@ -410,8 +420,11 @@ def main(argv=None):
     except (AreaError, CompareError, KitError) as problem:
         print(f"area: {problem}", file=sys.stderr)
         return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
+    try:
+        write_file(args.out, text)
+    except FolderError as problem:
+        print(f"area: {problem}", file=sys.stderr)
+        return 1
     print(args.out)
     missed = every_miss(found, simulated)
     for miss in missed:

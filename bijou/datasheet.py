@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.lay as lay
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder, write_file
 from bijou import area, kit_compare
 from bijou import gds as gds_file
 from bijou.cells import CELLS, cell as table_cell
@@ -263,11 +263,17 @@ def main(argv=None):
         print(f"datasheet: {problem}", file=sys.stderr)
         return 1
 
-    for entry, sources, folder, text in pages:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{entry.name}.rst").write_text(text)
-        picture(entry, sources, folder / f"{entry.name}.png")
-        print(folder / f"{entry.name}.rst")
+    # every folder before any page
+    try:
+        for folder in dict.fromkeys(folder for _, _, folder, _ in pages):
+            make_folder(folder)
+        for entry, sources, folder, text in pages:
+            write_file(folder / f"{entry.name}.rst", text)
+            picture(entry, sources, folder / f"{entry.name}.png")
+            print(folder / f"{entry.name}.rst")
+    except FolderError as problem:
+        print(f"datasheet: {problem}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -440,6 +440,16 @@ def test_simulation_without_extracted_netlists_fails(tmp_path, kit_files):
     assert area.main(arguments) == 1 and not out.exists()
 
 
+@pytest.mark.parametrize("jobs", ["0", "-1"])
+def test_a_job_count_below_one_fails(tmp_path, kit_files, capsys, jobs):
+    out = tmp_path / "area.txt"
+    arguments = ["--kit", str(kit_files["kit"]), "--kit-lef", str(kit_files["kit_lef"]), "--out", str(out),
+                 "--jobs", jobs, "bijou_inv_1"]
+    assert area.main(arguments) == 1 and not out.exists()
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "--jobs" in error
+
+
 def test_aoai211_stands_beside_two_kit_cells_and_is_never_missed(tmp_path, kit_files):
     folder = tmp_path / "lef"
     folder.mkdir()

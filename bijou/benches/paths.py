@@ -6,7 +6,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder, write_file
 from bijou.cells import SIZES, cell as table_entry
 from bijou.characterise import logic, spice
 from bijou.characterise.conditions import ConditionsError, corner as spec_corner, corners as spec_corners
@@ -213,6 +213,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     out = args.out or (HEADER_REPORT if args.header else REPORT)
     try:
+        make_folder(out.parent)
+        make_folder(args.work)
         spice.set_jobs(args.jobs)
         header = header_switch(args.header) if args.header else None
         corners = [spec_corner(name) for name in args.corner] if args.corner else spec_corners()
@@ -224,11 +226,10 @@ def main(argv=None):
             inverter = reference(args.extracted / f"{REFERENCE}.spice", corner, folder / REFERENCE)
             tables.append((corner.name, measured, inverter))
         text, found = report(args.cell, tables, header)
-    except (PathError, CompareError, ConditionsError, ValueError, KeyError) as problem:
+        write_file(out, text)
+    except (PathError, CompareError, ConditionsError, FolderError, ValueError, KeyError) as problem:
         print(f"paths: {problem}", file=sys.stderr)
         return 1
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(text)
     print(out)
     for miss in found:
         print(f"miss: {miss}")

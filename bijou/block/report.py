@@ -9,7 +9,7 @@ import tempfile
 from collections import Counter
 from pathlib import Path
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder, write_file
 from bijou.block.database import DatabaseError, read
 from bijou.block.supply import SupplyError, figure
 from bijou.kit import Kit, KitError
@@ -282,12 +282,12 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=REPORT)
     args = parser.parse_args(argv)
     try:
+        make_folder(args.out.parent)
         text = report(args.work)
-    except (BlockError, DatabaseError) as problem:
+        write_file(args.out, text)
+    except (BlockError, DatabaseError, FolderError) as problem:
         print(f"block: {problem}", file=sys.stderr)
         return 1
-    args.out.parent.mkdir(parents=True, exist_ok=True)
-    args.out.write_text(text)
     print(text, end="")
     return 0
 

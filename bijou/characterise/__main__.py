@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, make_folder, write_file
 from bijou.cells import CELLS
 from bijou.characterise import cells as characterisation
 from bijou.characterise import conditions, kit_cells, liberty, spice
@@ -58,6 +58,9 @@ def main(argv=None):
         corners = [conditions.corner(name, limits) for name in args.corner] if args.corner else conditions.corners(limits)
         if kit:
             kit_cells.check(table, corners, args.netlists)
+        # output folders before the runs
+        for folder in (out, args.work) + ((args.report.parent,) if args.report else ()):
+            make_folder(folder)
         work = [(cell, corner) for corner in corners for cell in table if cell.outputs or getattr(cell, "switch", "")]
         spice.set_jobs(args.jobs)
         measure = lambda cell: characterisation.characterise_switch if getattr(cell, "switch", "") else characterisation.characterise
@@ -66,14 +69,13 @@ def main(argv=None):
                 measure(cell), cell, args.netlists / f"{cell.name}.spice", corner,
                 args.work / corner.name / cell.name, **options(cell)) for cell, corner in work}
             results = {key: future.result() for key, future in futures.items()}
-        out.mkdir(parents=True, exist_ok=True)
         for corner in corners:
             entries = [(cell, kit_cells.area(cell) if kit else area(cell, args.gds), results.get((cell.name, corner.name)))
                        for cell in table]
             path = out / f"{prefix}_{corner.name}.lib"
-            path.write_text(liberty.library(f"{prefix}_{corner.name}", corner, entries))
+            write_file(path, liberty.library(f"{prefix}_{corner.name}", corner, entries))
             print(path)
-    except (spice.SpiceError, conditions.ConditionsError, kit_cells.KitCellError, ValueError) as problem:
+    except (spice.SpiceError, conditions.ConditionsError, kit_cells.KitCellError, FolderError, ValueError) as problem:
         print(f"characterise: {problem}", file=sys.stderr)
         return 1
 
@@ -89,8 +91,11 @@ def main(argv=None):
                  f"cells characterised: {len(cells)} ({', '.join(cells)})",
                  f"ngspice runs: {runs}, each one thread and a 7 x 7 table in one process",
                  f"wall time: {seconds:.1f} s", ""]
-        args.report.parent.mkdir(parents=True, exist_ok=True)
-        args.report.write_text("\n".join(lines))
+        try:
+            write_file(args.report, "\n".join(lines))
+        except FolderError as problem:
+            print(f"characterise: {problem}", file=sys.stderr)
+            return 1
     return 0
 
 
