@@ -3,7 +3,7 @@
 import pytest
 
 from bijou import area, datasheet, schematic
-from bijou.benches import paths
+from bijou.benches import drive, header, paths
 from bijou.block import report
 from bijou.characterise import __main__ as characterise
 from bijou.characterise import cells
@@ -72,4 +72,14 @@ def test_characterise(tmp_path, capsys, blocker, monkeypatch, option, name):
     arguments[option] = str(blocker / "sub" / name)
     code = characterise.main(["--corner", "typ_1p20V_25C", "--netlists", str(tmp_path),
                               *[word for pair in arguments.items() for word in pair]])
+    refused(capsys, code, blocker)
+
+
+def test_drive_bench(tmp_path, capsys, blocker, extracted):
+    code = drive.main(["bijou_inv_1", "--corner", "typ_1p20V_25C", "--folder", str(blocker / "sub")], {})
+    refused(capsys, code, blocker)
+
+
+def test_header_bench(tmp_path, capsys, blocker, extracted):
+    code = header.main(["--corner", "typ_1p20V_25C", "--folder", str(blocker / "sub")], {})
     refused(capsys, code, blocker)

@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, check_folder
 from bijou.characterise import spice
 from bijou.characterise.conditions import ConditionsError, Corner, corner as spec_corner
 from bijou.kit import KitError
@@ -72,12 +72,13 @@ def main(argv=None, environment=None):
             corner, header = spec_corner(args.corner), None
             netlist = args.netlist or EXTRACTED / f"{args.cell}.spice"
             folder = args.folder or ROOT / "build" / "drive" / args.cell / corner.name
+        check_folder(folder)
 
         found = pair(args.cell, netlist, args.kit_netlists)
         liberty = args.kit_liberty or kit_liberty(corner.name)
         liberty_worst = published(found, liberty)
         ours_worst, kit_worst = side_by_side(found, corner, folder, header)
-    except (BenchError, CompareError, ConditionsError, KitError, ValueError) as problem:
+    except (BenchError, CompareError, ConditionsError, FolderError, KitError, ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 

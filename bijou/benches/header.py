@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bijou import ROOT
+from bijou import ROOT, FolderError, check_folder
 from bijou.benches.drive import BenchError, from_environment
 from bijou.cells import cell as table_entry
 from bijou.characterise import logic, spice
@@ -481,13 +481,14 @@ def main(argv=None, environment=None):
     try:
         spice.set_jobs(args.jobs)
         setup = setup_of(args, environment)
+        check_folder(setup.folder)
         if args.sweep:
             if min(args.sweep) < 1:
                 raise HeaderError("a copy count is one or more")
             rows = sweep(setup, args.sweep, args.liberty)
         else:
             figures, notes = measure(setup, args.liberty)
-    except (HeaderError, ConditionsError, ValueError) as problem:
+    except (HeaderError, ConditionsError, FolderError, ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 
