@@ -15,6 +15,15 @@ KIT = "ihp-sg13g2"
 START_NS = 0.1
 SETTLED = 0.01   # share of the supply an output may still be from its rail at the end of a window
 OPTIONS = ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
+
+# The arc decks take trapezoidal integration, so that the measured integrals of the supply and
+# input currents are the charges that the solver moved. The truncation error sets the step at an
+# edge, with trtol tightened from 7 to 0.01 because a slow ramp into a multi-stage cell otherwise
+# steps over the fast output edge. The step is capped at a quarter of the slower of the input
+# ramp's quarter and the load's time scale.
+ARC_OPTIONS = ".option method=trap reltol=1e-3 abstol=1e-14 chgtol=1e-16 trtol=0.01"
+STEPS_PER_EDGE = 4
+LEAST_STEP_NS = 1e-4
 SETTLE_NS_PER_PF = 25.0   # window after an edge, beyond 1 ns and the ramp
 
 # figures of a table point, in the order echoed: delays, slews, input charges, supply charges, and
@@ -86,7 +95,7 @@ def timing(slew, load, settle_ns_per_pf=SETTLE_NS_PER_PF):
     settle = 1.0 + ramp + settle_ns_per_pf * load
     second = START_NS + ramp + settle
     end = second + ramp + settle
-    step = max(1e-4, max(ramp / 4, 0.005 + load) / 80)
+    step = max(LEAST_STEP_NS, max(ramp / 4, 0.005 + load) / STEPS_PER_EDGE)
     return ramp, START_NS, second, end, step
 
 
@@ -108,7 +117,7 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, h
     lines += [".param ramp=1n first=1n second=2n",
               f"vin {pin} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} {{second+ramp}} 0)",
               f"cload {out} 0 1f",
-              OPTIONS,
+              ARC_OPTIONS,
               ".control", "set num_threads=1"]
     half, low, high = DELAY_THRESHOLD * vdd, SLEW_LOWER * vdd, SLEW_UPPER * vdd
 
