@@ -49,8 +49,11 @@ refresh: gds
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out lib
 	$(PYTHON) -m bijou.verilog
 
+# the run count, wall and CPU time of the library's and the kit reference's characterisation
 bench: extract
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out build/lib --report reports/characterisation.txt
+	signoff extract signoff/kit_reference.toml
+	$(PYTHON) -m bijou.characterise --cells kit --jobs $(JOBS) --out build/kit_reference --report reports/characterisation.txt
 
 # our characteriser on the kit's own layouts, for signoff/kit_reference.toml
 kit-reference: $(INSTALLED)

@@ -1,4 +1,7 @@
 import itertools
+import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -294,3 +297,77 @@ def test_library_refuses_two_grids_under_one_template():
     entries = [(first, 1.0, make(first, None, corner, None)), (second, 1.0, make(second, None, corner, None, loads=other))]
     with pytest.raises(ValueError):
         liberty.library("kit", corner, entries)
+
+
+# the run report of make bench
+def report_run(tmp_path, monkeypatch, cell_set, calls):
+    monkeypatch.setattr(cells, "characterise", fake_characterise(calls))
+    monkeypatch.setattr(cells, "characterise_switch", lambda cell, netlist, corner, folder, **options:
+                        fake_characterise(calls)(cell, netlist, corner, folder))
+    monkeypatch.setattr(command, "area", lambda cell, folder: 1.0 + cell.sites)
+    monkeypatch.setattr(kit_cells, "check", lambda table, corners, netlists: None)
+    return command.main(["--cells", cell_set, "--out", str(tmp_path / cell_set), "--work", str(tmp_path / "work"),
+                         "--report", str(tmp_path / "run.txt")])
+
+
+def sections(path):
+    text = path.read_text()
+    assert text.startswith(command.REPORT_HEAD + "\n\n")
+    return [block.splitlines()[0] for block in text.split("\n\n")[1:]]
+
+
+@pytest.mark.parametrize("order", [("bijou", "kit"), ("kit", "bijou")])
+def test_report_keeps_one_section_for_each_cell_set_in_either_order(tmp_path, monkeypatch, order):
+    calls = []
+    for cell_set in order:
+        assert report_run(tmp_path, monkeypatch, cell_set, calls) == 0
+    assert sections(tmp_path / "run.txt") == ["cells: bijou", "cells: kit"]
+
+    # a second run of one set replaces its own section only
+    before = (tmp_path / "run.txt").read_text()
+    kit_section = before[before.index("cells: kit"):]
+    assert report_run(tmp_path, monkeypatch, "bijou", calls) == 0
+    after = (tmp_path / "run.txt").read_text()
+    assert sections(tmp_path / "run.txt") == ["cells: bijou", "cells: kit"]
+    assert after.endswith(kit_section)
+    text = after[after.index("cells: bijou"):after.index("cells: kit")]
+    assert re.search(r"^CPU time: \d+\.\d s, user plus system of ngspice and Python$", text, re.M)
+    assert re.search(r"^wall time: \d+\.\d s$", text, re.M)
+
+
+@pytest.mark.parametrize("text", [
+    "a report written by hand\n",
+    command.REPORT_HEAD + "\n\ncells: bijou\nrun: x\n\ncells: bijou\nrun: y\n",
+    command.REPORT_HEAD + "\n\ncells: nokit\nrun: x\n",
+    command.REPORT_HEAD + "\n\nrun: x\n",
+])
+def test_report_that_make_bench_did_not_write_stops_before_the_runs(tmp_path, monkeypatch, capsys, text):
+    (tmp_path / "run.txt").write_text(text)
+    calls = []
+    assert report_run(tmp_path, monkeypatch, "bijou", calls) == 1
+    assert not calls
+    assert (tmp_path / "run.txt").read_text() == text
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "run.txt" in error[0]
+
+
+def test_report_counts_the_cpu_time_of_the_simulator_processes(tmp_path, monkeypatch):
+    """A child that spins for a fixed count reports its own CPU time; the report's figure must hold
+    it, and not be the wall time of a run that mostly waits."""
+    spent = []
+
+    def busy(cell, netlist, corner, folder, **options):
+        result = subprocess.run([sys.executable, "-c", "import time\nfor n in range(3_000_000): pass\n"
+                                 "print(time.process_time())"], capture_output=True, text=True, check=True)
+        spent.append(float(result.stdout))
+        return fake_characterise([])(cell, netlist, corner, folder)
+
+    monkeypatch.setattr(cells, "characterise", busy)
+    monkeypatch.setattr(cells, "characterise_switch", busy)
+    monkeypatch.setattr(command, "area", lambda cell, folder: 1.0 + cell.sites)
+    assert command.main(["--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work"),
+                         "--report", str(tmp_path / "run.txt"), "--jobs", "2"]) == 0
+    text = (tmp_path / "run.txt").read_text()
+    cpu = float(re.search(r"^CPU time: (\S+) s", text, re.M).group(1))
+    assert len(spent) > 10
+    assert sum(spent) <= cpu + 0.1 < 3 * sum(spent) + 5
