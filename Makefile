@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all library gds views extract liberty refresh bench kit-reference area paths datasheets flow-home platform block signoff test clean
+.PHONY: all library gds views extract liberty refresh bench kit-reference area paths datasheets flow-home pdk-root platform block signoff test clean
 
 all: library liberty kit-reference block latchup signoff
 
@@ -113,7 +113,12 @@ signoff: $(INSTALLED)
 	signoff run $(CONFIG)
 	signoff run signoff/kit_reference.toml
 
-test: $(INSTALLED)
+# the tests read the kit when they start
+pdk-root:
+	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set; make test needs the IHP SG13G2 kit under it" >&2; exit 1; }
+	@test -d "$(PDK_ROOT)/ihp-sg13g2" || { echo "PDK_ROOT ($(PDK_ROOT)) holds no ihp-sg13g2 kit" >&2; exit 1; }
+
+test: pdk-root $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 clean:

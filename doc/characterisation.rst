@@ -20,6 +20,15 @@ rises and then falls, and the output answers both edges, so one run gives the ri
 of the arc. The table of an arc is the entry-by-entry worst of its side states. A point whose
 output has not settled within 1% of a rail at the end of its window stops the run with an error.
 
+The arc decks use trapezoidal integration with a truncation tolerance (trtol) of 0.01, and the step
+is capped at a quarter of the slower of a quarter of the input ramp and the load's time scale
+(0.005 ns plus the load in pF). The truncation error places the points at the edges, and the
+trapezoidal rule makes the measured integral of the supply current the charge that the solver
+moved, which the internal energy needs. Against runs with a step a hundred times finer, the delays
+lie within 0.1%, the transitions within 0.25% and the energies within 0.25% of their table's
+largest entry (studies/time_step, with the reasons and the figures). The header bench and the
+switch deck keep gear integration.
+
 =============================  ====================================================================
 Figure                         How it is taken
 =============================  ====================================================================
@@ -143,19 +152,10 @@ loaded to twice its cores by other runs, and the sign-off 15 s.
 Budget
 ------
 
-``make bench`` writes reports/characterisation.txt. Its run of 2026-12-19 on 8 cores with 8 jobs
-characterised the seven logic cells of build step 3 at both corners in 42.5 s, in 28 ngspice runs
-(14 arc runs, one for each arc side state and corner, and 14 leakage runs). Timed alone on the
-same day at the typical corner, the arc run of bijou_inv_1 took 11 s, bijou_nand2_1's 27 s and
-bijou_inv_4's 44 s, almost all of it in the 49 transients; the heavy loads of the larger drives
-take longest. The work grows with the number of arc side states times the corners, and the wall time
-with the longest of them once the jobs outnumber the runs. The plan's cells other than the flop
-have about 27 arc side states at a corner (aoai211 alone has 10), so about 55 arc runs for two
-corners. At 30 s each that is about half an hour of runs, or about four minutes on 8 jobs.
-
-That estimate was short. bijou_aoai211_1's arc runs take about two minutes each, since every
-one of its ten side states sweeps 49 points into loads up to 0.3 pF, and they set the wall time.
-In the CI run of 2026-12-20 on a clean clone (.ci/run, 8 cores, nothing else running) the
-liberty step, extraction and characterisation of the thirteen cells at both corners, took 478 s,
-and the kit reference, six kit cells on their denser grid, 364 s. Both together stay inside the
-plan's 15 minutes, with less room for the flop and the fast corner than the estimate promised.
+``make bench`` writes reports/characterisation.txt, with the run count, the wall time and the CPU
+time (user plus system of ngspice and Python) of the library and of the kit reference. Its run of
+2026-12-20 on 8 cores with 8 jobs characterised the ten logic and switch cells at both corners in
+68 ngspice runs, 52 s of wall time and 349 s of CPU time, and the six kit cells in 38 runs, 34 s
+and 224 s. The same two steps with the former step rule took 2506 s and 1772 s of CPU time at
+1a6e2fa (studies/time_step). bijou_aoai211_1 and bijou_mux2_1, with ten and eight side states,
+still set the wall time once the jobs outnumber the runs.

@@ -216,3 +216,28 @@ Found in the work
      - Input buffers in matcher.v and GPL_TIMING_DRIVEN = 0 for the matcher, which has over 5 ns
        of slack.
      - ``signoff run --only routed`` on 2026-12-20, uses/bijou_buf_2 passes.
+   * - The characteriser's step rule (gear integration, the default trtol, a cap of one eightieth
+       of an edge) gave bijou_mux2_1's S to Y transition 8.5% slower than a converged run at the
+       slowest slew and lightest load, and bijou_inv_4's rise energy into its heaviest load 1.85% of
+       the table's largest entry off. It also took most of CI's CPU time.
+     - medium
+     - Trapezoidal integration, trtol 0.01 and a cap of a quarter edge in the arc decks.
+     - studies/time_step (``converge.py`` against converged runs, ``compare.py`` over the whole
+       library) on 2026-12-20; the ``arcs`` check of ``signoff run``.
+   * - A unit test compared the characteriser's calls in the order in which its threads started,
+       and failed when a loaded machine started them in another order. It also took the header's
+       netlist from build/extracted without asking for it, so it failed when run alone.
+     - medium
+     - The calls are compared as sets, and the test takes the ``extracted`` fixture.
+     - tests/test_kit_reference.py, run three times with the rest of the test step while
+       ``make liberty`` kept every core busy.
+   * - Bad input passed silently or ended in a traceback: a Liberty in picoseconds read as
+       nanoseconds, a GDS that references a cell it does not define, a text file as a platform
+       GDS, a platform folder of other files deleted, an open or misspelt SLEEP pin, a column
+       without its width, ``--jobs 0``, and commands run without the kit or with an output folder
+       under a file.
+     - medium
+     - Each stops with one line and a non-zero exit.
+     - tests/test_area.py, test_kit_compare.py, test_latchup.py, test_platform.py,
+       test_netlist.py, test_column.py, test_kit.py, test_outputs.py, test_gds.py and
+       test_verilog.py, each with its bad input.

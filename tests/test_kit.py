@@ -133,3 +133,16 @@ def test_a_command_without_the_kit_stops_with_one_line(tmp_path, command, pdk_ro
     problem = f"kit {KIT!r} not found under {tmp_path}" if pdk_root else "PDK_ROOT is not set"
     assert result.returncode != 0
     assert result.stderr.splitlines() == [f"{name}: {problem}"]
+
+
+@pytest.mark.parametrize("pdk_root", [None, "empty"])
+def test_make_test_without_the_kit_stops_with_one_line(tmp_path, pdk_root):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("PDK_ROOT", "MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    if pdk_root:
+        environment["PDK_ROOT"] = str(tmp_path)
+    result = subprocess.run(["make", "pdk-root"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    message = f"PDK_ROOT ({tmp_path}) holds no ihp-sg13g2 kit" if pdk_root else \
+        "PDK_ROOT is not set; make test needs the IHP SG13G2 kit under it"
+    assert result.returncode != 0
+    assert result.stderr.splitlines()[0] == message

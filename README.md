@@ -53,8 +53,8 @@ alone signs off what the last `make` built.
 
 `make refresh` rewrites the committed Liberty, LEF, Verilog and CDL after a change to a cell;
 `signoff run` compares the committed views with the ones just built. `make liberty` characterises
-the cells at both corners (doc/characterisation.rst) and `make bench` records how long that takes in
-reports/characterisation.txt. `make area` writes reports/area.txt, each cell's area and drive beside
+the cells at both corners (doc/characterisation.rst) and `make bench` records the wall and CPU
+time of the library's and the kit reference's characterisation in reports/characterisation.txt. `make area` writes reports/area.txt, each cell's area and drive beside
 its nearest kit cell, from both Liberty files and from the two cells simulated side by side, with a
 list of misses. The same report gives bijou_inv_1's FO4 delay beside sg13g2_inv_1's and checks
 bijou_inv_1's output edges at max_capacitance against its own limits. `make paths` writes reports/paths.txt, the output resistance of every single conducting
@@ -119,11 +119,14 @@ library's configuration. That second configuration holds the median error of our
 the kit's own at each corner to the sign-off's limit of 10%, so the difference between our
 characterisation and the kit's is on record (doc/characterisation.rst).
 
-CI (`.ci/run`) checks that the machine's tools and kit are there, then runs the commands above:
-`make test`, then the steps of `make` one by one (`make library`, `make liberty`, `make
-kit-reference`, `make block`, `make latchup`, `make signoff`), so that both configurations run
-whole on what was just built and CI fails when either fails. It prints the area report,
-signoff/pending and the wall time of each step.
+CI (`.ci/run`) checks that the machine's tools and kit are there, then runs the steps of `make`
+one by one (`make library`, `make liberty`, `make kit-reference`, `make block`, `make latchup`),
+then `make test`, then `make signoff`, so that both configurations run whole on what was just built
+and CI fails when either fails. The unit tests come after the block, because they take the routed
+matcher from build/block and the flow then runs once. CI prints the area report, signoff/pending,
+and the wall time and CPU time (user plus system, of every process a step waited for) of each
+step. It fails when the total CPU time passes the plan's budget of 3 hours, so that a machine of
+2 cores still ends within CI's limit of 120 minutes.
 
 ## State
 
