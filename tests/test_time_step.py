@@ -75,8 +75,9 @@ def test_the_second_file_as_the_first_gives_the_same_share_of_a_delay(tmp_path, 
 @pytest.mark.parametrize("change, message", [
     (("cell (case_inv)", "cell (other_inv)"), "is in one only"),
     (('"0.020, 0.300"', '"0.020, 0.300, 0.400"'), "another shape"),
-    (('"0.020, 0.300"', '"0.020, x"'), "is not a number"),
+    (('"0.020, 0.300"', '"0.020, x"'), "not a number"),
     (("capacitance : 0.004;", "capacitance : nan;"), "not finite"),
+    (("time_unit : \"1ns\";", "time_unit : \"1ps\";"), "not 1ns"),
     (("      when : \"A\";\n", ""), "is in one only"),
     (("library (time_step_case) {", "library (time_step_case) {{"), "cannot be read"),
 ])
@@ -90,7 +91,7 @@ def test_missing_or_empty_files_fail(tmp_path, capsys):
     status, _, err = run(capsys, BEFORE, tmp_path / "none.lib")
     assert status == 1 and "is missing" in err
     empty = tmp_path / "empty.lib"
-    empty.write_text("library (empty) {\n  time_unit : \"1ns\";\n}\n")
+    empty.write_text("library (empty) {\n  time_unit : \"1ns\";\n  capacitive_load_unit (1,pf);\n}\n")
     status, _, err = run(capsys, empty, empty)
     assert status == 1 and "holds no table or figure" in err
 

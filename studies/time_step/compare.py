@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from liberty.parser import parse_liberty
+from bijou.kit_compare import CompareError, number, read_library
 
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 ENERGY = ("rise_power", "fall_power")
@@ -15,10 +15,6 @@ LIMIT = 0.01
 
 # attributes that tell sibling groups of one name apart
 KEYS = ("related_pin", "timing_sense", "timing_type", "when")
-
-
-class CompareError(Exception):
-    """A Liberty file cannot be read, or the two do not hold the same figures."""
 
 
 def kind_of(name):
@@ -31,16 +27,6 @@ def kind_of(name):
     if name in CAPACITANCE:
         return "capacitance"
     return "leakage"
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise CompareError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CompareError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def rows(value, where):
@@ -59,12 +45,7 @@ def label(group):
 def figures(path):
     """{(kind, place): rows of figures} of every table and figure that the comparison knows."""
     path = Path(path)
-    if not path.is_file():
-        raise CompareError(f"Liberty {path} is missing")
-    try:
-        library = parse_liberty(path.read_text())
-    except Exception as problem:
-        raise CompareError(f"Liberty {path} cannot be read: {problem}") from None
+    library = read_library(path)
     found = {}
 
     def add(kind, place, value):
