@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -82,9 +83,12 @@ def test_garbled_inverter_fails(tmp_path):
     start = text.index("  cell (bijou_inv_1)")
     end = text.index("  cell (", start + 1)
     cell = text[start:end]
-    for changed in (cell.replace("      capacitance : 0.00337173;", "      capacitance : abc;"),
-                    cell.replace("      capacitance : 0.00337173;", "      capacitance : 0;"),
-                    cell.replace("      capacitance : 0.00337173;\n", ""),
+
+    # the input pin's capacitance line, whatever the last characterisation measured
+    line = re.search(r"^      capacitance : [0-9.e-]+;\n", cell, re.M).group(0)
+    for changed in (cell.replace(line, "      capacitance : abc;\n"),
+                    cell.replace(line, "      capacitance : 0;\n"),
+                    cell.replace(line, ""),
                     cell.replace("max_capacitance : 0.3;", "max_capacitance : 0.3;\n      max_capacitance : 0.2;"),
                     cell.replace('direction : output;', 'direction : input;', 1)):
         assert changed != cell
