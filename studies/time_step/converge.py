@@ -14,7 +14,6 @@ from bijou.characterise.conditions import SLEWS_NS, corner as spec_corner
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 GEAR = ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
-TRAP = ".option method=trap reltol=1e-3 abstol=1e-14 chgtol=1e-16"
 
 
 def flat(result):
@@ -86,7 +85,7 @@ def main(argv=None):
     runner.add_argument("cell")
     runner.add_argument("corner")
     runner.add_argument("name", help="the run's name in its file name")
-    runner.add_argument("--options", default=TRAP, help="the arc decks' .option line")
+    runner.add_argument("--options", default=spice.ARC_OPTIONS, help="the arc decks' .option line (default: the characteriser's)")
     runner.add_argument("--trtol", type=float, help="added to the option line")
     runner.add_argument("--divisor", type=float, default=spice.STEPS_PER_EDGE, help="step cap divisor")
     runner.add_argument("--least", type=float, default=spice.LEAST_STEP_NS, help="least step cap, ns")
