@@ -76,26 +76,26 @@ slope of the 50% delay between those loads, and for each edge the worst arc and 
 taken on both sides. The specification bounds ``rise_over_kit`` and ``fall_over_kit`` at 1.10. The
 kit's published Liberty is read too and printed beside the simulation, for the record only.
 
-The figures below are from ``signoff run signoff/bijou.toml --only spec`` on 2026-12-20, and for
-mux2_1 from ``signoff sim signoff/bijou.toml drive_mux2_1`` at each corner on the same day, in kohm.
+The figures below are from the drive benches of ``signoff run signoff/bijou.toml`` in the CI build
+of a clean clone of 6507920 on 2026-12-20, with the characteriser's present step rule, in kohm.
 The kit's mux has other pin names (A0, A1, S, X), so the bench maps D0, D1 and Y onto them.
 
 =========  ===============  ====================  ====================  =====  =====
 Cell       Corner           Rise, ours / kit      Fall, ours / kit      Rise   Fall
                                                                         ratio  ratio
 =========  ===============  ====================  ====================  =====  =====
-inv_1      typ_1p20V_25C    2.296 / 2.760         2.209 / 2.210         0.832  1.000
+inv_1      typ_1p20V_25C    2.297 / 2.761         2.211 / 2.210         0.832  1.000
 inv_1      slow_1p08V_125C  3.566 / 4.318         3.667 / 3.666         0.826  1.000
-inv_4      typ_1p20V_25C    0.574 / 0.690         0.553 / 0.553         0.832  1.000
-inv_4      slow_1p08V_125C  0.891 / 1.079         0.916 / 0.916         0.826  1.000
-buf_2      typ_1p20V_25C    1.133 / 1.376         1.096 / 1.096         0.824  1.000
-buf_2      slow_1p08V_125C  1.782 / 2.159         1.834 / 1.835         0.826  0.999
-nand2_1    typ_1p20V_25C    2.295 / 2.761         3.895 / 4.069         0.831  0.957
-nand2_1    slow_1p08V_125C  3.567 / 4.318         6.461 / 6.756         0.826  0.956
-nor2_1     typ_1p20V_25C    4.523 / 5.742         2.209 / 2.209         0.788  1.000
-nor2_1     slow_1p08V_125C  7.120 / 9.039         3.669 / 3.667         0.788  1.001
-mux2_1     typ_1p20V_25C    2.273 / 2.760         2.206 / 2.210         0.824  0.998
-mux2_1     slow_1p08V_125C  3.571 / 4.325         3.684 / 3.689         0.826  0.999
+inv_4      typ_1p20V_25C    0.575 / 0.690         0.553 / 0.553         0.833  1.000
+inv_4      slow_1p08V_125C  0.892 / 1.080         0.917 / 0.917         0.826  1.000
+buf_2      typ_1p20V_25C    1.134 / 1.377         1.097 / 1.097         0.823  1.001
+buf_2      slow_1p08V_125C  1.783 / 2.160         1.834 / 1.837         0.825  0.999
+nand2_1    typ_1p20V_25C    2.296 / 2.761         3.896 / 4.069         0.831  0.957
+nand2_1    slow_1p08V_125C  3.568 / 4.318         6.461 / 6.756         0.826  0.956
+nor2_1     typ_1p20V_25C    4.523 / 5.743         2.210 / 2.210         0.788  1.000
+nor2_1     slow_1p08V_125C  7.120 / 9.039         3.669 / 3.666         0.788  1.001
+mux2_1     typ_1p20V_25C    2.274 / 2.760         2.207 / 2.211         0.824  0.998
+mux2_1     slow_1p08V_125C  3.572 / 4.326         3.685 / 3.689         0.826  0.999
 =========  ===============  ====================  ====================  =====  =====
 
 The fall ratios sit at 1.00 because our NMOS widths are the kit's (nand2_1 draws 0.77 um against the
@@ -126,15 +126,16 @@ that still holds every point of the kit's. The window after each edge is also 50
 25, because at the slow corner the kit's sg13g2_nor2_1, with its two 1.12 um PMOS in series, is
 still 2% from VDD at the end of the shorter window at 0.3 pF.
 
-The figures below are from ``make kit-reference`` and ``signoff run signoff/kit_reference.toml`` on
-2026-12-20, which passed logic, liberty, arcs and reference. The median over the kit's own points
-and its sign were worked out from models/reference.CORNER.csv of the same run.
+The figures below are from ``make kit-reference`` in the CI build of a clean clone of 6507920 and
+``signoff run signoff/kit_reference.toml`` on that build, on 2026-12-20, which passed logic,
+liberty, arcs and reference. The median over the kit's own points, its sign and each cell's median
+over all its points were worked out from models/reference.CORNER.csv of the same run.
 
 =================  =======  ===========  ==================  ==================  ==============
 Corner             Entries  Median, all  Median, kit points  Signed, kit points  Furthest cell
 =================  =======  ===========  ==================  ==================  ==============
-typ_1p20V_25C      3840     2.89%        2.14%               -1.4%               inv_4, 6.93%
-slow_1p08V_125C    3840     2.41%        1.70%               -0.9%               inv_4, 5.34%
+typ_1p20V_25C      3840     2.86%        2.12%               -1.3%               inv_4, 6.90%
+slow_1p08V_125C    3840     2.40%        1.65%               -0.8%               inv_4, 5.35%
 =================  =======  ===========  ==================  ==================  ==============
 
 At the added points the kit's value is itself interpolated, so the median over all entries carries
@@ -145,9 +146,8 @@ cells in ngspice. No cause of that bias was found in our characteriser. The mux 
 within about 1.5% at the median. The kit's non_unate S to X group of sg13g2_mux2_1 is an exact copy
 of its ``(!A0 * A1)`` group, not the slower side state, which is up to 47% slower at the fastest
 slew and lightest load. The sign-off compares our default group with the slower of the kit's two
-``when`` groups, so the copy does not enter the medians. Earlier that day the five cells took 3 min 5 s
-on 8 jobs. With the mux the characteriser took 740 s for 38 ngspice runs on 8 jobs, on a machine
-loaded to twice its cores by other runs, and the sign-off 15 s.
+``when`` groups, so the copy does not enter the medians. The six kit cells take 38 ngspice runs,
+34 s of wall time and 224 s of CPU time on 8 jobs (``make bench`` on 2026-12-20).
 
 Budget
 ------
