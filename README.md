@@ -130,9 +130,24 @@ step. It fails when the total CPU time passes the plan's budget of 3 hours, so t
 
 ## State
 
-`signoff run` ends SIGNOFF OPEN (run of 2026-12-20): drc, abutment, lvs, pex, lef, original,
-rebuilt, logic, liberty, arcs and faults pass for the fourteen cells, routed passes on the gated
-matcher with its always-on column, the drive rows of the six cells with a kit twin and the header's
-rows are met, and every other failure is on signoff/pending with its reason. The pending list also names every
-cell, bench, spec row and fault of the plan that is not built yet, and no release is cut while it
-holds a row.
+In the CI run on a clean clone of 8faf878 on 2026-12-20 (8 cores, empty HOME), `signoff run
+signoff/bijou.toml` ends SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, rebuilt,
+logic, liberty, arcs and faults pass for the fourteen cells, routed passes on the gated matcher
+with its always-on column, the drive rows of the six cells with a kit twin and the header's rows
+are met, and every other failure is on signoff/pending with its reason. `signoff run
+signoff/kit_reference.toml` ends SIGNOFF PASS. The pending list also names every cell, bench, spec
+row and fault of the plan that is not built yet, and no release is cut while it holds a row.
+
+The same run took 367 s of wall time and 1336 s of CPU time, against the plan's 45 minutes and
+3 hours:
+
+| Step | Wall (s) | CPU (s) |
+|---|---|---|
+| library views and the venv | 28 | 28 |
+| extraction and characterisation, 2 corners | 67 | 459 |
+| kit reference | 40 | 261 |
+| block flow and latch-up | 40 | 45 |
+| unit tests (595) | 125 | 173 |
+| signoff run, both configurations | 64 | 360 |
+| area report | 3 | 10 |
+| total | 367 | 1336 |
