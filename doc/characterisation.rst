@@ -24,7 +24,8 @@ The arc decks use trapezoidal integration with a truncation tolerance (trtol) of
 is capped at a quarter of the slower of a quarter of the input ramp and the load's time scale
 (0.005 ns plus the load in pF). The truncation error places the points at the edges, and the
 trapezoidal rule makes the measured integral of the supply current the charge that the solver
-moved, which the internal energy needs. Against runs with a step a hundred times finer, the delays
+moved, which the internal energy needs. For four cells at the typical corner, against runs with a
+step cap 320 times finer, the delays
 lie within 0.1%, the transitions within 0.25% and the energies within 0.25% of their table's
 largest entry (studies/time_step, with the reasons and the figures). The header bench and the
 switch deck keep gear integration.
