@@ -158,7 +158,7 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
     with pytest.raises(bench.HeaderError, match="pin B has no capacitance"):
         bench.read_load(corner(TYPICAL), path)
     path.write_text(LIBERTY.format(a=0.002, b=0.003).replace("bijou_aoai211_1", "bijou_other"))
-    with pytest.raises(bench.HeaderError, match="0 cells bijou_aoai211_1"):
+    with pytest.raises(bench.HeaderError, match="has no cell bijou_aoai211_1"):
         bench.read_load(corner(TYPICAL), path)
     path.write_text("library (test) { cell (")
     with pytest.raises(bench.HeaderError):

@@ -13,8 +13,8 @@ from bijou.benches.drive import BenchError, from_environment
 from bijou.cells import cell as table_entry
 from bijou.characterise import logic, spice
 from bijou.characterise.conditions import ConditionsError, corner as spec_corner, ramp_ns
-from bijou.kit_compare import (FANOUT, SLEW_NS, CompareError, attribute, label as arc_label, name_of, number,
-                               read_library)
+from bijou.kit_compare import (FANOUT, SLEW_NS, CompareError, attribute, label as arc_label, library_cell, name_of,
+                               number, read_library)
 
 HEADER = "bijou_hdrsw_8"
 IDLE = "bijou_inv_1"
@@ -172,11 +172,12 @@ def penalty(gated, supplied):
 def fo4_load(library, path, cell=GATED):
     """pF: four times the cell's largest input capacitance in a Liberty."""
     where = f"Liberty {path} cell {cell}"
-    found = [group for group in library.get_groups("cell") if group.args and name_of(group.args[0]) == cell]
-    if len(found) != 1:
-        raise HeaderError(f"Liberty {path} has {len(found)} cells {cell}, not one")
+    try:
+        found = library_cell(library, cell, path)
+    except CompareError as problem:
+        raise HeaderError(str(problem)) from None
     capacitances = []
-    for pin in found[0].get_groups("pin"):
+    for pin in found.get_groups("pin"):
         name = name_of(pin.args[0])
         try:
             direction = attribute(pin, "direction", f"{where} pin {name}")

@@ -10,6 +10,7 @@ from bijou.area import KIT_LEF, AreaError, macro_size, read_lef
 from bijou.characterise import liberty, logic, spice
 from bijou.characterise.conditions import SLEWS_NS, loads_for
 from bijou.kit import KitError, kit_root
+from bijou import kit_compare
 from bijou.kit_compare import KIT_LIBERTY, TABLES, CompareError, attribute, name_of, number, read_grid, read_library
 
 LIMITS = ROOT / "signoff" / "kit_reference.limits.toml"
@@ -119,10 +120,10 @@ def table_arcs(cell):
 
 
 def library_cell(library, name, path):
-    found = [group for group in library.get_groups("cell") if group.args and name_of(group.args[0]) == name]
-    if len(found) != 1:
-        raise KitCellError(f"Liberty {path} has {len(found)} cells {name}, not one")
-    return found[0]
+    try:
+        return kit_compare.library_cell(library, name, path)
+    except CompareError as problem:
+        raise KitCellError(str(problem)) from None
 
 
 def check_conditions(library, corner, path):
