@@ -153,7 +153,8 @@ AOAI211 = gated_widths("A (B + C D)", "A + B (C + D)")
 # slow corner. They are taller than a gate column holds, under an NWell lowered away from the cell
 # sides. The pull-down is long, so that it leaks little while the row is on and passes at most
 # about 13 uA while both devices conduct at a SLEEP edge. It still collapses VDDV in 22 ns at the
-# slow corner (doc/header.rst).
+# slow corner (doc/header.rst). bijou_hdrsw_4 has four of the same fingers and the same pull-down,
+# for a block whose sleep current sets its header count.
 HEADER_FINGER = 1750
 PULL_DOWN = (300, 1000)  # W, L
 
@@ -186,6 +187,7 @@ SIZES = {
     "bijou_tiehi": {"wn": DIODE, "wp": INVERTER["PA"], "sites": 3},
     "bijou_tielo": {"wn": INVERTER["NA"], "wp": DIODE, "sites": 3},
     "bijou_aoai211_1": {**fingered(AOAI211), "sites": 14},
+    "bijou_hdrsw_4": {"wp": HEADER_FINGER, "fingers": 4, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 10},
     "bijou_hdrsw_8": {"wp": HEADER_FINGER, "fingers": 8, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 14},
     "bijou_mux2_1": {**MUX2_SIZES, "sites": 10},
 }
@@ -224,6 +226,13 @@ def aoai211_devices(name):
     devices += fingers("MPC", "branch", "C", "VDD", "VDD", PMOS, width["PC"], count["PC"])
     devices += fingers("MPD", "branch", "D", "VDD", "VDD", PMOS, width["PD"], count["PD"])
     return devices
+
+
+def header_devices(name):
+    """PMOS fingers from VDD to VDDV and the pull-down from VDDV to VSS, all on SLEEP."""
+    size = SIZES[name]
+    return (fingers("MP", "VDDV", "SLEEP", "VDD", "VDD", PMOS, size["wp"], size["fingers"])
+            + (("MN", "VDDV", "SLEEP", "VSS", "VSS", NMOS, size["wn"]),))
 
 
 def mux2_devices(name):
@@ -282,10 +291,12 @@ CELLS = [
          devices=(("MN", "LO", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tielo"]["wn"]),
                   ("MP", "hold", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tielo"]["wp"])),
          description="Constant 0"),
+    Cell("bijou_hdrsw_4", "hdrsw", {"drive": 4}, SIZES["bijou_hdrsw_4"]["sites"], inputs=("SLEEP",),
+         supplies=("VDD", "VDDV", "VSS"), devices=header_devices("bijou_hdrsw_4"),
+         lengths={"MN": PULL_DOWN[1]}, switch="SLEEP", switched="VDDV",
+         description="Header switch of four fingers, VDDV from VDD while SLEEP is low"),
     Cell("bijou_hdrsw_8", "hdrsw", {"drive": 8}, SIZES["bijou_hdrsw_8"]["sites"], inputs=("SLEEP",),
-         supplies=("VDD", "VDDV", "VSS"),
-         devices=fingers("MP", "VDDV", "SLEEP", "VDD", "VDD", PMOS, HEADER_FINGER, 8)
-         + (("MN", "VDDV", "SLEEP", "VSS", "VSS", NMOS, PULL_DOWN[0]),),
+         supplies=("VDD", "VDDV", "VSS"), devices=header_devices("bijou_hdrsw_8"),
          lengths={"MN": PULL_DOWN[1]}, switch="SLEEP", switched="VDDV",
          description="Header switch, VDDV from VDD while SLEEP is low"),
     Cell("bijou_tap", "tap", {}, 2, description="NWell and substrate tie"),

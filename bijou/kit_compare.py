@@ -53,11 +53,13 @@ TWINS = {
     "bijou_tap": None,
     "bijou_wellbreak": None,
     "bijou_aoai211_1": None,
+    "bijou_hdrsw_4": None,
     "bijou_hdrsw_8": None,
     "bijou_mux2_1": "sg13g2_mux2_1",
 }
 NO_TWIN = "none, the kit's cells are tapped"
-NO_TWINS = {"bijou_hdrsw_8": "none, the kit has no power switch",
+NO_TWINS = {"bijou_hdrsw_4": "none, the kit has no power switch",
+            "bijou_hdrsw_8": "none, the kit has no power switch",
             "bijou_wellbreak": "none, the kit has no well break"}
 
 # Cells that the kit makes from two of its cells: the area of both, the drive of the last one's
