@@ -1,4 +1,4 @@
-"""The header bench: bijou_hdrsw_8 on its extracted netlist, with the row's own cells around it."""
+"""The header bench: a header switch on its extracted netlist, with the row's own cells around it."""
 
 import argparse
 import math
@@ -62,6 +62,7 @@ class Setup:
     lines: tuple       # models, temperature and vdd, or signoff's header file
     netlists: Netlists
     folder: Path
+    header_cell: str = HEADER
 
 
 # figures from currents and waveforms
@@ -219,7 +220,7 @@ def includes(setup, *netlists):
 
 
 def header_at(name, setup, sleep, vdd, vddv, vss="vss"):
-    return instance(name, HEADER, setup.netlists.header, {"SLEEP": sleep, "VDD": vdd, "VDDV": vddv, "VSS": vss})
+    return instance(name, setup.header_cell, setup.netlists.header, {"SLEEP": sleep, "VDD": vdd, "VDDV": vddv, "VSS": vss})
 
 
 def idle_cells(setup, vddv, count=IDLE_COUNT):
@@ -231,7 +232,7 @@ def idle_cells(setup, vddv, count=IDLE_COUNT):
 def static_deck(setup):
     """Operating points of the on, off and sleep conditions, and a sweep of SLEEP for the overlap current."""
     vdd = setup.corner.vdd
-    lines = [f"bijou header operating points at {setup.corner.name}",
+    lines = [f"bijou {setup.header_cell} operating points at {setup.corner.name}",
              *includes(setup, setup.netlists.header, setup.netlists.idle), "vvss vss 0 0",
              "* on: SLEEP low, VDDV held 50 mV below VDD",
              header_at("on", setup, "sleep_on", "vdd_on", "vddv_on"),
@@ -259,7 +260,7 @@ def switching_deck(setup):
     ramp = ramp_ns(SLEW_NS)
     fall = EDGE_NS + COLLAPSE_WINDOW_NS
     end = fall + WAKE_WINDOW_NS
-    lines = [f"bijou header collapse and wake at {setup.corner.name}",
+    lines = [f"bijou {setup.header_cell} collapse and wake at {setup.corner.name}",
              *includes(setup, setup.netlists.header, setup.netlists.idle),
              "vvss vss 0 0", "vvdd vdd 0 {vdd}",
              header_at("header", setup, "sleep", "vdd", "vddv"),
@@ -285,7 +286,7 @@ def delay_deck(setup, arc, side, load_pf, shared=1):
         found.update({output: y, "VDD": supply, "VSS": "vss"})
         return found
 
-    lines = [f"bijou {GATED} {arc.input} to {output} behind {HEADER} at {setup.corner.name}",
+    lines = [f"bijou {GATED} {arc.input} to {output} behind {setup.header_cell} at {setup.corner.name}",
              *includes(setup, setup.netlists.header, setup.netlists.gated),
              "vvss vss 0 0", "vvdd vdd 0 {vdd}",
              instance("supplied", GATED, setup.netlists.gated, nodes("y_vdd", "vdd")),
@@ -441,8 +442,20 @@ def sweep(setup, counts=SWEEP, liberty=None):
 
 
 # signoff or stand-alone
+def header_cell(name):
+    """The name of a power switch of the cell table."""
+    try:
+        entry = table_entry(name)
+    except KeyError:
+        raise HeaderError(f"--header {name}: no such cell in the cell table") from None
+    if not entry.switch:
+        raise HeaderError(f"--header {name}: not a power switch")
+    return entry.name
+
+
 def setup_of(args, environment):
     """The corner, its model lines, the netlists and the work folder."""
+    header = header_cell(args.header)
     netlists = lambda header: Netlists(Path(header), args.extracted / f"{IDLE}.spice", args.extracted / f"{GATED}.spice")
     if environment.get("SIGNOFF_CORNER"):
         try:
@@ -457,22 +470,23 @@ def setup_of(args, environment):
         folder = args.folder or environment.get("SIGNOFF_DIR")
         if not netlist or not folder:
             raise HeaderError("signoff run without SIGNOFF_NETLIST or SIGNOFF_DIR")
-        return Setup(corner, (f".include {header_file.resolve()}",), netlists(netlist), Path(folder))
+        return Setup(corner, (f".include {header_file.resolve()}",), netlists(netlist), Path(folder), header)
     if not args.corner:
         raise HeaderError("no corner: give --corner or set SIGNOFF_CORNER")
     corner = spec_corner(args.corner)
-    netlist = args.netlist or EXTRACTED / f"{HEADER}.spice"
-    folder = args.folder or WORK / corner.name
-    return Setup(corner, tuple(spice.models(corner)), netlists(netlist), Path(folder))
+    netlist = args.netlist or EXTRACTED / f"{header}.spice"
+    folder = args.folder or WORK / header / corner.name
+    return Setup(corner, tuple(spice.models(corner)), netlists(netlist), Path(folder), header)
 
 
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of the specification, where $SIGNOFF_CORNER is not set")
-    parser.add_argument("--netlist", type=Path, help=f"default: $SIGNOFF_NETLIST, else build/extracted/{HEADER}.spice")
+    parser.add_argument("--header", default=HEADER, metavar="CELL", help=f"the header switch (default: {HEADER})")
+    parser.add_argument("--netlist", type=Path, help="default: $SIGNOFF_NETLIST, else build/extracted/CELL.spice")
     parser.add_argument("--extracted", type=Path, default=EXTRACTED, help=f"folder of the {IDLE} and {GATED} netlists")
     parser.add_argument("--liberty", type=Path, help=f"Liberty of {GATED}'s input capacitance (default: lib/ of the corner)")
-    parser.add_argument("--folder", type=Path, help="default: $SIGNOFF_DIR, else build/header/CORNER")
+    parser.add_argument("--folder", type=Path, help="default: $SIGNOFF_DIR, else build/header/CELL/CORNER")
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--sweep", type=int, nargs="+", metavar="K",
                         help=f"print the penalty of K copies of {GATED} behind one header instead")
@@ -494,7 +508,7 @@ def main(argv=None, environment=None):
         return 1
 
     if args.sweep:
-        print(f"{GATED} behind one {HEADER} at {setup.corner.name}, slowest rise arc")
+        print(f"{GATED} behind one {setup.header_cell} at {setup.corner.name}, slowest rise arc")
         for count, percent, arc in rows:
             print(f"k {count}: penalty {percent:.2f}% on {arc}")
         return 0
