@@ -15,17 +15,19 @@ from bijou.gds import BuildError, build
 from bijou.schematic import cdl
 
 NAME = "bijou_hdrsw_8"
+HALF = "bijou_hdrsw_4"
+HEADERS = (NAME, HALF)
 
 
 def region(layout, top, template, name):
     return db.Region(top.begin_shapes_rec(layout.layer(*template.kit.layer(name)))).merged()
 
 
-@pytest.fixture(scope="module")
-def drawn(gds_folder):
+@pytest.fixture(scope="module", params=HEADERS)
+def drawn(gds_folder, request):
     layout = db.Layout()
-    layout.read(str(gds_folder / f"{NAME}.gds"))
-    return layout, layout.cell(NAME)
+    layout.read(str(gds_folder / f"{request.param}.gds"))
+    return layout, layout.cell(request.param)
 
 
 def gates(layout, top, template):
@@ -50,6 +52,23 @@ def test_table_holds_eight_fingers_of_14um_and_a_long_pull_down():
     assert (entry.switch, entry.switched) == ("SLEEP", "VDDV")
 
 
+def test_half_header_holds_four_fingers_of_7um_and_the_same_pull_down():
+    entry, full = cell(HALF), cell(NAME)
+    pmos = [device for device in entry.devices if device[5] == PMOS]
+    assert entry.parameters == {"drive": 4}
+    assert len(pmos) == 4 and sum(device[6] for device in pmos) == 7000
+    assert all(device[1:5] == ("VDDV", "SLEEP", "VDD", "VDD") for device in pmos)
+    assert [device for device in entry.devices if device[5] == NMOS] == [device for device in full.devices if device[5] == NMOS]
+    assert entry.lengths == full.lengths == {"MN": 1000}
+    assert entry.ports == full.ports and (entry.switch, entry.switched) == ("SLEEP", "VDDV")
+
+
+def test_half_header_takes_ten_sites(template):
+    assert cell(HALF).sites == SIZES[HALF]["sites"] == 10
+    layout, top = build(cell(HALF))
+    assert region(layout, top, template, "prBoundary.boundary").bbox().width() == 10 * template.site_width
+
+
 def test_schematic_gives_the_pull_down_its_own_length():
     lines = [line.split() for line in cdl(cell(NAME)).splitlines() if line.startswith("M")]
     lengths = {words[0]: words[7] for words in lines}
@@ -62,7 +81,7 @@ def test_schematic_gives_the_pull_down_its_own_length():
 def test_layout_devices_match_the_table(drawn, template):
     layout, top = drawn
     pmos, nmos = gates(layout, top, template)
-    size = SIZES[NAME]
+    size = SIZES[top.name]
     assert sorted((box.width(), box.height()) for box in pmos) == [(LENGTH, size["wp"])] * size["fingers"]
     assert [(box.width(), box.height()) for box in nmos] == [(size["ln"], size["wn"])]
 
@@ -111,26 +130,29 @@ def test_header_has_its_own_ties(drawn, template):
     assert ptap.count() == 1 and not contacts.interacting(ptap).is_empty()
 
 
-def test_a_finger_too_tall_for_the_pull_down_is_refused(monkeypatch):
-    size = dict(SIZES[NAME])
+@pytest.mark.parametrize("name", HEADERS)
+def test_a_finger_too_tall_for_the_pull_down_is_refused(monkeypatch, name):
+    size = dict(SIZES[name])
     size["wp"] += 200
-    monkeypatch.setitem(bijou.cells.SIZES, NAME, size)
+    monkeypatch.setitem(bijou.cells.SIZES, name, size)
     with pytest.raises(BuildError, match="pull-down is too close to the lowered NWell"):
-        build(cell(NAME))
+        build(cell(name))
 
 
-def test_fingers_that_do_not_fit_the_sites_are_refused(monkeypatch):
-    size = dict(SIZES[NAME])
-    size["sites"] -= 1
-    monkeypatch.setitem(bijou.cells.SIZES, NAME, size)
-    with pytest.raises(BuildError, match="more than 13 sites"):
-        build(cell(NAME))
+@pytest.mark.parametrize("name, fewer", [(NAME, 13), (HALF, 9)])
+def test_fingers_that_do_not_fit_the_sites_are_refused(monkeypatch, name, fewer):
+    size = dict(SIZES[name])
+    size["sites"] = fewer
+    monkeypatch.setitem(bijou.cells.SIZES, name, size)
+    with pytest.raises(BuildError, match=f"more than {fewer} sites"):
+        build(cell(name))
 
 
 # views
 
-def test_lef_spine_is_the_only_vdd_pin_and_does_not_abut():
-    text = cell(NAME).view("lef").read_text()
+@pytest.mark.parametrize("name", HEADERS)
+def test_lef_spine_is_the_only_vdd_pin_and_does_not_abut(name):
+    text = cell(name).view("lef").read_text()
     pin = re.search(r"^\s*PIN VDD\s*$(.*?)^\s*END VDD\s*$", text, re.S | re.M).group(1)
     assert re.findall(r"LAYER (\S+) ;", pin) == ["Metal2"]
     assert "USE POWER" in pin and "ABUTMENT" not in pin
@@ -154,6 +176,17 @@ def test_liberty_declares_a_coarse_grain_switch():
     sleep = re.search(r"pin \(SLEEP\) \{(.*?)\}", text, re.S).group(1)
     assert "switch_pin : true;" in sleep and "capacitance : 0.0175;" in sleep
     assert "cell_leakage_power : 600;" in text
+
+
+@pytest.mark.parametrize("name", HEADERS)
+@pytest.mark.parametrize("corner_name", ["typ_1p20V_25C", "slow_1p08V_125C"])
+def test_committed_liberty_declares_each_header_a_switch_kept_from_the_flow(name, corner_name):
+    text = (ROOT / "lib" / f"bijou_{corner_name}.lib").read_text()
+    body = re.search(rf"^  cell \({name}\) \{{$(.*?)^  \}}$", text, re.S | re.M).group(1)
+    for line in ("dont_touch : true;", "dont_use : true;", "switch_cell_type : coarse_grain;",
+                 'switch_function : "SLEEP";', 'pg_function : "VDD";', "switch_pin : true;"):
+        assert line in body, f"{name} at {corner_name} lacks {line}"
+    assert f"area : {cell(name).sites * 0.48 * 3.36:g};" in body
 
 
 def test_library_maps_the_switched_supply_only_with_a_switch():
@@ -191,14 +224,15 @@ def sleep_wiring_ff(netlist):
     return total
 
 
-def test_sleep_capacitance_against_the_lone_devices(extracted, tmp_path):
+@pytest.mark.parametrize("name", HEADERS)
+def test_sleep_capacitance_against_the_lone_devices(extracted, tmp_path, name):
     typical = corner("typ_1p20V_25C")
-    netlist = extracted / f"{NAME}.spice"
-    result = characterise_switch(cell(NAME), netlist, typical, tmp_path / "header")
+    netlist = extracted / f"{name}.spice"
+    result = characterise_switch(cell(name), netlist, typical, tmp_path / "header")
     rise, fall = (value * 1000 for value in result.capacitance["SLEEP"])
 
     # the same devices from the cell table, without wiring, in a second deck
-    entry = cell(NAME)
+    entry = cell(name)
     devices = [f"x{name.lower()} {drain.lower()} sleep {source.lower()} {body.lower()} {model} w={width}n "
                f"l={entry.lengths.get(name, LENGTH)}n ng=1 pre_layout=0"
                for name, drain, gate, source, body, model, width in entry.devices]
@@ -215,13 +249,14 @@ def test_sleep_capacitance_against_the_lone_devices(extracted, tmp_path):
         assert bare <= measured <= (bare + wiring) * 1.05
 
 
-def test_switch_leakage_states_and_liberty_entry(extracted, tmp_path):
+@pytest.mark.parametrize("name", HEADERS)
+def test_switch_leakage_states_and_liberty_entry(extracted, tmp_path, name):
     typical = corner("typ_1p20V_25C")
-    result = characterise_switch(cell(NAME), extracted / f"{NAME}.spice", typical, tmp_path / "header")
+    result = characterise_switch(cell(name), extracted / f"{name}.spice", typical, tmp_path / "header")
     states = [state for state, _ in result.leakage]
     assert states == [(("SLEEP", 0),), (("SLEEP", 1),)]
     assert all(power > 0 for _, power in result.leakage)
-    text = "\n".join(liberty.switch_cell(cell(NAME), 22.5792, result))
+    text = "\n".join(liberty.switch_cell(cell(name), 22.5792, result))
     assert 'when : "!SLEEP";' in text and 'when : "SLEEP";' in text
 
 

@@ -150,13 +150,14 @@ def pin_layers(text, net):
     return layers, "SHAPE ABUTMENT" in body
 
 
-def test_metal2_supply_pin_and_its_metal1_under_obs(template, gds_folder):
-    gds = gds_folder / "bijou_hdrsw_8.gds"
-    text = abstract(HEADER, gds, template)
+@pytest.mark.parametrize("name", ["bijou_hdrsw_8", "bijou_hdrsw_4"])
+def test_metal2_supply_pin_and_its_metal1_under_obs(template, gds_folder, name):
+    gds = gds_folder / f"{name}.gds"
+    text = abstract(cell(name), gds, template)
     layers, abutment = pin_layers(text, "VDD")
     layout = db.Layout()
     layout.read(str(gds))
-    top = layout.cell("bijou_hdrsw_8")
+    top = layout.cell(name)
     spine = {(box.left, box.bottom, box.right, box.top)
              for box in (shape.box for shape in top.shapes(layer(layout, template, "Metal2.pin")).each())}
     assert layers == {"Metal2": spine} and not abutment

@@ -55,7 +55,8 @@ def test_every_nwell_passes_its_sides_by_the_counted_overhang(template, gds_fold
     assert nwell.right - frame.right <= template.well_side_overhang
 
 
-@pytest.mark.parametrize("left, right", [("bijou_hdrsw_8", "bijou_inv_1"), ("bijou_inv_1", "bijou_hdrsw_8")])
+@pytest.mark.parametrize("left, right", [("bijou_hdrsw_8", "bijou_inv_1"), ("bijou_inv_1", "bijou_hdrsw_8"),
+                                         ("bijou_hdrsw_4", "bijou_inv_1"), ("bijou_inv_1", "bijou_hdrsw_4")])
 def test_wells_either_side_keep_nwell_space(template, rules, gds_folder, left, right):
     """Two cells abutting the break from both sides, and the same two one site closer."""
     layout, top = read(gds_folder, left)
