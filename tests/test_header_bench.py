@@ -11,6 +11,7 @@ from bijou.characterise.conditions import corner, ramp_ns
 
 CASES = ROOT / "tests" / "cases"
 TYPICAL = "typ_1p20V_25C"
+HALF = "bijou_hdrsw_4"
 ROWS = {row["figure"].split(".", 1)[1]: row["max"]
         for row in tomllib.loads((ROOT / "signoff" / "bijou.limits.toml").read_text())["spec"]
         if row["figure"].startswith("header.")}
@@ -18,6 +19,16 @@ ROWS = {row["figure"].split(".", 1)[1]: row["max"]
 
 def test_every_locked_row_is_a_figure_of_the_bench():
     assert set(ROWS) == {"on_ohm", "off_na", "sleep_vddv_v", "collapse_ns", "wake_ns", "aoai211_1_penalty_pct"}
+
+
+def test_half_header_has_its_own_bench_and_rows():
+    config = tomllib.loads((ROOT / "signoff" / "bijou.toml").read_text())
+    (entry,) = [row for row in config["bench"] if row["name"] == "header_4"]
+    assert entry["cell"] == HALF and f"--header {HALF}" in entry["command"]
+    rows = {row["figure"].split(".", 1)[1]: row["max"] for row in config["spec"] if row["figure"].startswith("header_4.")}
+    assert set(rows) == {"on_ohm", "off_na", "sleep_vddv_v", "collapse_ns", "wake_ns"}
+    (cell_entry,) = [row for row in config["cell"] if row["name"] == HALF]
+    assert cell_entry["bench"] == "header_4"
 
 
 # arithmetic, each a case just past its limit
@@ -232,6 +243,36 @@ def test_signoff_run_without_its_variables_fails(tmp_path, capsys):
     assert run([]) == 1
 
 
+@pytest.mark.parametrize("name, says", [("bijou_hdrsw_5", "no such cell in the cell table"),
+                                        ("bijou_inv_1", "not a power switch")])
+def test_an_unknown_header_fails_with_one_line(tmp_path, capsys, name, says):
+    assert run(["--header", name, "--corner", TYPICAL, "--folder", str(tmp_path / "work")]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"error: --header {name}: {says}"]
+    assert not (tmp_path / "work").exists()
+
+
+def chosen_setup(monkeypatch, arguments):
+    """The setup that main() would measure with these arguments."""
+    found = []
+    monkeypatch.setattr(bench, "measure", lambda setup, liberty=None: (found.append(setup), ({}, []))[1])
+    assert run(arguments) == 0
+    return found[0]
+
+
+def test_header_option_names_the_netlist_decks_and_instances(extracted, tmp_path, monkeypatch):
+    setup = chosen_setup(monkeypatch, ["--corner", TYPICAL, "--folder", str(tmp_path)])
+    assert setup.header_cell == "bijou_hdrsw_8" and setup.netlists.header == bench.EXTRACTED / "bijou_hdrsw_8.spice"
+
+    setup = chosen_setup(monkeypatch, ["--header", HALF, "--corner", TYPICAL, "--folder", str(tmp_path)])
+    assert setup.header_cell == HALF and setup.netlists.header == bench.EXTRACTED / f"{HALF}.spice"
+    arc, side = bench.rise_arcs()[0]
+    for deck in (bench.static_deck(setup), bench.switching_deck(setup), bench.delay_deck(setup, arc, side, 0.036)):
+        lines = deck.splitlines()
+        assert HALF in lines[0] and "bijou_hdrsw_8" not in deck
+        headers = [line for line in lines if line.startswith(("xon ", "xoff ", "xsleep ", "xoverlap ", "xheader "))]
+        assert headers and all(line.endswith(f" {HALF}") for line in headers)
+
+
 # figures against hand calculations and a second simulation
 @pytest.fixture(scope="module")
 def typical(extracted, tmp_path_factory):
@@ -345,3 +386,28 @@ def test_more_cells_on_one_header_raise_the_penalty(typical):
     setup, figures, _ = typical
     ((count, percent, _),) = bench.sweep(setup, (2,))
     assert count == 2 and percent > figures["aoai211_1_penalty_pct"]
+
+
+# the half header against the same hand calculation and the full header
+@pytest.fixture(scope="module")
+def half(extracted, tmp_path_factory):
+    setup = bench.Setup(corner(TYPICAL), tuple(spice.models(corner(TYPICAL))),
+                        bench.Netlists(extracted / f"{HALF}.spice", extracted / "bijou_inv_1.spice",
+                                       extracted / "bijou_aoai211_1.spice"), tmp_path_factory.mktemp("half"), HALF)
+    return setup, bench.static(setup)
+
+
+def test_half_header_on_resistance_is_the_n_and_p_figure_over_7um(half, tmp_path):
+    setup, figures = half
+    result = devices.measure_corner(setup.corner, tmp_path / "n_p")
+    per_um = bench.ON_DROP_V / (result["currents"]["i_p_linear_ua"] * 1e-6)
+    size = SIZES[HALF]
+    assert size["fingers"] * size["wp"] == 7000
+    assert figures["on_ohm"] == pytest.approx(per_um / 7.0, rel=0.05)
+
+
+def test_half_header_leaks_about_half_the_full_header(half, typical):
+    _, figures = half
+    _, full, _ = typical
+    assert 0.4 <= figures["off_na"] / full["off_na"] <= 0.6
+    assert 1.8 <= figures["on_ohm"] / full["on_ohm"] <= 2.2
