@@ -180,3 +180,70 @@ technology LEF's sheet and via resistances, the kit's high-end values, from the 
 29.5 um of rail, 13.3 ohm by hand (0.135 ohm x 29.52 um / 0.30 um). The Metal4 strap in the middle
 of the block lowers that only a little, since each via stack down to a rail costs about 30 ohm.
 Against the 144 ohm of one header, which a cell sees at k = 1, the wiring adds under a tenth.
+
+The half header
+---------------
+
+bijou_hdrsw_4 is the same PCell with a drive of four: four of the same fingers, 7.0 um of
+sg13_lv_pmos in all, and the same pull-down (W 0.3 um, L 1.0 um). It exists because a block's
+sleep current is set by its header count and drive. One bijou_hdrsw_4 draws half the off current
+of one bijou_hdrsw_8 at twice the on-resistance, so a block whose rows draw little current can
+spend less of its sleep current on the headers.
+
+The pull-down, the NWell tie and the four fingers in their NWell need 4.43 um, so the cell is
+10 sites wide (4.80 um, 16.128 um2), and the PCell refuses 9 sites. The middle source
+lies under the VDD spine at x = 2.64 um, a site centre as in bijou_hdrsw_8, and the bus reaches the
+spine through five Via1. The gate bar reaches the SLEEP strap through three contacts. Pins, wells,
+ties and views are those of bijou_hdrsw_8, with the SLEEP pin on the same site centre at 0.72 um.
+The Liberty declares it a coarse-grain switch cell, dont_use and dont_touch.
+
+These figures are from the Liberty that ``make refresh JOBS=3`` (``python3 -m bijou.characterise
+--jobs 3 --out lib``) wrote on 2026-12-20, taken as for bijou_hdrsw_8.
+
+========================================== ============= ===============
+Figure                                     typ_1p20V_25C slow_1p08V_125C
+========================================== ============= ===============
+SLEEP capacitance (fF)                     10.39         9.87
+Leakage with SLEEP low (pW)                206           882
+Leakage with SLEEP high (pW)               551           2963
+========================================== ============= ===============
+
+The header bench takes it with ``--header bijou_hdrsw_4``, and the sign-off runs that as the
+bench ``header_4``. The figures below are from ``python3 -m bijou.benches.header --header bijou_hdrsw_4
+--corner CORNER --jobs 3`` on 2026-12-20, with the same idle row and the same bijou_aoai211_1 as
+for bijou_hdrsw_8. The bench took 9 s a corner.
+
+====================================== ============= =============== =======
+Figure                                 typ_1p20V_25C slow_1p08V_125C Limit
+====================================== ============= =============== =======
+On-resistance (ohm)                    288.5         424.6           500
+Off current (nA)                       0.259         2.69            5
+VDDV in sleep (mV)                     0.0038        0.052           50
+Collapse (ns)                          11.4          21.1            100
+Wake (ns)                              0.484         0.672           4
+aoai211_1 penalty (%)                  8.17          11.53           none
+Slowest rise arc behind the header     B (A=1 C=1    D (A=1 B=0
+                                       D=0)          C=1)
+Its rise delay, header / VDD (ns)      0.253 / 0.234 0.343 / 0.307
+FO4 load (fF)                          36.4          34.9
+Overlap current (uA)                   12.0          5.5
+====================================== ============= =============== =======
+
+The limits are the project's own rows in signoff/bijou.toml (hdrsw_4_on_ohm and the four after
+it), scaled from the locked bijou_hdrsw_8 rows by the width. Half the PMOS doubles the
+on-resistance (500 ohm) and halves the off current (5 nA). VDDV in sleep and the collapse are set
+by the pull-down against the leakage of the row, which are the same, so those rows keep 50 mV and
+100 ns. The wake charges the same 200 fF and 48 inverters through twice the resistance, so it is
+given twice the time (4 ns). Against bijou_hdrsw_8's figures in the table above, the measured
+on-resistance is 2.00 times and the off current 0.50 times at both corners. As for bijou_hdrsw_8, the contacts,
+vias and bus are not in the on-resistance, and the slow corner has 75 ohm of margin for them.
+
+There is no penalty row for the half header. bijou_aoai211_1 is sized for one bijou_hdrsw_8, and
+behind one bijou_hdrsw_4 it slows by about what two cells sharing one bijou_hdrsw_8 do (8.18% and
+11.54% in the sweep above). At the slow corner that is past the 10% that the locked row asks of
+bijou_hdrsw_8, so a half header suits rows off the block's critical paths, and its penalty in a
+block is left to the block-level penalty bench (build step 8). The matcher keeps its ten
+bijou_hdrsw_8.
+
+The tests hold the half header's on-resistance within 5% of the n and p bench's linear PMOS
+figure for 1 um divided by 7, and its off current at 0.4 to 0.6 times bijou_hdrsw_8's.

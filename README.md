@@ -23,6 +23,7 @@ extraction, abutment, LEF and logic against the transistors.
 | bijou_mux2_1 | Y = S ? D1 : D0, transmission gates behind input inverters | 10 | 16.128 | sg13g2_mux2_1 (18.144) |
 | bijou_tiehi | HI = 1 | 3 | 4.8384 | sg13g2_tiehi (7.2576) |
 | bijou_tielo | LO = 0 | 3 | 4.8384 | sg13g2_tielo (7.2576) |
+| bijou_hdrsw_4 | header switch of four fingers, half the off current of bijou_hdrsw_8 | 10 | 16.128 | none, the kit has no power switch |
 | bijou_hdrsw_8 | header switch, VDDV from VDD while SLEEP is low; VDD on a Metal2 spine | 14 | 22.5792 | none, the kit has no power switch |
 | bijou_tap | NWell tie to VDD, substrate tie to VSS | 2 | 3.2256 | none, the kit's cells are tapped |
 | bijou_wellbreak | rails and no NWell, between the always-on column and the gated rows | 5 | 8.064 | none, the kit has no well break |
@@ -34,8 +35,10 @@ the drive_CELL benches, which simulate each cell beside its kit twin, found ever
 output resistance at 0.79 to 1.00 times the twin's (doc/characterisation.rst). bijou_aoai211_1 has
 no goal against the kit, and none of its conducting paths is more than 4% weaker than
 bijou_inv_1, on VDD or behind one header (doc/sizing.rst). bijou_hdrsw_8 meets every locked header
-row at both corners (doc/header.rst). Logic cells have no well ties, so every row needs bijou_tap
-at each end and every 83 sites (doc/template.rst). Each cell has a datasheet with its layout beside its views in cells/FUNCTION/.
+row at both corners (doc/header.rst). bijou_hdrsw_4's area is its LEF's, and it meets the five
+rows of the half header at both corners in `signoff run signoff/bijou.toml --only
+drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,spec,rebuilt` of 2026-12-20 (doc/header.rst).
+Logic cells have no well ties, so every row needs bijou_tap at each end and every 83 sites (doc/template.rst). Each cell has a datasheet with its layout beside its views in cells/FUNCTION/.
 
 ## Use
 
@@ -62,7 +65,8 @@ path of bijou_aoai211_1 beside bijou_inv_1's, and `make datasheets` writes one p
 header bench (`python3 -m bijou.benches.header --corner CORNER`, or `--sweep 1 2 4 8` for the
 penalty of k cells on one header) simulates bijou_hdrsw_8's extracted netlist with 48 idle
 bijou_inv_1 and bijou_aoai211_1 from build/extracted, and prints the figures of the header's locked
-rows; the sign-off runs it as the bench `header`.
+rows; the sign-off runs it as the bench `header`. With `--header bijou_hdrsw_4` it simulates the
+half header instead, which the sign-off runs as the bench `header_4`.
 
 `make platform` writes an OpenROAD-flow-scripts platform for the library into build/platform/bijou
 (`python3 -m bijou.block.platform`) from the committed LEF and Liberty and the GDS just built, and
