@@ -34,8 +34,11 @@ views: gds
 # the kit cells that the drive benches simulate beside ours
 KIT_TWINS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_mux2_1
 
+# the library's cells; the routed block is extracted by make block
+LIBRARY_CELLS = $$($(PYTHON) -c 'from bijou.cells import CELLS; print(*(cell.name for cell in CELLS))')
+
 extract: gds
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(LIBRARY_CELLS)
 	signoff extract $(CONFIG) $(KIT_TWINS)
 
 liberty: extract
@@ -45,7 +48,7 @@ liberty: extract
 refresh: gds
 	$(PYTHON) -m bijou.schematic
 	$(PYTHON) -m bijou.lef --gds build/gds
-	signoff extract $(CONFIG)
+	signoff extract $(CONFIG) $(LIBRARY_CELLS)
 	$(PYTHON) -m bijou.characterise --jobs $(JOBS) --out lib
 	$(PYTHON) -m bijou.verilog
 
@@ -106,6 +109,8 @@ block: flow-home platform
 	printf 'seconds %s\ncores %s\ndate %s\n' $$(( $$(date +%s) - start )) $(JOBS) $$(date +%F) \
 		> $(BLOCK_WORK)/flow_time.txt
 	$(PYTHON) -m bijou.block.tracks $(BLOCK_RESULTS)/6_final.odb
+	$(PYTHON) -m bijou.block.cdl $(BLOCK_RESULTS)/6_final.v --out $(BLOCK_WORK)/matcher.cdl
+	signoff extract $(CONFIG) matcher
 	$(PYTHON) -m bijou.block.report --work $(BLOCK_WORK) --out $(BLOCK_REPORT)
 
 # signs off what was last built, the library and the characteriser on the kit's cells; `make` builds first

@@ -7,6 +7,7 @@ import pytest
 
 from bijou import ROOT
 from bijou.block.database import DatabaseError, read
+from bijou.block.netlist import column_cells
 from bijou.block.report import (BlockError, always_on_column, cell_areas, check_tap_gap, parse_worst, read_flow_time,
                                 report, tap_gaps, utilisation, worst_paths)
 from conftest import flow_home
@@ -173,7 +174,7 @@ def test_missing_or_garbled_timing_inputs_fail(tmp_path, routed_block):
 def test_column_of_headers_and_well_breaks():
     rows, instances = column()
     found = always_on_column(block(rows, instances))
-    assert found["headers"] == 2 and found["breaks"] == 2
+    assert found["headers"] == {"bijou_hdrsw_8": 2} and found["breaks"] == 2
     assert found["width_um"] == pytest.approx(19 * 0.48)
     assert found["area_um2"] == pytest.approx(19 * 0.48 * 2 * 3.36)
 
@@ -236,8 +237,12 @@ def test_headers_without_well_break_fail():
 
 def test_routed_matcher_has_its_column(routed_block):
     found = always_on_column(read(routed_block / "6_final.odb"))
-    assert found["headers"] == 10 and found["breaks"] == 10
-    assert found["width_um"] == pytest.approx(19 * 0.48)
+    config = ROOT / "blocks" / "matcher" / "config.mk"
+    text = config.read_text()
+    slot = int(re.search(r"ALWAYS_ON_COLUMN_SITES = (\d+)", text).group(1))
+    rows = len(read(routed_block / "6_final.odb")["rows"])
+    assert sum(found["headers"].values()) == len(column_cells(config)) and found["breaks"] == rows
+    assert found["width_um"] == pytest.approx((slot + 5) * 0.48)
 
 
 def test_routed_matcher_has_supply_pins_on_vdd_and_vss_only(routed_block):

@@ -1,7 +1,7 @@
 import pytest
 
 from bijou import ROOT
-from bijou.block.netlist import (HEADER, NetlistError, check_controls, check_headers, column_cells, control_problems,
+from bijou.block.netlist import (HEADERS, NetlistError, check_controls, check_headers, column_cells, control_problems,
                                  count, main, parse, read)
 
 CASES = ROOT / "tests" / "cases"
@@ -22,26 +22,26 @@ endmodule
 def test_synthesised_matcher_has_a_header_for_every_slot(routed_block):
     module = read(routed_block / "1_2_yosys.v")
     slots = column_cells(CONFIG)
-    assert check_headers(module, len(slots)) == len(slots) == 10
-    names = {instance.name for instance in module.instances if instance.master == HEADER}
+    assert check_headers(module, len(slots)) == len(slots)
+    names = {instance.name for instance in module.instances if instance.master in HEADERS}
     assert names == set(slots)
 
 
 def test_routed_matcher_takes_sleep_from_its_port(routed_block):
     module = read(routed_block / "6_final.v")
-    assert check_controls(module) == 10
+    assert check_controls(module) == len(column_cells(CONFIG))
 
 
 # made to fail
 def test_a_missing_header_is_found():
     module = read(CASES / "netlist_header_missing.v")
-    assert count(module, HEADER) == 2
-    with pytest.raises(NetlistError, match="2 bijou_hdrsw_8, where the always-on column has 3"):
+    assert count(module, HEADERS) == 2
+    with pytest.raises(NetlistError, match=r"2 headers \(bijou_hdrsw_4, bijou_hdrsw_8\), where the always-on column lists 3"):
         check_headers(module, 3)
 
 
 def test_a_header_too_many_is_found():
-    with pytest.raises(NetlistError, match="2 bijou_hdrsw_8, where the always-on column has 1"):
+    with pytest.raises(NetlistError, match=r"2 headers \(bijou_hdrsw_4, bijou_hdrsw_8\), where the always-on column lists 1"):
         check_headers(read(CASES / "netlist_header_missing.v"), 1)
 
 

@@ -10,7 +10,7 @@ from bijou.cells import CELLS
 
 # pins that must come straight from a port: a buffer on them would sit in a gated row
 CONTROL_PINS = ("SLEEP", "SAVE", "RESTORE", "ISO")
-HEADER = "bijou_hdrsw_8"
+HEADERS = tuple(sorted(cell.name for cell in CELLS if cell.switch))
 
 
 class NetlistError(Exception):
@@ -206,8 +206,10 @@ def read(path, top=None):
         raise NetlistError(f"{path}: {problem}") from None
 
 
-def count(module, master):
-    return sum(1 for instance in module.instances if instance.master == master)
+def count(module, masters):
+    """Instances of any of the masters (one name or several)."""
+    masters = (masters,) if isinstance(masters, str) else masters
+    return sum(1 for instance in module.instances if instance.master in masters)
 
 
 def output_pins():
@@ -284,9 +286,10 @@ def control_problems(module, pins=CONTROL_PINS, outputs=None):
 
 
 def check_headers(module, expected):
-    found = count(module, HEADER)
+    found = count(module, HEADERS)
     if found != expected:
-        raise NetlistError(f"{module.name} has {found} {HEADER}, where the always-on column has {expected} slots")
+        raise NetlistError(f"{module.name} has {found} headers ({', '.join(HEADERS)}), where the always-on column "
+                           f"lists {expected}")
     return found
 
 
@@ -331,7 +334,7 @@ def main(argv=None):
     except NetlistError as problem:
         print(f"netlist: {problem}", file=sys.stderr)
         return 1
-    print(f"{module.name}: {count(module, HEADER)} headers, {controlled} control pins straight from ports")
+    print(f"{module.name}: {count(module, HEADERS)} headers, {controlled} control pins straight from ports")
     return 0
 
 

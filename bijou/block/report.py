@@ -11,6 +11,7 @@ from pathlib import Path
 
 from bijou import ROOT, FolderError, make_folder, write_file
 from bijou.block.database import DatabaseError, read
+from bijou.cells import CELLS
 from bijou.block.supply import SupplyError, figure
 from bijou.kit import Kit, KitError
 from bijou.template import TAP_SITES, default
@@ -19,7 +20,7 @@ WORK = ROOT / "build" / "block"
 RESULTS = "results/ihp-sg13g2/matcher/base"
 REPORT = ROOT / "reports" / "block.txt"
 TAP = "bijou_tap"
-HEADER = "bijou_hdrsw_8"
+HEADERS = {cell.name for cell in CELLS if cell.switch}
 WELLBREAK = "bijou_wellbreak"
 FILLS = ("bijou_fill_1", "bijou_fill_2")
 CORNERS = {"typ_1p20V_25C": ROOT / "lib" / "bijou_typ_1p20V_25C.lib",
@@ -110,7 +111,7 @@ def always_on_column(content):
     instances = content["instances"]
     breaks = [instance for instance in instances if instance["master"] == WELLBREAK]
     if not breaks:
-        if any(instance["master"] == HEADER for instance in instances):
+        if any(instance["master"] in HEADERS for instance in instances):
             raise BlockError(f"{content['design']} has headers but no well break")
         return None
     if not rows:
@@ -127,13 +128,13 @@ def always_on_column(content):
     (left, width), = widths
     break_width = breaks[0]["width"]
 
-    headers = 0
+    headers = {}
     for instance in instances:
         inside = left <= instance["x"] < left + width
-        if instance["master"] == HEADER:
+        if instance["master"] in HEADERS:
             if not inside or instance["x"] + instance["width"] > left + width - break_width:
                 raise BlockError(f"header {instance['name']} stands outside the always-on column")
-            headers += 1
+            headers[instance["master"]] = headers.get(instance["master"], 0) + 1
         elif inside and instance["master"] != WELLBREAK:
             raise BlockError(f"{instance['master']} {instance['name']} stands in the always-on column")
     height = sum(row.get("site_height", 0) for row in rows)
@@ -142,6 +143,13 @@ def always_on_column(content):
     dbu = content["dbu"]
     return {"headers": headers, "breaks": len(breaks), "width_um": width / dbu, "height_um": height / dbu,
             "area_um2": width * height / dbu / dbu}
+
+
+def header_list(headers):
+    """'1 bijou_hdrsw_4 and 2 bijou_hdrsw_8' from {cell: count}."""
+    if not headers:
+        return "no header"
+    return " and ".join(f"{count} {name}" for name, count in sorted(headers.items()))
 
 
 def check_tap_gap(gap, pitch_sites):
@@ -260,7 +268,7 @@ def report(work=WORK, template=None):
                  f"{sum(area for _, area in areas.values()):>12.2f}")
     if column:
         core = (x2 - x1) * (y2 - y1) / dbu / dbu
-        lines += ["", f"always-on column: {column['headers']} bijou_hdrsw_8 and {column['breaks']} bijou_wellbreak, "
+        lines += ["", f"always-on column: {header_list(column['headers'])} and {column['breaks']} bijou_wellbreak, "
                   f"{column['width_um']:g} x {column['height_um']:g} um = {column['area_um2']:.2f} um2, "
                   f"{100 * column['area_um2'] / core:.1f}% of the core",
                   f"VDDV resistance, farthest cell to the {supply.headers} headers: {supply.resistance:.2f} ohm "

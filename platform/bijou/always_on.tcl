@@ -87,7 +87,7 @@ proc bijou_fill_column { column_rows cells } {
     dict set placed $row_index $name
   }
   foreach inst [$block getInsts] {
-    if { [[$inst getMaster] getName] == "bijou_hdrsw_8" && [lsearch -exact $cells [$inst getName]] < 0 } {
+    if { [regexp {^bijou_hdrsw_[0-9]+$} [[$inst getMaster] getName]] && [lsearch -exact $cells [$inst getName]] < 0 } {
       error "always_on: header [$inst getName] has no slot in the column"
     }
   }
