@@ -22,11 +22,10 @@ export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
-# always-on column at the core's left edge: one header at the start of each row, then the well
-# break; each entry of the cell list is a row and an instance
-export ALWAYS_ON_COLUMN_SITES = 14
-export ALWAYS_ON_COLUMN_CELLS = 0 header_0 1 header_1 2 header_2 3 header_3 4 header_4 \
-	5 header_5 6 header_6 7 header_7 8 header_8 9 header_9
+# always-on column at the core's left edge: a slot at the start of each row, then the well break;
+# each entry of the cell list is a row and an instance. The one header stands in a middle row.
+export ALWAYS_ON_COLUMN_SITES = 10
+export ALWAYS_ON_COLUMN_CELLS = 4 header_0
 
 # no pins on the left edge, where the column's VDD strap and spine stand
 export PLACE_PINS_ARGS = -exclude left:*

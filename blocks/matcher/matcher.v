@@ -4,7 +4,7 @@
 // flip-flop exists, the reference comes in on ports and the compare is purely combinational.
 // The select mux picks what the reference registers will store, the code while load is high and
 // the stored reference otherwise; until the registers exist its output leaves on next_reference.
-// The logic runs on VDDV, which the header switches in the always-on column cut off while sleep
+// The logic runs on VDDV, which the header switch in the always-on column cuts off while sleep
 // is high.
 module matcher (
     input  [7:0] code,
@@ -28,7 +28,7 @@ module matcher (
     wire       upper_two;
     wire       match_low;
 
-    // port buffers on the data inputs; sleep has none, it goes straight to the headers
+    // port buffers on the data inputs; sleep has none, it goes straight to the header
     bijou_buf_2 buffer_code_0 (.A(code[0]), .X(code_in[0]));
     bijou_buf_2 buffer_code_1 (.A(code[1]), .X(code_in[1]));
     bijou_buf_2 buffer_code_2 (.A(code[2]), .X(code_in[2]));
@@ -93,16 +93,7 @@ module matcher (
     bijou_mux2_1 select_6 (.D0(reference_in[6]), .D1(code_in[6]), .S(load_in), .Y(next_reference[6]));
     bijou_mux2_1 select_7 (.D0(reference_in[7]), .D1(code_in[7]), .S(load_in), .Y(next_reference[7]));
 
-    // header switches of the always-on column, one per row; kept, since a cell with only an
-    // input pin is otherwise removed by synthesis
-    (* keep *) bijou_hdrsw_8 header_0 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_1 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_2 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_3 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_4 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_5 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_6 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_7 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_8 (.SLEEP(sleep));
-    (* keep *) bijou_hdrsw_8 header_9 (.SLEEP(sleep));
+    // The one header switch of the always-on column; kept, since a cell with only an input pin is
+    // otherwise removed by synthesis. One bijou_hdrsw_4 is what the sleep current allows.
+    (* keep *) bijou_hdrsw_4 header_0 (.SLEEP(sleep));
 endmodule
