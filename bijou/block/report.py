@@ -19,6 +19,7 @@ from bijou.template import TAP_SITES, default
 WORK = ROOT / "build" / "block"
 RESULTS = "results/ihp-sg13g2/matcher/base"
 REPORT = ROOT / "reports" / "block.txt"
+EXTRACTED = ROOT / "build" / "extracted" / "matcher.spice"
 TAP = "bijou_tap"
 HEADERS = {cell.name for cell in CELLS if cell.switch}
 WELLBREAK = "bijou_wellbreak"
@@ -218,6 +219,105 @@ def worst_paths(results, design="matcher", corners=None):
     return parse_worst(result.stdout, corners)
 
 
+# Each data input toggles with a density of 0.1 per period of the SDC's clock; load and sleep are
+# held. OpenSTA 3.1.0 reports zeros for every corner after the first in one process, so each
+# corner gets its own.
+ACTIVITY = 0.1
+HELD = ("load", "sleep")
+POWER_SCRIPT = """\
+read_liberty {library}
+read_verilog {netlist}
+link_design {design}
+read_sdc {sdc}
+if {{ [catch {{ read_spef {spef} }} problem] }} {{
+  puts "failed: $problem"
+  exit 1
+}}
+set_power_activity -input -activity {activity} -duty 0.5
+set held {{}}
+foreach name {{{held}}} {{
+  set found [get_ports -quiet $name]
+  if {{ [llength $found] }} {{
+    lappend held $found
+  }}
+}}
+if {{ [llength $held] }} {{
+  set_power_activity -input_ports $held -activity 0 -duty 0
+}}
+report_power -digits 4
+"""
+
+
+def parse_power(text):
+    """(internal, switching, leakage, total) in W from report_power's Total line."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == ["Total"]]
+    if len(found) != 1 or len(found[0]) < 5:
+        raise BlockError("report_power printed no Total line that can be read")
+    try:
+        values = tuple(float(word) for word in found[0][1:5])
+    except ValueError:
+        raise BlockError(f"report_power printed a Total line that cannot be read: {' '.join(found[0])}") from None
+    if values[3] <= 0 or any(value < 0 for value in values):
+        raise BlockError(f"report_power gave no power: {' '.join(found[0])}")
+    return values
+
+
+def power(results, design="matcher", corners=None, activity=ACTIVITY):
+    """{corner: (internal, switching, leakage, total) in W}, each corner in its own OpenSTA."""
+    corners = corners or CORNERS
+    sta = shutil.which("sta")
+    if sta is None:
+        raise BlockError("sta is not installed")
+    files = {name: Path(results).resolve() / f"6_final.{name}" for name in ("v", "sdc", "spef")}
+    missing = [str(path) for path in [*files.values(), *map(Path, corners.values())] if not Path(path).is_file()]
+    if missing:
+        raise BlockError(f"missing for report_power: {', '.join(missing)}")
+    found = {}
+    with tempfile.TemporaryDirectory() as folder:
+        for corner, library in corners.items():
+            path = Path(folder) / f"power_{corner}.tcl"
+            path.write_text(POWER_SCRIPT.format(library=Path(library).resolve(), netlist=files["v"], design=design,
+                                                sdc=files["sdc"], spef=files["spef"], activity=activity,
+                                                held=" ".join(HELD)))
+            result = subprocess.run([sta, "-no_splash", "-exit", str(path)], capture_output=True, text=True,
+                                    cwd=folder)
+            if result.returncode != 0:
+                raise BlockError(f"report_power failed at {corner}: {(result.stdout + result.stderr).strip()[-200:]}")
+            found[corner] = parse_power(result.stdout)
+    return found
+
+
+def sleep_figures(netlist, folder, corners=None):
+    """{corner: (leakage figures, penalty figures)} of the extracted block, from the two benches."""
+    from concurrent.futures import ThreadPoolExecutor
+    from bijou.benches import block as block_netlist, block_penalty, leakage
+    from bijou.characterise import spice
+    from bijou.characterise.conditions import ConditionsError, corner as spec_corner
+
+    corners = corners or CORNERS
+    try:
+        block = block_netlist.read(netlist)
+        chosen = {name: spec_corner(name) for name in corners}
+    except (block_netlist.BlockError, ConditionsError) as problem:
+        raise BlockError(f"sleep figures: {problem}") from None
+    spice.set_jobs(2 * len(corners))
+
+    def one(job):
+        bench, name = job
+        corner = chosen[name]
+        try:
+            if bench == "leakage":
+                return leakage.measure(block, spice.models(corner), corner, Path(folder) / "leakage" / name)[0]
+            return block_penalty.measure(block, spice.models(corner), corner, Path(folder) / "penalty" / name)[0]
+        except (leakage.LeakageError, block_penalty.PenaltyError, block_netlist.BlockError) as problem:
+            raise BlockError(f"{bench} at {name}: {problem}") from None
+
+    jobs = [(bench, name) for name in corners for bench in ("leakage", "penalty")]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = dict(zip(jobs, pool.map(one, jobs)))
+    return {name: (results[("leakage", name)], results[("penalty", name)]) for name in corners}
+
+
 def read_flow_time(path):
     """{'seconds', 'cores', 'date'} of the flow run, as make block records them."""
     path = Path(path)
@@ -237,7 +337,7 @@ def read_flow_time(path):
     return {"seconds": int(values["seconds"]), "cores": int(values["cores"]), "date": values["date"]}
 
 
-def report(work=WORK, template=None):
+def report(work=WORK, template=None, extracted=EXTRACTED):
     template = template or default()
     work = Path(work)
     results = work / RESULTS
@@ -253,6 +353,8 @@ def report(work=WORK, template=None):
         except (SupplyError, KitError) as problem:
             raise BlockError(f"VDDV resistance: {problem}") from None
     paths = worst_paths(results, content["design"])
+    powers = power(results, content["design"])
+    asleep = sleep_figures(extracted, work / "sleep") if column else None
     flow = read_flow_time(work / "flow_time.txt")
 
     dbu = content["dbu"]
@@ -271,7 +373,8 @@ def report(work=WORK, template=None):
         lines += ["", f"always-on column: {header_list(column['headers'])} and {column['breaks']} bijou_wellbreak, "
                   f"{column['width_um']:g} x {column['height_um']:g} um = {column['area_um2']:.2f} um2, "
                   f"{100 * column['area_um2'] / core:.1f}% of the core",
-                  f"VDDV resistance, farthest cell to the {supply.headers} headers: {supply.resistance:.2f} ohm "
+                  f"VDDV resistance, farthest cell to the {'header' if supply.headers == 1 else f'{supply.headers} headers'}: "
+                  f"{supply.resistance:.2f} ohm "
                   f"({supply.instance}), with the technology LEF's sheet and via resistances"]
     lines += ["", f"core utilisation, cells, taps and column without fill: {used:.1f}%",
               f"largest tap gap, left edge to left edge: {gap} sites ({gap_row}), "
@@ -280,6 +383,21 @@ def report(work=WORK, template=None):
               f"{'corner':<18}{'from':<16}{'to':<8}{'delay (ns)':>11}{'slack (ns)':>12}"]
     for corner, (start, end, delay, slack) in paths.items():
         lines.append(f"{corner:<18}{start:<16}{end:<8}{delay:>11.3f}{slack:>12.3f}")
+    lines += ["", f"active power by OpenSTA's report_power with the flow's SPEF, awake; every data input toggles "
+              f"{ACTIVITY:g} times a period of the SDC's clock, {', '.join(HELD)} held",
+              f"{'corner':<18}{'internal uW':>12}{'switching uW':>13}{'leakage nW':>11}{'total uW':>10}"]
+    for corner, (internal, switching, leaking, total) in powers.items():
+        lines.append(f"{corner:<18}{internal * 1e6:>12.3f}{switching * 1e6:>13.3f}{leaking * 1e9:>11.3f}"
+                     f"{total * 1e6:>10.3f}")
+    if asleep:
+        lines += ["", "sleep by the leakage and block_penalty benches on the extracted block (signoff extract), "
+                  "the worse code pattern",
+                  f"{'corner':<18}{'asleep nA':>10}{'ungated nA':>11}{'ratio':>7}{'header nA':>10}"
+                  f"{'rise %':>8}{'fall %':>8}"]
+        for corner, (leaking, delays) in asleep.items():
+            lines.append(f"{corner:<18}{leaking['sleep_na']:>10.3f}{leaking['ungated_na']:>11.3f}"
+                         f"{leaking['ungated_over_gated']:>7.1f}{leaking['header_na']:>10.3f}"
+                         f"{delays['rise_penalty_pct']:>8.1f}{delays['fall_penalty_pct']:>8.1f}")
     lines += ["", f"flow wall time: {flow['seconds']} s on {flow['cores']} cores (make block, {flow['date']})"]
     return "\n".join(lines) + "\n"
 
@@ -288,10 +406,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=WORK, help="the flow's WORK_HOME")
     parser.add_argument("--out", type=Path, default=REPORT)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED, help="the block's netlist from signoff extract")
     args = parser.parse_args(argv)
     try:
         make_folder(args.out.parent)
-        text = report(args.work)
+        text = report(args.work, extracted=args.extracted)
         write_file(args.out, text)
     except (BlockError, DatabaseError, FolderError) as problem:
         print(f"block: {problem}", file=sys.stderr)
