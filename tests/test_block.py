@@ -8,8 +8,9 @@ import pytest
 from bijou import ROOT
 from bijou.block.database import DatabaseError, read
 from bijou.block.netlist import column_cells
-from bijou.block.report import (BlockError, always_on_column, cell_areas, check_tap_gap, parse_worst, read_flow_time,
-                                report, tap_gaps, utilisation, worst_paths)
+from bijou.block.report import CORNERS as CORNERS_LIB
+from bijou.block.report import (BlockError, always_on_column, cell_areas, check_tap_gap, parse_power, parse_worst, power,
+                                read_flow_time, report, tap_gaps, utilisation, worst_paths)
 from conftest import flow_home
 
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
@@ -271,3 +272,72 @@ def test_make_block_without_flow_home_stops_before_building():
     assert result.returncode != 0
     assert "FLOW_HOME is not set; make platform and make block need OpenROAD-flow-scripts under it" in result.stderr
     assert "bijou." not in result.stdout, "make block started building before it checked FLOW_HOME"
+
+
+# report_power against a hand calculation: one inverter, its input toggling
+SPEF = """*SPEF "IEEE 1481-1998"
+*DESIGN "single"
+*DATE ""
+*VENDOR ""
+*PROGRAM ""
+*VERSION ""
+*DESIGN_FLOW ""
+*DIVIDER /
+*DELIMITER :
+*BUS_DELIMITER [ ]
+*T_UNIT 1 NS
+*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*L_UNIT 1 HENRY
+
+*PORTS
+a I
+y O
+
+*D_NET y 5
+*CONN
+*P y O
+*I u1:Y O
+*CAP
+1 u1:Y 2.5
+2 y 2.5
+*RES
+1 u1:Y y 1
+*END
+"""
+
+
+def single_inverter(folder, spef=SPEF):
+    (folder / "6_final.v").write_text("module single (a, y);\n input a;\n output y;\n"
+                                      " bijou_inv_1 u1 (.A(a), .Y(y));\nendmodule\n")
+    (folder / "6_final.sdc").write_text("create_clock -name clock -period 10\nset_load 0.01 [get_ports y]\n")
+    (folder / "6_final.spef").write_text(spef)
+    return folder
+
+
+def test_switching_power_is_half_c_v_squared_at_the_toggle_rate(tmp_path):
+    corner = {"typ_1p20V_25C": CORNERS_LIB["typ_1p20V_25C"]}
+    internal, switching, leakage, total = power(single_inverter(tmp_path), "single", corner)["typ_1p20V_25C"]
+
+    # 0.1 toggles a 10 ns period; y carries 5 fF of wire and 10 fF of load. The input net has no
+    # driving cell in the block, and OpenSTA counts switching power at the drivers only.
+    rate = 0.1 / 10e-9
+    expected = 0.5 * 15e-15 * 1.2 ** 2 * rate
+    assert switching == pytest.approx(expected, rel=0.05)
+    assert internal > 0 and leakage > 0 and total == pytest.approx(internal + switching + leakage, rel=0.01)
+
+
+def test_power_without_parasitics_fails(tmp_path):
+    corner = {"typ_1p20V_25C": CORNERS_LIB["typ_1p20V_25C"]}
+    single_inverter(tmp_path).joinpath("6_final.spef").unlink()
+    with pytest.raises(BlockError, match="missing for report_power"):
+        power(tmp_path, "single", corner)
+
+
+def test_garbled_power_report_fails():
+    with pytest.raises(BlockError, match="no Total line"):
+        parse_power("Group Internal Switching\nnothing here\n")
+    with pytest.raises(BlockError, match="cannot be read"):
+        parse_power("Total 1.0e-6 x 0 1.0e-6 100%\n")
+    with pytest.raises(BlockError, match="no power"):
+        parse_power("Total 0 0 0 0 0.0%\n")
