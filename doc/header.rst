@@ -135,13 +135,11 @@ bounds any edge however slow. That is a twenty-fifth of the 0.35 mA that the hea
 only 50 mV across it at the typical corner. The long channel also keeps the pull-down's own leakage
 small while the row is on (the 325 pW with SLEEP low at the typical corner).
 
-Header count and k
-------------------
+The k sweep
+-----------
 
-The headers stand at the start of the rows in the always-on column, and the VDDV straps tie every
-row together, so the headers share the whole block's current. k is the number of cells that switch
-together on one header. bijou_aoai211_1 is sized for k = 1 (Transistor sizing), which is the locked
-row's condition.
+k is the number of cells that switch together on one header. bijou_aoai211_1 is sized for k = 1
+(Transistor sizing), which is the locked row's condition.
 
 The sweep puts k copies of bijou_aoai211_1, each with its own FO4 load, in parallel on one VDDV
 behind one header, all driven by the same input, and takes the slowest rise arc. We simulate the
@@ -161,25 +159,9 @@ k   typ_1p20V_25C slow_1p08V_125C
 === ============= ===============
 
 The penalty holds the 10% row for k = 1 at both corners and for k = 2 at the typical corner
-only. The matcher therefore has one header in every row, ten in all, where one per row pair
-(five) was the starting point. The ten bijou_aoai211_1 of the compare tree may switch on one code
-edge, so five headers would put the block at the k = 2 row, 11.5% at the slow corner. With ten
-they stand at k = 1. The column is as wide in every row whether its slot holds a header or not, so
-the five more headers take no area. They add their off current: ten headers draw about 5.2 nA at
-the typical corner and 54 nA at the slow one with SLEEP high, twice what five would.
-
-The count of aoai211 per header is the sweep's own measure. A code edge also switches up to eight
-bijou_nand2_1, seventeen input buffers and eight bijou_mux2_1 at the same time, which the sweep
-does not load the header with. The block-level penalty is left to the retention and leakage
-benches on the extracted matcher (build step 10).
-
-The routed matcher's VDDV wiring adds to the headers' resistance. ``reports/block.txt`` gives
-12.1 ohm from the farthest cell (a tie cell at x = 35.76 um) to the ten headers joined, with the
-technology LEF's sheet and via resistances, the kit's high-end values, from the make block run of
-2026-12-20. Most of it is the 0.30 um Metal1 rail: that cell reaches the header of its own row over
-29.5 um of rail, 13.3 ohm by hand (0.135 ohm x 29.52 um / 0.30 um). The Metal4 strap in the middle
-of the block lowers that only a little, since each via stack down to a rail costs about 30 ohm.
-Against the 144 ohm of one header, which a cell sees at k = 1, the wiring adds under a tenth.
+only. The first routed matcher therefore had one bijou_hdrsw_8 in every row, ten in all. That
+count came from the delay alone, and the sleep current now sets it instead (Header count and drive
+of the matcher).
 
 The half header
 ---------------
@@ -242,8 +224,81 @@ There is no penalty row for the half header. bijou_aoai211_1 is sized for one bi
 behind one bijou_hdrsw_4 it slows by about what two cells sharing one bijou_hdrsw_8 do (8.18% and
 11.54% in the sweep above). At the slow corner that is past the 10% that the locked row asks of
 bijou_hdrsw_8, so a half header suits rows off the block's critical paths, and its penalty in a
-block is left to the block-level penalty bench (build step 8). The matcher keeps its ten
-bijou_hdrsw_8.
+block is measured by the block-penalty bench. The matcher has one bijou_hdrsw_4 (Header count
+and drive of the matcher).
 
 The tests hold the half header's on-resistance within 5% of the n and p bench's linear PMOS
 figure for 1 um divided by 7, and its off current at 0.4 to 0.6 times bijou_hdrsw_8's.
+
+Header count and drive of the matcher
+-------------------------------------
+
+The matcher sleeps almost all the time, so its header count and drive are set by its sleep
+current. An off sg13_lv_pmos leaks about as much per um as the idle logic, and at 125 C most of
+that is the drain junction to the VDD well, which a longer channel does not reduce. The saving
+of a gated block over the same block left ungated is therefore roughly the logic's leaking width
+over the headers' width, and every header added for speed gives some of it back.
+
+Two benches on the routed matcher as ``signoff extract`` writes it measure the choice. The bench
+``leakage`` (``bijou/benches/leakage.py``) takes the operating point of the block asleep, SLEEP
+high and VDDV settled, and of the same block ungated. For the ungated block the devices that
+SLEEP gates (the header fingers and the pull-down) are taken out of the netlist and its inner net
+vddv is joined to VDD. The code is held at all zeros and then at all ones, the reference at
+10100101 and load low, and the figure ``ungated_over_gated`` is the ungated current over the
+sleep current for the worse of the two codes. The headers' share is measured on a VDD net of
+their own. The bench ``block_penalty`` (``bijou/benches/block_penalty.py``) drives every code
+bit at once from 01011010 to the reference 10100101 and back, with 13.5 fF on match as
+matcher.sdc loads it, and takes the delay from code to match through half of VDD behind the
+header and on the same block with VDDV on an ideal supply. Its figure ``penalty_pct`` is the
+larger of the rise and the fall penalty.
+
+Each variant below was routed on the same die (40.32 um square, 10 rows) and measured with both
+benches at both corners by ``studies/header_count/run.py`` on 2026-12-20
+(studies/header_count/results.txt). Asleep and ungated are the currents drawn from VDD, and the
+ratio is the locked row's figure (at least 10, stretch 20).
+
+============= =============== ========= ========== ===== ====== ====== ==========
+Headers       Corner          Asleep nA Ungated nA Ratio Rise % Fall % VDDV low V
+============= =============== ========= ========== ===== ====== ====== ==========
+10 hdrsw_8    typ_1p20V_25C   5.18      8.39       1.62  1.3    2.3    1.170
+10 hdrsw_8    slow_1p08V_125C 53.8      44.8       0.833 1.4    2.4    1.055
+2 hdrsw_8     typ_1p20V_25C   1.04      8.39       8.11  6.6    10.8   1.091
+2 hdrsw_8     slow_1p08V_125C 10.8      44.8       4.17  6.9    11.3   0.987
+1 hdrsw_8     typ_1p20V_25C   0.518     8.39       16.2  13.3   20.2   1.033
+1 hdrsw_8     slow_1p08V_125C 5.38      44.8       8.33  14.0   21.5   0.936
+2 hdrsw_4     typ_1p20V_25C   0.518     8.39       16.2  13.0   20.2   1.032
+2 hdrsw_4     slow_1p08V_125C 5.38      44.8       8.33  13.8   21.5   0.936
+1 hdrsw_4     typ_1p20V_25C   0.259     8.39       32.4  25.7   35.5   0.970
+1 hdrsw_4     slow_1p08V_125C 2.69      44.8       16.7  27.2   38.4   0.881
+============= =============== ========= ========== ===== ====== ====== ==========
+
+The first routed matcher's ten bijou_hdrsw_8 draw more in sleep than the whole block ungated at
+the slow corner. The sleep current of every variant equals the header bench's off current times the header count
+to the three digits printed, since the pull-down holds VDDV within 0.1 mV of VSS and the gated
+logic then draws nothing.
+Only one bijou_hdrsw_4 meets the locked row at both corners, 32.4 at the typical corner and 16.7
+at the slow one. No variant meets the stretch row of 20 at the slow corner, since the half header
+alone draws 2.69 nA there against 44.8 nA for the logic. The header is then the whole always-on
+part of the sleep current, 3.1% of the ungated block at the typical corner and 6.0% at the slow
+one, within the tenth that the plan allows. The retention flip-flops' balloons and the isolation
+cell will add to it (design review, case 19).
+
+The penalty is what remains. The fall of match is slower than its rise behind the header, by 35.5%
+at the typical corner and 38.4% at the slow one, because every code bit switches at once and
+the whole compare tree draws its charge through one 289 ohm switch (425 ohm at the slow corner).
+VDDV then dips to 0.97 V and 0.88 V, and the gates that drive match's fall run on the lowered
+supply. Two bijou_hdrsw_4 and one bijou_hdrsw_8 are the same PMOS width, and their penalties differ by
+0.3 points at most. The worst path of the routed matcher takes 0.74 ns at
+the slow corner by OpenSTA, so a 38% penalty still leaves over 4 ns of the 6 ns that matcher.sdc
+gives the compare. A decap on VDDV would lower the penalty without leaking in sleep, since VDDV is
+then at VSS (build step 13). signoff/bijou.toml holds the penalty to at most 50% in a row of the
+project's own, matcher_block_penalty_pct, so that a weak or broken header fails.
+
+The matcher therefore has one bijou_hdrsw_4, in a slot in the middle row of the always-on column.
+The other rows keep their slots and well breaks, which the retention flip-flops and the isolation
+cell will take. The figures of the matcher as built, on its own die, are in reports/block.txt and
+The bijou platform and the routed matcher.
+
+The tests (tests/test_leakage_bench.py) hold the sleep current to the header bench's off current
+times the header count, and the ungated current to the sum of the cells' Liberty leakage for the
+same input state.
