@@ -72,13 +72,19 @@ half header instead, which the sign-off runs as the bench `header_4`.
 (`python3 -m bijou.block.platform`) from the committed LEF and Liberty and the GDS just built, and
 `make block` takes the matcher (blocks/matcher) from its RTL to a routed GDS in build/block with
 the flow under $FLOW_HOME, checks that every vertical track lies on a site centre
-(`python3 -m bijou.block.tracks DATABASE.odb`), and writes reports/block.txt
-(`python3 -m bijou.block.report`). The matcher is gated: ten bijou_hdrsw_8 in an always-on column
-at the core's left edge feed its VDDV, and reports/block.txt gives the column's area and the VDDV
-resistance from the farthest cell to the headers (`python3 -m bijou.block.supply DATABASE.odb`
-prints that figure alone). `make latchup` (`python3 -m bijou.block.latchup GDS --check`) measures
-every portion of Activ in that GDS to its nearest tie and exits 2 past the kit's LU.a or LU.b. The
-sign-off's `routed` item judges the block. doc/block.rst describes the platform and the block.
+(`python3 -m bijou.block.tracks DATABASE.odb`), writes the block's CDL from the routed netlist
+(`python3 -m bijou.block.cdl NETLIST --out build/block/matcher.cdl`), extracts it with `signoff
+extract`, and writes reports/block.txt (`python3 -m bijou.block.report`). The matcher is gated:
+one bijou_hdrsw_4 in an always-on column at the core's left edge feeds its VDDV, a count set by the
+sleep current (doc/header.rst). reports/block.txt gives the column's area, the VDDV resistance
+from the farthest cell to the header (`python3 -m bijou.block.supply DATABASE.odb` prints that
+figure alone), the active power by OpenSTA's report_power, and the sleep current and block
+penalty. Those two come from the benches `leakage` and `block_penalty` (`python3 -m
+bijou.benches.leakage --corner CORNER`, `python3 -m bijou.benches.block_penalty --corner CORNER`),
+which simulate the extracted matcher asleep against the same block ungated, and its code-to-match
+delay behind the header against an ideal VDDV. `make latchup` (`python3 -m bijou.block.latchup
+GDS --check`) measures every portion of Activ in that GDS to its nearest tie and exits 2 past the
+kit's LU.a or LU.b. The sign-off's `routed` item judges the block. doc/block.rst describes the platform and the block.
 
 To open the PCells in KLayout's GUI, start
 `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e -rm bijou/library.py` and give the
