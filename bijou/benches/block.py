@@ -90,6 +90,8 @@ def read(path, name=BLOCK):
         if keyword == ".subckt":
             if len(words) < 2:
                 raise BlockError(f"{path}:{number}: a .subckt line without a name")
+            if inside is not None:
+                raise BlockError(f"{path}:{number}: subcircuit {words[1]} begins before {name} ends")
             if words[1] == name:
                 inside = Block(name, [word for word in words[2:] if "=" not in word], [], [])
             continue

@@ -52,18 +52,32 @@ def schematic(module, netlist_name):
     if not module.instances:
         raise NetlistError(f"{module.name} has no instance")
 
-    # nets joined by assigns take one name, a port's where there is one
-    alias = {}
+    # Nets joined by assigns take one name, a port's where there is one. A CDL subcircuit cannot
+    # join two of its ports, so a netlist that does is refused.
+    group = {}
+
+    def find(name):
+        while group.get(name, name) != name:
+            name = group[name]
+        return name
+
     for left, right in module.aliases:
-        keep, drop = (left, right) if left in module.inputs | module.outputs else (right, left)
-        alias[drop] = keep
+        group[find(left)] = find(right)
+    members = {}
+    for name in {name for pair in module.aliases for name in pair}:
+        members.setdefault(find(name), set()).add(name)
+    alias = {}
+    ports_of_block = module.inputs | module.outputs
+    for root, names in members.items():
+        joined = sorted(names & ports_of_block)
+        if len(joined) > 1:
+            raise NetlistError(f"{module.name}: an assign joins ports {' and '.join(joined)}, which a CDL "
+                               "subcircuit cannot")
+        keep = joined[0] if joined else min(names)
+        alias.update({name: keep for name in names})
 
     def net(name):
-        seen = set()
-        while name in alias and name not in seen:
-            seen.add(name)
-            name = alias[name]
-        return name
+        return alias.get(name, name)
 
     ports = block_ports(module)
     lines = [FIRST_LINE.format(netlist=netlist_name), f"* {module.name}: the routed block, each cell's supplies on their nets", ""]

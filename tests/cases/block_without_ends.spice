@@ -1,0 +1,8 @@
+* A matcher without its .ends, then a subcircuit of another cell, whose devices are not the block's.
+.subckt matcher code[0] load reference[0] sleep match VDD VSS
+X0 VDD sleep vddv VDD sg13_lv_pmos w=1.75u l=0.13u
+X1 VSS sleep vddv VSS sg13_lv_nmos w=0.3u l=1u
+X2 match code[0] vddv vddv sg13_lv_pmos w=1.365u l=0.13u
+.subckt other A Y VDD VSS
+X3 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+.ends other
