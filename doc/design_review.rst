@@ -4,7 +4,8 @@ Design review
 Two design reviews of the plan came before any cell was drawn. The first worked ordinary
 operation, limits and mode changes, and the budgets, and reported ten faults, each shown with a
 failing case. The second, made by reading the plan and the specification, added cases 11 to 13,
-and a third, on the header and the always-on column, cases 14 to 17. Every case is
+a third, on the header and the always-on column, cases 14 to 17, and a fourth, on the sleep
+and the block benches, cases 18 onward, of which 18 and 19 are built. Every case is
 kept here with its fix and the test or run that covers it. Where the covering part is not built
 yet, the row names the build step of the plan that brings it, and signoff/pending holds the item.
 
@@ -168,6 +169,22 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
        that breaks NW.b.
      - abutment in `signoff run`, every pair of row cells with bijou_hdrsw_8 among them
        (doc/header.rst).
+   * - 18
+     - Ten bijou_hdrsw_8, one a row for k = 1, leak more in sleep than the ungated matcher at ss.
+     - high
+     - The header count and drive are set by the sleep current through a locked row of at least
+       10, and the block's penalty becomes a stated figure. The matcher has one bijou_hdrsw_4.
+     - The leakage bench on the extracted matcher in `signoff run` (matcher_sleep_leakage_ratio),
+       and studies/header_count on 2026-12-20: ten bijou_hdrsw_8 gave 1.62 (tt) and 0.83 (ss),
+       one bijou_hdrsw_4 32.4 and 16.7 (doc/header.rst).
+   * - 19
+     - One bijou_hdrsw_8 cannot meet 10 times at ss once the flops are in.
+     - high
+     - bijou_hdrsw_4 comes with the sleep step; the always-on share of the sleep current is held to
+       a tenth of the ungated block.
+     - bijou_hdrsw_4 and its bench header_4; the leakage bench prints the header's share (3.1% at
+       tt and 6.0% at ss on 2026-12-20). The balloons and the isolation cell join the share with
+       build steps 10 and 11.
 
 Found in the work
 -----------------
@@ -241,3 +258,31 @@ Found in the work
      - tests/test_area.py, test_kit_compare.py, test_latchup.py, test_platform.py,
        test_netlist.py, test_column.py, test_kit.py, test_outputs.py, test_gds.py and
        test_verilog.py, each with its bad input.
+   * - The leakage bench's ratio does not see a missing pull-down. A copy of the extracted matcher
+       without it gave a higher ratio (33.1 against 32.4 at tt), with VDDV settled at 21 mV (tt)
+       and 28 mV (ss) in place of under 0.1 mV.
+     - medium
+     - A row of the project's own, matcher_sleep_vddv_v, holds VDDV asleep to 5 mV.
+     - tests/test_leakage_bench.py, test_without_pull_downs_a_row_fails_that_the_block_as_drawn_passes,
+       at both corners.
+   * - ``signoff run``'s logic check of the matcher with its own random vectors took 11.5 minutes
+       of wall time and never gave match two levels, since random codes rarely equal the
+       reference.
+     - medium
+     - The matcher's [[cell]] gives 21 vectors that flip every code bit both ways against a held
+       reference and pass the code through the select mux.
+     - The logic check of the matcher in `signoff run`, 2 minutes for both corners on 2026-12-20.
+   * - OpenSTA 3.1.0 reports zeros for every corner after the first when report_power runs twice in
+       one process.
+     - low
+     - bijou/block/report.py runs one OpenSTA a corner for the active power.
+     - tests/test_block.py, test_switching_power_is_half_c_v_squared_at_the_toggle_rate, a hand
+       calculation of one inverter at one corner.
+   * - The routed block's CDL writer kept an output port's name for a net that an assign joins to an
+       input port, leaving the input port on nothing, and the block reader took a second
+       subcircuit's devices into the block when the first had no .ends.
+     - low
+     - The writer refuses an assign between two ports, and the reader stops on a subcircuit that
+       begins inside the block's.
+     - tests/test_cdl.py, test_a_port_joined_to_a_port_is_refused; tests/test_leakage_bench.py and
+       tests/test_block_penalty.py with tests/cases/block_without_ends.spice.
