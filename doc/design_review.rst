@@ -271,7 +271,7 @@ Found in the work
      - medium
      - The matcher's [[cell]] gives 21 vectors that flip every code bit both ways against a held
        reference and pass the code through the select mux.
-     - The logic check of the matcher in `signoff run`, 2 minutes for both corners on 2026-12-20.
+     - The logic check of the matcher in `signoff run` on 2026-12-20.
    * - OpenSTA 3.1.0 reports zeros for every corner after the first when report_power runs twice in
        one process.
      - low
