@@ -139,6 +139,26 @@ number of rows, so a larger block pays a smaller share.
 all fourteen row cells used as drawn, LVS on 572 devices and the kit's DRC deck with no marker. The check notes that timing, antennas and
 density are not judged there. ``make latchup`` finds the farthest Activ 9.74 um from its tie.
 
+The matcher as a signoff cell
+-----------------------------
+
+The block benches simulate the routed matcher after extraction, so signoff/bijou.toml lists it as
+one more [[cell]] with ``row = false``. Its layout is the flow's final GDS, and its schematic is a
+CDL that ``python3 -m bijou.block.cdl`` writes from the routed netlist (6_final.v) and the cells'
+committed CDL. Each instance's supply pins go on the net they are on in the block: a cell with a
+VDDV pin (a header) keeps VDD, VDDV and VSS, and every other cell has its VDD on VDDV. The ports
+are the inputs, then the outputs, each in natural order, then VDD and VSS, and the [[cell]]'s
+``ports`` repeats that order. The writer refuses an assign that joins two ports, which a CDL
+subcircuit cannot express. ``make block`` writes the CDL to build/block/matcher.cdl and runs
+``signoff extract`` on it, which gives build/extracted/matcher.spice with the inner net vddv.
+
+signoff then runs drc, lvs, pex and original on the matcher as on any cell, and its logic check
+on 21 vectors given in the [[cell]]. They flip every code bit both ways against a held reference
+and pass the code through the select mux, with sleep low, because random vectors rarely make the
+code equal the reference. The [[cell]] names no LEF. OpenROAD's write_abstract_lef gives the
+block's pins as VIA statements, and signoff's lef check reads only RECT and POLYGON, so that item
+is listed on signoff/pending as a 'tool:' row.
+
 Density
 -------
 
