@@ -113,31 +113,47 @@ final GDS, checks the tracks and writes ``reports/block.txt`` with ``python3 -m 
 (``BLOCK_REPORT=`` names another file). It fails when any step fails. The flow runs on ``nproc`` cores with ``OR_SEED = 1``, and two
 runs gave the same databases.
 
-The figures below are from the make block run of 2026-12-20 on 8 cores, with the always-on column
-and the input buffers in the RTL (reports/block.txt). Runs on that day took 50 to 97 s, most of the
-difference in global placement on a busy machine.
+The die is the smallest on the site grid that places and routes, 6 rows of 88 sites. The study
+in studies/die narrowed the core for every row count from 10 to 5 until detailed placement
+failed, and its README gives every size tried and where it failed. Every size that placed also
+routed with 0 violations, so the free sites set the die, not the routing. Fewer, wider rows win,
+because the always-on column and the end taps cost every row the same. The chosen core is full
+(the placer fills 96% of its free sites), and its six rows give the column six slots, so the
+registers and the isolation cell, which need ten slots with the header, will make it grow again.
 
-======================================  ===================================
+The figures below are from the make block run of 2026-12-20 on 8 cores (reports/block.txt). The
+sleep figures come from the leakage and block_penalty benches on the extracted block, and the
+active power from OpenSTA's report_power on the flow's SPEF with every data input toggling 0.1
+times a 10 ns period of the SDC's clock, load and sleep held.
+
+======================================  ===========================================
 Item                                    Value
-======================================  ===================================
-Die, core                               40.32 x 40.32 um, 34.56 x 33.6 um
-Instances, fill included                161
-Always-on column                        10 headers, 10 well breaks, 306.43 um2 (26.4% of the core)
-Core utilisation, cells, taps, column   87.5%
-Largest tap gap                         51 sites (pitch 83)
-VDDV resistance, farthest cell          12.08 ohm to the ten headers
+======================================  ===========================================
+Die, core                               48.00 x 26.88 um, 42.24 x 20.16 um in 6 rows
+Instances, fill included                96
+Always-on column                        1 bijou_hdrsw_4, 6 well breaks, 145.15 um2 (17.0% of the core)
+Core utilisation, cells, taps, column   87.1%
+Largest tap gap                         71 sites (pitch 83)
+VDDV resistance, farthest cell          45.56 ohm to the header
 Detailed routing                        0 violations after 2 iterations
-Worst path, typical and slow corner     0.442 ns and 0.729 ns
-Flow wall time                          60 s
-======================================  ===================================
+Worst path, typical and slow corner     0.448 ns and 0.740 ns
+Active power, typical and slow corner   9.24 uW and 7.40 uW
+Asleep, typical and slow corner         0.259 nA and 2.69 nA
+Ungated, typical and slow corner        8.39 nA and 44.8 nA (32.4 and 16.7 times)
+Block penalty, rise and fall, typical   26.4% and 35.2%
+Block penalty, rise and fall, slow      28.0% and 38.1%
+Flow wall time                          28 s
+======================================  ===========================================
 
-The column takes a quarter of this small core, which the kit's ungated version of the block
-does not pay. Its width is set by the header (14 sites) and the well break (5 sites), not by the
-number of rows, so a larger block pays a smaller share.
+The column is as wide as the header (10 sites) and the well break (5 sites) in every row, whether
+its slot holds a cell or not. Its share of the core falls as the rows grow longer.
 
-``signoff run signoff/bijou.toml --only routed`` (signoff 1.6c, 2026-12-20) passes on this block:
-all fourteen row cells used as drawn, LVS on 572 devices and the kit's DRC deck with no marker. The check notes that timing, antennas and
-density are not judged there. ``make latchup`` finds the farthest Activ 9.74 um from its tie.
+The VDDV resistance from the farthest cell to the one header is 45.6 ohm, against the header's
+289 ohm at the typical corner. It adds about a sixth to what the farthest cell sees, and the block
+penalty, measured on the extracted block with its wiring capacitance but without wire resistance,
+leaves it out.
+
+``make latchup`` finds the farthest Activ 9.73 um from its tie on this block.
 
 The matcher as a signoff cell
 -----------------------------
