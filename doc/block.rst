@@ -153,7 +153,10 @@ The VDDV resistance from the farthest cell to the one header is 45.6 ohm, agains
 penalty, measured on the extracted block with its wiring capacitance but without wire resistance,
 leaves it out.
 
-``make latchup`` finds the farthest Activ 9.73 um from its tie on this block.
+``make latchup`` finds the farthest Activ 9.73 um from its tie on this block. ``signoff run
+signoff/bijou.toml`` (signoff 1.6c, 2026-12-20) matches the extracted matcher to its CDL on 487
+devices and 29 ports, and its ``routed`` item passes the kit's DRC deck and LVS with every row
+cell in use but bijou_hdrsw_8, which the sleep current leaves out of this block (signoff/pending).
 
 The matcher as a signoff cell
 -----------------------------
