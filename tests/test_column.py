@@ -1,3 +1,4 @@
+import re
 import shutil
 
 import pytest
@@ -17,9 +18,21 @@ def slots(names):
     return " ".join(f"{index} {name}" for index, name in enumerate(names))
 
 
-def column(folder, cells, sites="14", before=""):
-    """The matcher's floorplan with taps and column from the platform's tapcell.tcl; a `sites` of
-    None leaves ALWAYS_ON_COLUMN_SITES unset."""
+def with_headers(folder, header, count):
+    """The matcher's RTL with `count` headers of one cell in place of its own."""
+    source = (ROOT / "blocks" / "matcher" / "matcher.v").read_text()
+    pattern = re.compile(r"^\s*\(\* keep \*\) bijou_hdrsw_\d+ header_\d+ \(\.SLEEP\(sleep\)\);\n", re.M)
+    found = list(pattern.finditer(source))
+    assert found, "matcher.v holds no header line"
+    lines = "".join(f"    (* keep *) {header} header_{index} (.SLEEP(sleep));\n" for index in range(count))
+    path = folder / f"matcher_{count}_{header}.v"
+    path.write_text(source[:found[0].start()] + lines + source[found[-1].end():])
+    return path
+
+
+def column(folder, cells, sites="14", before="", header="bijou_hdrsw_8", count=10):
+    """A floorplan of the matcher with `count` headers, with taps and column from the platform's
+    tapcell.tcl; a `sites` of None leaves ALWAYS_ON_COLUMN_SITES unset."""
     scripts = folder / "platform"
     scripts.mkdir(exist_ok=True)
     (scripts / "template.tcl").write_text(template_tcl(default()))
@@ -28,7 +41,8 @@ def column(folder, cells, sites="14", before=""):
     environment = {"ALWAYS_ON_COLUMN_CELLS": cells}
     if sites is not None:
         environment["ALWAYS_ON_COLUMN_SITES"] = sites
-    return matcher_floorplan(folder, f"{before}\nsource {scripts / 'tapcell.tcl'}", environment=environment)
+    return matcher_floorplan(folder, f"{before}\nsource {scripts / 'tapcell.tcl'}", environment=environment,
+                             verilog=with_headers(folder, header, count))
 
 
 def test_column_of_ten_headers(tmp_path):
@@ -37,7 +51,7 @@ def test_column_of_ten_headers(tmp_path):
     assert "always_on: 10 cells, 0 empty slots and 10 well breaks" in output
     content = read(database)
     found = always_on_column(content)
-    assert (found["headers"], found["breaks"]) == (10, 10)
+    assert (found["headers"], found["breaks"]) == ({"bijou_hdrsw_8": 10}, 10)
     assert found["width_um"] == pytest.approx(19 * 0.48)
 
     # rows whole again, each header at its row's start in the row's orientation
@@ -83,3 +97,18 @@ def test_column_cells_without_a_column_width_stop_the_floorplan(tmp_path):
     _, status, output = column(tmp_path, slots(HEADERS), sites=None)
     assert status != 0, output
     assert "ALWAYS_ON_COLUMN_CELLS lists cells, but ALWAYS_ON_COLUMN_SITES is not set" in output
+
+
+def test_one_half_header_in_a_middle_row(tmp_path):
+    database, status, output = column(tmp_path, "4 header_0", sites="10", header="bijou_hdrsw_4", count=1)
+    assert status == 0, output
+    assert "always_on: 1 cells, 9 empty slots and 10 well breaks" in output
+    found = always_on_column(read(database))
+    assert found["headers"] == {"bijou_hdrsw_4": 1}
+    assert found["width_um"] == pytest.approx(15 * 0.48)
+
+
+def test_a_half_header_without_a_slot_stops_the_floorplan(tmp_path):
+    _, status, output = column(tmp_path, "4 header_0", sites="10", header="bijou_hdrsw_4", count=2)
+    assert status != 0
+    assert "header header_1 has no slot in the column" in output
