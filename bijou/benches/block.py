@@ -4,6 +4,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from bijou import check_folder
+from bijou.benches.drive import from_environment
+from bijou.characterise import spice
+from bijou.characterise.conditions import corner as spec_corner
+
 BLOCK = "matcher"
 SWITCHED = "vddv"
 SLEEP = "sleep"
@@ -157,3 +162,28 @@ def bus(ports, name):
     if not found or sorted(found) != list(range(len(found))):
         raise BlockError(f"the ports hold no whole bus {name}")
     return [found[index] for index in sorted(found)]
+
+
+def bench_setup(args, environment, extracted, work):
+    """(corner, model lines, netlist, work folder) of a block bench, from signoff's environment or
+    from --corner; the block read from the netlist."""
+    if environment.get("SIGNOFF_CORNER"):
+        corner, header = from_environment(environment)
+        if args.corner and args.corner != corner.name:
+            raise BlockError(f"--corner {args.corner} and SIGNOFF_CORNER {corner.name} differ")
+        if not header.is_file():
+            raise BlockError(f"corner header {header} is missing")
+        path = args.netlist or environment.get("SIGNOFF_NETLIST")
+        folder = args.folder or environment.get("SIGNOFF_DIR")
+        if not path or not folder:
+            raise BlockError("signoff run without SIGNOFF_NETLIST or SIGNOFF_DIR")
+        lines = [f".include {header.resolve()}"]
+    else:
+        if not args.corner:
+            raise BlockError("no corner: give --corner or set SIGNOFF_CORNER")
+        corner = spec_corner(args.corner)
+        path = args.netlist or extracted
+        folder = args.folder or work / corner.name
+        lines = spice.models(corner)
+    check_folder(Path(folder))
+    return corner, lines, read(path, args.cell), Path(folder)

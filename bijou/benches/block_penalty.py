@@ -6,12 +6,12 @@ import os
 import sys
 from pathlib import Path
 
-from bijou import ROOT, FolderError, check_folder
+from bijou import ROOT, FolderError
 from bijou.benches import block as netlist
-from bijou.benches.drive import BenchError, from_environment
+from bijou.benches.drive import BenchError
 from bijou.benches.header import HeaderError, crossing, read_columns, reach
 from bijou.characterise import spice
-from bijou.characterise.conditions import ConditionsError, corner as spec_corner, ramp_ns
+from bijou.characterise.conditions import ConditionsError, ramp_ns
 from bijou.kit_compare import SLEW_NS
 
 EXTRACTED = ROOT / "build" / "extracted" / f"{netlist.BLOCK}.spice"
@@ -164,27 +164,8 @@ def main(argv=None, environment=None):
     environment = os.environ if environment is None else environment
 
     try:
-        if environment.get("SIGNOFF_CORNER"):
-            corner, header = from_environment(environment)
-            if args.corner and args.corner != corner.name:
-                raise PenaltyError(f"--corner {args.corner} and SIGNOFF_CORNER {corner.name} differ")
-            if not header.is_file():
-                raise PenaltyError(f"corner header {header} is missing")
-            path = args.netlist or environment.get("SIGNOFF_NETLIST")
-            folder = args.folder or environment.get("SIGNOFF_DIR")
-            if not path or not folder:
-                raise PenaltyError("signoff run without SIGNOFF_NETLIST or SIGNOFF_DIR")
-            corner_lines = [f".include {header.resolve()}"]
-        else:
-            if not args.corner:
-                raise PenaltyError("no corner: give --corner or set SIGNOFF_CORNER")
-            corner = spec_corner(args.corner)
-            path = args.netlist or EXTRACTED
-            folder = args.folder or WORK / corner.name
-            corner_lines = spice.models(corner)
-        check_folder(Path(folder))
-        block = netlist.read(path, args.cell)
-        figures, edge = measure(block, corner_lines, corner, Path(folder))
+        corner, corner_lines, block, folder = netlist.bench_setup(args, environment, EXTRACTED, WORK)
+        figures, edge = measure(block, corner_lines, corner, folder)
     except (PenaltyError, netlist.BlockError, BenchError, ConditionsError, FolderError, ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

@@ -8,11 +8,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bijou import ROOT, FolderError, check_folder
+from bijou import ROOT, FolderError
 from bijou.benches import block as netlist
-from bijou.benches.drive import BenchError, from_environment
+from bijou.benches.drive import BenchError
 from bijou.characterise import spice
-from bijou.characterise.conditions import ConditionsError, corner as spec_corner
+from bijou.characterise.conditions import ConditionsError
 
 EXTRACTED = ROOT / "build" / "extracted" / f"{netlist.BLOCK}.spice"
 WORK = ROOT / "build" / "leakage"
@@ -162,27 +162,8 @@ def main(argv=None, environment=None):
 
     try:
         spice.set_jobs(args.jobs)
-        if environment.get("SIGNOFF_CORNER"):
-            corner, header = from_environment(environment)
-            if args.corner and args.corner != corner.name:
-                raise LeakageError(f"--corner {args.corner} and SIGNOFF_CORNER {corner.name} differ")
-            if not header.is_file():
-                raise LeakageError(f"corner header {header} is missing")
-            path = args.netlist or environment.get("SIGNOFF_NETLIST")
-            folder = args.folder or environment.get("SIGNOFF_DIR")
-            if not path or not folder:
-                raise LeakageError("signoff run without SIGNOFF_NETLIST or SIGNOFF_DIR")
-            corner_lines = [f".include {header.resolve()}"]
-        else:
-            if not args.corner:
-                raise LeakageError("no corner: give --corner or set SIGNOFF_CORNER")
-            corner = spec_corner(args.corner)
-            path = args.netlist or EXTRACTED
-            folder = args.folder or WORK / corner.name
-            corner_lines = spice.models(corner)
-        check_folder(Path(folder))
-        block = netlist.read(path, args.cell)
-        figures, chosen = measure(block, corner_lines, corner, Path(folder))
+        corner, corner_lines, block, folder = netlist.bench_setup(args, environment, EXTRACTED, WORK)
+        figures, chosen = measure(block, corner_lines, corner, folder)
     except (LeakageError, netlist.BlockError, BenchError, ConditionsError, FolderError, ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
