@@ -135,8 +135,10 @@ then `make test`, then `make signoff`, so that both configurations run whole on 
 and CI fails when either fails. The unit tests come after the block, because they take the routed
 matcher from build/block and the flow then runs once. CI prints the area report, signoff/pending,
 and the wall time and CPU time (user plus system, of every process a step waited for) of each
-step. It fails when the total CPU time passes the plan's budget of 3 hours, so that a machine of
-2 cores still ends within CI's limit of 120 minutes.
+step. The total CPU time is printed beside the plan's budget of 3 hours, which keeps a machine of
+2 cores within CI's limit of 120 minutes, and a total past it prints "over the plan's CPU budget".
+It is a figure and never fails CI, because a limit in seconds would make the verdict depend on
+the machine.
 
 ## State
 
