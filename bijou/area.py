@@ -10,10 +10,10 @@ from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
 from bijou import ROOT, FolderError, make_folder, write_file
-from bijou.cells import CELLS, cell as table_cell
+from bijou.cells import cell as table_cell, cell_table
 from bijou.characterise import spice
 from bijou.characterise.conditions import SLEWS_NS, ConditionsError, corner as spec_corner
-from bijou.kit import KitError, kit_root
+from bijou.kit import command, kit_root
 from bijou.kit_compare import (COMBINED, EDGES, FANOUT, FAR_LOAD, FAR_PF, NEAR_LOAD, NEAR_PF, OURS, SLEW, SLEW_NS,
                                TYPICAL, CompareError, check_arcs, kit_liberty, library_arcs, library_cell, loads_of,
                                no_twin, pair, read_drive, read_library, resistance, shown, side_by_side, twin_of,
@@ -379,6 +379,7 @@ def rows(entries, ours_path, kit_path, lef_folder, kit_lef_path):
     return found, (read_drive(ours, INVERTER, ours_path), read_drive(kit, KIT_INVERTER, kit_path))
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--ours", type=Path, default=OURS, help="our typical Liberty")
@@ -393,7 +394,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells of the table (default: every one)")
     args = parser.parse_args(argv)
     try:
-        entries = [table_cell(name) for name in args.cells] if args.cells else CELLS
+        entries = [table_cell(name) for name in args.cells] if args.cells else cell_table()
     except KeyError as problem:
         parser.error(str(problem))
     if args.jobs < 1:
@@ -417,7 +418,7 @@ def main(argv=None):
             sources.append(shown(args.extracted) + "/*.spice")
         text = report(found, sources, inverters, simulated)
         failed = failed_checks(inverters[0])
-    except (AreaError, CompareError, KitError) as problem:
+    except (AreaError, CompareError) as problem:
         print(f"area: {problem}", file=sys.stderr)
         return 1
     try:

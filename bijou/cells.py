@@ -1,7 +1,11 @@
-"""The cell table: every cell of the library, its ports, function and device sizes."""
+"""The cell table: every cell of the library, its ports, function and device sizes.
+
+The table and the sizes depend on the kit's template, so they are built when first used.
+"""
 
 from dataclasses import dataclass, field
 from fractions import Fraction
+from functools import cache
 
 from bijou import ROOT
 from bijou.sizing import parse, size, size_in_columns, to_width
@@ -73,10 +77,14 @@ INVERTER = network_widths("A", "A")
 NAND2 = network_widths("A B", "A + B")
 NOR2 = network_widths("A + B", "A B")
 
+
 # One finger holds at most the template's widest device, and two fingers of a series device do
 # not fit four sites, so a device that the worst-path method makes wider is drawn one finger wide.
-FINGER_NMOS = default().wn_max
-FINGER_PMOS = default().wp_max
+def finger_widths():
+    """(NMOS, PMOS) widths in nm of the widest finger."""
+    template = default()
+    return template.wn_max, template.wp_max
+
 
 # The header of a gated row counts as one more PMOS in series with every pull-up path, of the W/L
 # whose linear on-resistance is the header's. HEADER_OHM is the header's on-resistance at the
@@ -96,11 +104,12 @@ def gated_widths(pull_down, pull_up):
     """Widths in nm of a gate behind the header: the pull-down as network_widths() gives it, and the
     pull-up sized with the header in series, in the fewest gate columns beside the pull-down's."""
     n, p = reference_sizes()
+    finger_nmos, finger_pmos = finger_widths()
     widths = {name: to_width(value, LENGTH) for name, value in size(parse(pull_down, "N"), n).items()}
     pull_up = parse(pull_up, "P")
-    floor = {"P" + name[1:]: split(width, FINGER_NMOS)[0] for name, width in widths.items()
+    floor = {"P" + name[1:]: split(width, finger_nmos)[0] for name, width in widths.items()
              if "P" + name[1:] in pull_up.names()}
-    sizes, _ = size_in_columns(pull_up, p, Fraction(FINGER_PMOS, LENGTH), header(), floor)
+    sizes, _ = size_in_columns(pull_up, p, Fraction(finger_pmos, LENGTH), header(), floor)
     widths.update({name: to_width(value, LENGTH) for name, value in sizes.items()})
     return widths
 
@@ -136,7 +145,8 @@ def gate_columns(counts):
 def fingered(widths):
     """Sizes of a cell drawn in fingers: the method's widths, each device's fingers and their width,
     and the gate columns."""
-    splits = {name: split(width, FINGER_NMOS if name.startswith("N") else FINGER_PMOS)
+    finger_nmos, finger_pmos = finger_widths()
+    splits = {name: split(width, finger_nmos if name.startswith("N") else finger_pmos)
               for name, width in widths.items()}
     counts = {name: count for name, (count, _) in splits.items()}
     return {"method": dict(widths), "fingers": counts,
@@ -147,7 +157,12 @@ def fingered(widths):
 # so it is the narrowest Activ that holds a contact.
 DIODE = 300
 
-AOAI211 = gated_widths("A (B + C D)", "A + B (C + D)")
+
+@cache
+def aoai211_widths():
+    """Widths in nm of bijou_aoai211_1 by the method, behind the header."""
+    return gated_widths("A (B + C D)", "A + B (C + D)")
+
 
 # The header's eight PMOS fingers make 14 um, below which its on-resistance passes 250 ohm at the
 # slow corner. They are taller than a gate column holds, under an NWell lowered away from the cell
@@ -177,20 +192,24 @@ MUX2_SIZES = {
 #   740, and B 1110 as 2 of 555; PMOS A 1510 as 2 fingers of 755, B 2860 as 2 of 1430, and C, D
 #   3195 as 3 of 1065; 11 gate columns on 14 sites
 # bijou_mux2_1: (NMOS, PMOS) of each stage, see MUX2_SIZES
-SIZES = {
-    "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
-    "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
-    "bijou_buf_2": {"wn_input": INVERTER["NA"], "wp_input": INVERTER["PA"],
-                    "wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 2, "sites": 5},
-    "bijou_nand2_1": {"wn": min(NAND2["NA"], FINGER_NMOS), "wp": min(NAND2["PA"], FINGER_PMOS), "sites": 4},
-    "bijou_nor2_1": {"wn": min(NOR2["NA"], FINGER_NMOS), "wp": min(NOR2["PA"], FINGER_PMOS), "sites": 4},
-    "bijou_tiehi": {"wn": DIODE, "wp": INVERTER["PA"], "sites": 3},
-    "bijou_tielo": {"wn": INVERTER["NA"], "wp": DIODE, "sites": 3},
-    "bijou_aoai211_1": {**fingered(AOAI211), "sites": 14},
-    "bijou_hdrsw_4": {"wp": HEADER_FINGER, "fingers": 4, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 10},
-    "bijou_hdrsw_8": {"wp": HEADER_FINGER, "fingers": 8, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 14},
-    "bijou_mux2_1": {**MUX2_SIZES, "sites": 10},
-}
+@cache
+def size_table():
+    """{name: device sizes} of each cell that has devices."""
+    finger_nmos, finger_pmos = finger_widths()
+    return {
+        "bijou_inv_1": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 1, "sites": 3},
+        "bijou_inv_4": {"wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 4, "sites": 6},
+        "bijou_buf_2": {"wn_input": INVERTER["NA"], "wp_input": INVERTER["PA"],
+                        "wn": INVERTER["NA"], "wp": INVERTER["PA"], "fingers": 2, "sites": 5},
+        "bijou_nand2_1": {"wn": min(NAND2["NA"], finger_nmos), "wp": min(NAND2["PA"], finger_pmos), "sites": 4},
+        "bijou_nor2_1": {"wn": min(NOR2["NA"], finger_nmos), "wp": min(NOR2["PA"], finger_pmos), "sites": 4},
+        "bijou_tiehi": {"wn": DIODE, "wp": INVERTER["PA"], "sites": 3},
+        "bijou_tielo": {"wn": INVERTER["NA"], "wp": DIODE, "sites": 3},
+        "bijou_aoai211_1": {**fingered(aoai211_widths()), "sites": 14},
+        "bijou_hdrsw_4": {"wp": HEADER_FINGER, "fingers": 4, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 10},
+        "bijou_hdrsw_8": {"wp": HEADER_FINGER, "fingers": 8, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 14},
+        "bijou_mux2_1": {**MUX2_SIZES, "sites": 10},
+    }
 
 
 def fingers(name, drain, gate, source, body, model, width, count):
@@ -200,7 +219,7 @@ def fingers(name, drain, gate, source, body, model, width, count):
 
 def buffer_devices(name):
     """An input inverter onto `inner`, then one output device pair per finger."""
-    size = SIZES[name]
+    size = size_table()[name]
     devices = [("MN0", "inner", "A", "VSS", "VSS", NMOS, size["wn_input"]),
                ("MP0", "inner", "A", "VDD", "VDD", PMOS, size["wp_input"])]
     for finger in range(1, size["fingers"] + 1):
@@ -212,7 +231,7 @@ def buffer_devices(name):
 def aoai211_devices(name):
     """A from Y to `stack`, then B to VSS beside one C-D chain per C finger, each with its own
     node; the PMOS A beside B from Y to `branch`, then C and D to VDD."""
-    size = SIZES[name]
+    size = size_table()[name]
     count, width = size["fingers"], size["finger"]
     if count["NC"] != count["ND"]:
         raise ValueError(f"{name}: {count['NC']} C and {count['ND']} D fingers do not pair into chains")
@@ -230,7 +249,7 @@ def aoai211_devices(name):
 
 def header_devices(name):
     """PMOS fingers from VDD to VDDV and the pull-down from VDDV to VSS, all on SLEEP."""
-    size = SIZES[name]
+    size = size_table()[name]
     return (fingers("MP", "VDDV", "SLEEP", "VDD", "VDD", PMOS, size["wp"], size["fingers"])
             + (("MN", "VDDV", "SLEEP", "VSS", "VSS", NMOS, size["wn"]),))
 
@@ -238,7 +257,7 @@ def header_devices(name):
 def mux2_devices(name):
     """Data inverters onto D0_bar and D1_bar, the select inverter onto S_bar, a transmission gate from
     each inverted input onto `passed` (D0 while S is low), and the output inverter."""
-    size = SIZES[name]
+    size = size_table()[name]
     devices = []
     for label, drain, gate in (("D0", "D0_bar", "D0"), ("D1", "D1_bar", "D1"), ("S", "S_bar", "S")):
         wn, wp = size["select" if label == "S" else "data"]
@@ -254,67 +273,72 @@ def mux2_devices(name):
     return tuple(devices)
 
 
-CELLS = [
-    Cell("bijou_inv_1", "inv", {"drive": 1}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
-         devices=(("MN", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_inv_1"]["wn"]),
-                  ("MP", "Y", "A", "VDD", "VDD", PMOS, SIZES["bijou_inv_1"]["wp"])),
-         description="Inverter"),
-    Cell("bijou_inv_4", "inv", {"drive": 4}, 6, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
-         devices=fingers("MN", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_inv_4"]["wn"], 4)
-         + fingers("MP", "Y", "A", "VDD", "VDD", PMOS, SIZES["bijou_inv_4"]["wp"], 4),
-         description="Inverter, four times the drive of bijou_inv_1"),
-    Cell("bijou_buf_2", "buf", {"drive": 2}, 5, inputs=("A",), outputs=("X",), logic={"X": "A"},
-         devices=buffer_devices("bijou_buf_2"), description="Buffer, output stage of two fingers"),
-    Cell("bijou_nand2_1", "nand2", {"drive": 1}, 4, inputs=("A", "B"), outputs=("Y",), logic={"Y": "!(A & B)"},
-         devices=(("MN0", "stack", "A", "VSS", "VSS", NMOS, SIZES["bijou_nand2_1"]["wn"]),
-                  ("MN1", "Y", "B", "stack", "VSS", NMOS, SIZES["bijou_nand2_1"]["wn"]),
-                  ("MP0", "Y", "A", "VDD", "VDD", PMOS, SIZES["bijou_nand2_1"]["wp"]),
-                  ("MP1", "Y", "B", "VDD", "VDD", PMOS, SIZES["bijou_nand2_1"]["wp"])),
-         description="Two-input NAND"),
-    Cell("bijou_nor2_1", "nor2", {"drive": 1}, 4, inputs=("A", "B"), outputs=("Y",), logic={"Y": "!(A | B)"},
-         devices=(("MN0", "Y", "A", "VSS", "VSS", NMOS, SIZES["bijou_nor2_1"]["wn"]),
-                  ("MN1", "Y", "B", "VSS", "VSS", NMOS, SIZES["bijou_nor2_1"]["wn"]),
-                  ("MP0", "stack", "A", "VDD", "VDD", PMOS, SIZES["bijou_nor2_1"]["wp"]),
-                  ("MP1", "Y", "B", "stack", "VDD", PMOS, SIZES["bijou_nor2_1"]["wp"])),
-         description="Two-input NOR"),
-    Cell("bijou_aoai211_1", "aoai211", {"drive": 1}, SIZES["bijou_aoai211_1"]["sites"],
-         inputs=("A", "B", "C", "D"), outputs=("Y",), logic={"Y": "!(A & (B | (C & D)))"},
-         devices=aoai211_devices("bijou_aoai211_1"), description="AND-OR-AND-invert, Y = !(A (B + C D))"),
-    Cell("bijou_mux2_1", "mux2", {"drive": 1}, SIZES["bijou_mux2_1"]["sites"],
-         inputs=("D0", "D1", "S"), outputs=("Y",), logic={"Y": "(S & D1) | (!S & D0)"},
-         devices=mux2_devices("bijou_mux2_1"), description="Two-input multiplexer, Y = D1 when S is high, else D0"),
-    Cell("bijou_tiehi", "tie", {"level": 1}, 3, outputs=("HI",), logic={"HI": "1"},
-         devices=(("MN", "hold", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tiehi"]["wn"]),
-                  ("MP", "HI", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tiehi"]["wp"])),
-         description="Constant 1"),
-    Cell("bijou_tielo", "tie", {"level": 0}, 3, outputs=("LO",), logic={"LO": "0"},
-         devices=(("MN", "LO", "hold", "VSS", "VSS", NMOS, SIZES["bijou_tielo"]["wn"]),
-                  ("MP", "hold", "hold", "VDD", "VDD", PMOS, SIZES["bijou_tielo"]["wp"])),
-         description="Constant 0"),
-    Cell("bijou_hdrsw_4", "hdrsw", {"drive": 4}, SIZES["bijou_hdrsw_4"]["sites"], inputs=("SLEEP",),
-         supplies=("VDD", "VDDV", "VSS"), devices=header_devices("bijou_hdrsw_4"),
-         lengths={"MN": PULL_DOWN[1]}, switch="SLEEP", switched="VDDV",
-         description="Header switch of four fingers, VDDV from VDD while SLEEP is low"),
-    Cell("bijou_hdrsw_8", "hdrsw", {"drive": 8}, SIZES["bijou_hdrsw_8"]["sites"], inputs=("SLEEP",),
-         supplies=("VDD", "VDDV", "VSS"), devices=header_devices("bijou_hdrsw_8"),
-         lengths={"MN": PULL_DOWN[1]}, switch="SLEEP", switched="VDDV",
-         description="Header switch, VDDV from VDD while SLEEP is low"),
-    Cell("bijou_tap", "tap", {}, 2, description="NWell and substrate tie"),
-    Cell("bijou_wellbreak", "wellbreak", {}, default().wellbreak_sites,
-         description="Well break, rails and no NWell, between the always-on column and the gated rows"),
-    Cell("bijou_fill_1", "fill", {"sites": 1}, 1, description="Fill, one site"),
-    Cell("bijou_fill_2", "fill", {"sites": 2}, 2, description="Fill, two sites"),
-]
+@cache
+def cell_table():
+    """Every cell of the library, in the order of its views."""
+    table = size_table()
+    return (
+        Cell("bijou_inv_1", "inv", {"drive": 1}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
+             devices=(("MN", "Y", "A", "VSS", "VSS", NMOS, table["bijou_inv_1"]["wn"]),
+                      ("MP", "Y", "A", "VDD", "VDD", PMOS, table["bijou_inv_1"]["wp"])),
+             description="Inverter"),
+        Cell("bijou_inv_4", "inv", {"drive": 4}, 6, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
+             devices=fingers("MN", "Y", "A", "VSS", "VSS", NMOS, table["bijou_inv_4"]["wn"], 4)
+             + fingers("MP", "Y", "A", "VDD", "VDD", PMOS, table["bijou_inv_4"]["wp"], 4),
+             description="Inverter, four times the drive of bijou_inv_1"),
+        Cell("bijou_buf_2", "buf", {"drive": 2}, 5, inputs=("A",), outputs=("X",), logic={"X": "A"},
+             devices=buffer_devices("bijou_buf_2"), description="Buffer, output stage of two fingers"),
+        Cell("bijou_nand2_1", "nand2", {"drive": 1}, 4, inputs=("A", "B"), outputs=("Y",), logic={"Y": "!(A & B)"},
+             devices=(("MN0", "stack", "A", "VSS", "VSS", NMOS, table["bijou_nand2_1"]["wn"]),
+                      ("MN1", "Y", "B", "stack", "VSS", NMOS, table["bijou_nand2_1"]["wn"]),
+                      ("MP0", "Y", "A", "VDD", "VDD", PMOS, table["bijou_nand2_1"]["wp"]),
+                      ("MP1", "Y", "B", "VDD", "VDD", PMOS, table["bijou_nand2_1"]["wp"])),
+             description="Two-input NAND"),
+        Cell("bijou_nor2_1", "nor2", {"drive": 1}, 4, inputs=("A", "B"), outputs=("Y",), logic={"Y": "!(A | B)"},
+             devices=(("MN0", "Y", "A", "VSS", "VSS", NMOS, table["bijou_nor2_1"]["wn"]),
+                      ("MN1", "Y", "B", "VSS", "VSS", NMOS, table["bijou_nor2_1"]["wn"]),
+                      ("MP0", "stack", "A", "VDD", "VDD", PMOS, table["bijou_nor2_1"]["wp"]),
+                      ("MP1", "Y", "B", "stack", "VDD", PMOS, table["bijou_nor2_1"]["wp"])),
+             description="Two-input NOR"),
+        Cell("bijou_aoai211_1", "aoai211", {"drive": 1}, table["bijou_aoai211_1"]["sites"],
+             inputs=("A", "B", "C", "D"), outputs=("Y",), logic={"Y": "!(A & (B | (C & D)))"},
+             devices=aoai211_devices("bijou_aoai211_1"), description="AND-OR-AND-invert, Y = !(A (B + C D))"),
+        Cell("bijou_mux2_1", "mux2", {"drive": 1}, table["bijou_mux2_1"]["sites"],
+             inputs=("D0", "D1", "S"), outputs=("Y",), logic={"Y": "(S & D1) | (!S & D0)"},
+             devices=mux2_devices("bijou_mux2_1"), description="Two-input multiplexer, Y = D1 when S is high, else D0"),
+        Cell("bijou_tiehi", "tie", {"level": 1}, 3, outputs=("HI",), logic={"HI": "1"},
+             devices=(("MN", "hold", "hold", "VSS", "VSS", NMOS, table["bijou_tiehi"]["wn"]),
+                      ("MP", "HI", "hold", "VDD", "VDD", PMOS, table["bijou_tiehi"]["wp"])),
+             description="Constant 1"),
+        Cell("bijou_tielo", "tie", {"level": 0}, 3, outputs=("LO",), logic={"LO": "0"},
+             devices=(("MN", "LO", "hold", "VSS", "VSS", NMOS, table["bijou_tielo"]["wn"]),
+                      ("MP", "hold", "hold", "VDD", "VDD", PMOS, table["bijou_tielo"]["wp"])),
+             description="Constant 0"),
+        Cell("bijou_hdrsw_4", "hdrsw", {"drive": 4}, table["bijou_hdrsw_4"]["sites"], inputs=("SLEEP",),
+             supplies=("VDD", "VDDV", "VSS"), devices=header_devices("bijou_hdrsw_4"),
+             lengths={"MN": PULL_DOWN[1]}, switch="SLEEP", switched="VDDV",
+             description="Header switch of four fingers, VDDV from VDD while SLEEP is low"),
+        Cell("bijou_hdrsw_8", "hdrsw", {"drive": 8}, table["bijou_hdrsw_8"]["sites"], inputs=("SLEEP",),
+             supplies=("VDD", "VDDV", "VSS"), devices=header_devices("bijou_hdrsw_8"),
+             lengths={"MN": PULL_DOWN[1]}, switch="SLEEP", switched="VDDV",
+             description="Header switch, VDDV from VDD while SLEEP is low"),
+        Cell("bijou_tap", "tap", {}, 2, description="NWell and substrate tie"),
+        Cell("bijou_wellbreak", "wellbreak", {}, default().wellbreak_sites,
+             description="Well break, rails and no NWell, between the always-on column and the gated rows"),
+        Cell("bijou_fill_1", "fill", {"sites": 1}, 1, description="Fill, one site"),
+        Cell("bijou_fill_2", "fill", {"sites": 2}, 2, description="Fill, two sites"),
+    )
 
 
 def cell(name):
-    for entry in CELLS:
+    for entry in cell_table():
         if entry.name == name:
             return entry
     raise KeyError(f"no cell {name} in the cell table")
 
 
 def sizes(name):
-    if name not in SIZES:
+    table = size_table()
+    if name not in table:
         raise KeyError(f"no device sizes for {name}")
-    return SIZES[name]
+    return table[name]

@@ -10,9 +10,9 @@ import klayout.lay as lay
 from bijou import ROOT, FolderError, make_folder, write_file
 from bijou import area, kit_compare
 from bijou import gds as gds_file
-from bijou.cells import CELLS, cell as table_cell
+from bijou.cells import cell as table_cell, cell_table
 from bijou.characterise.conditions import SLEWS_NS, loads_for
-from bijou.kit import LAYER_FILE, KitError, kit_root
+from bijou.kit import LAYER_FILE, command, kit_root
 from bijou.kit_compare import TABLES, CompareError, name_of
 from bijou.verilog import SPECIFY_LOAD, SPECIFY_SLEW, TYPICAL
 
@@ -231,6 +231,7 @@ def picture(entry, sources, path):
     view.save_image_with_options(str(path), width, height, 0, 0, 0, box, False)
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=GDS, help="folder of the built GDS")
@@ -241,7 +242,7 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells of the table (default: every one)")
     args = parser.parse_args(argv)
     try:
-        entries = [table_cell(name) for name in args.cells] if args.cells else CELLS
+        entries = [table_cell(name) for name in args.cells] if args.cells else cell_table()
     except KeyError as problem:
         parser.error(str(problem))
 
@@ -259,7 +260,7 @@ def main(argv=None):
             frame(entry, sources.gds)
             folder = args.out or entry.folder
             pages.append((entry, sources, folder, page(entry, library, sources)))
-    except (DatasheetError, area.AreaError, CompareError, KitError) as problem:
+    except (DatasheetError, area.AreaError, CompareError) as problem:
         print(f"datasheet: {problem}", file=sys.stderr)
         return 1
 

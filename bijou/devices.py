@@ -9,6 +9,7 @@ from bijou import ROOT
 from bijou.cells import LENGTH
 from bijou.cells import cell as table_entry
 from bijou.characterise import conditions, spice
+from bijou.kit import command
 
 DECK = ROOT / "benches" / "n_p.sp"
 WORK = ROOT / "build" / "devices"
@@ -119,12 +120,16 @@ def table(results):
     return "\n".join("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows)
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", help="a corner of the specification (default: all)")
     parser.add_argument("--work", type=Path, default=WORK)
     args = parser.parse_args(argv)
 
+    # The cell table is read first, so that a missing kit is reported as such and not as missing
+    # ngspice models.
+    table_entry(REFERENCE)
     try:
         corners = [conditions.corner(name) for name in args.corner] if args.corner else conditions.corners()
         results = measure(corners, args.work)

@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 from bijou import ROOT, FolderError, make_folder
-from bijou.cells import CELLS
+from bijou.cells import cell_table
+from bijou.kit import command
 from bijou.library import NAME, TECHNOLOGY, library
 from bijou.pcell import DBU
 
@@ -85,12 +86,13 @@ def write(cell, folder):
     return path
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds")
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
-    chosen = [cell for cell in CELLS if not args.cells or cell.name in args.cells]
+    chosen = [cell for cell in cell_table() if not args.cells or cell.name in args.cells]
     missing = set(args.cells) - {cell.name for cell in chosen}
     if missing:
         parser.error(f"unknown cells: {' '.join(sorted(missing))}")

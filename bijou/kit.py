@@ -1,5 +1,6 @@
 """Locating the process kit and reading its rule values, layer map and technology LEF."""
 
+import functools
 import json
 import os
 import re
@@ -18,24 +19,31 @@ class KitError(Exception):
     """A kit, or one of its files, is missing or cannot be read."""
 
 
-def command():
-    """The short name of the running command, gds for python3 -m bijou.gds."""
-    spec = getattr(sys.modules.get("__main__"), "__spec__", None)
-    name = spec.name if spec else Path(sys.argv[0]).stem
-    parts = [part for part in name.split(".") if part and part != "__main__"]
+def command_name(main):
+    """The short name of a command from its main, gds for python3 -m bijou.gds."""
+    module = main.__module__
+    if module == "__main__":
+        spec = getattr(sys.modules["__main__"], "__spec__", None)
+        module = spec.name if spec else Path(sys.argv[0]).stem
+    parts = [part for part in module.split(".") if part and part != "__main__"]
     return parts[-1] if parts else "bijou"
 
 
-def report(kind, value, trace, previous=sys.excepthook):
-    # The cell table reads the kit when it is imported, before any command's main can catch the
-    # error, so a KitError that no one caught ends the command here with one line.
-    if issubclass(kind, KitError):
-        print(f"{command()}: {value}", file=sys.stderr)
-    else:
-        previous(kind, value, trace)
+def command(main):
+    """A command's main that stops on a KitError or a TemplateError with one line naming the command."""
 
+    @functools.wraps(main)
+    def run(*args, **options):
+        # bijou.template imports this module, so its error class is fetched here
+        from bijou.template import TemplateError
 
-sys.excepthook = report
+        try:
+            return main(*args, **options)
+        except (KitError, TemplateError) as problem:
+            print(f"{command_name(main)}: {problem}", file=sys.stderr)
+            return 1
+
+    return run
 
 
 def kit_root(name=KIT, pdk_root=None):

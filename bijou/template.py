@@ -6,6 +6,7 @@ choices below are typed in; everything else comes from the kit's rule file and t
 
 import math
 from dataclasses import dataclass
+from functools import cache
 
 from bijou.kit import Kit, KitError
 
@@ -202,15 +203,10 @@ class Template:
         return {name: getattr(self, name) for name in names}
 
 
-_default = None
-
-
+@cache
 def default():
-    """The template of the installed kit, read once."""
-    global _default
-    if _default is None:
-        _default = Template()
-    return _default
+    """The template of the installed kit, read when first used."""
+    return Template()
 
 
 __all__ = ["Box", "Template", "TemplateError", "KitError", "default", "nm", "TRACKS", "TAP_SITES"]

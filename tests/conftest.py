@@ -9,7 +9,7 @@ import pytest
 
 import bijou.kit
 from bijou import ROOT
-from bijou.cells import CELLS
+from bijou.cells import cell_table
 from bijou.gds import write
 from bijou.kit_compare import KIT_LOGIC
 from bijou.template import Template
@@ -27,7 +27,7 @@ def matcher_floorplan(folder, commands, site_lef=None, environment=None, verilog
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not installed")
     lef = folder / "cells.lef"
-    lef.write_text(merged_lef(site_lef or SITE_LEF, [cell.view("lef") for cell in CELLS]))
+    lef.write_text(merged_lef(site_lef or SITE_LEF, [cell.view("lef") for cell in cell_table()]))
     database = folder / "floorplan.odb"
     script = folder / "floorplan.tcl"
     script.write_text("\n".join([
@@ -53,7 +53,7 @@ def template():
 @pytest.fixture(scope="session")
 def gds_folder(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    for cell in CELLS:
+    for cell in cell_table():
         write(cell, folder)
     return folder
 
@@ -107,7 +107,7 @@ def extracted():
     commands when one is missing."""
     folder = ROOT / "build" / "extracted"
     kit = sorted(KIT_LOGIC)
-    names = [cell.name for cell in CELLS] + kit
+    names = [cell.name for cell in cell_table()] + kit
     if not all((folder / f"{name}.spice").is_file() for name in names):
         if shutil.which("signoff") is None:
             pytest.fail(f"signoff is not installed, so {folder} cannot be filled")

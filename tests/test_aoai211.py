@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 import bijou.cells
-from bijou.cells import (AOAI211, LENGTH, NMOS, PMOS, SIZES, Cell, cell, gate_columns, header, reference_sizes,
-                         split)
+from bijou.cells import (LENGTH, NMOS, PMOS, Cell, aoai211_widths, cell, gate_columns, header, reference_sizes,
+                         size_table, split)
 from bijou.gds import BuildError, write
 from bijou.sizing import parse, size, to_width
 
@@ -18,7 +18,7 @@ def test_split_by_hand(template):
     # NMOS A, C, D 2220 on 770: three fingers of 740; B 1110: two of 555
     # PMOS behind a 14 um header: A 1510 on 1430: two fingers of 755; B held to two full fingers,
     # 2860; C, D 3195: three of 1065
-    assert AOAI211 == {"NA": 2220, "NB": 1110, "NC": 2220, "ND": 2220,
+    assert aoai211_widths() == {"NA": 2220, "NB": 1110, "NC": 2220, "ND": 2220,
                        "PA": 1510, "PB": 2860, "PC": 3195, "PD": 3195}
     assert split(2220, template.wn_max) == (3, 740)
     assert split(1110, template.wn_max) == (2, 555)
@@ -34,7 +34,7 @@ def test_pull_up_behind_the_header_by_hand():
     reference = 0.13 / 1.3616
     assert 0.13 / 1.51 + 0.13 / 14 == pytest.approx(0.09538, abs=1e-5)
     assert 0.13 / 2.86 + 0.13 / 3.195 + 0.13 / 14 == pytest.approx(0.09543, abs=1e-5)
-    widths = {name: width / 1000 for name, width in AOAI211.items()}
+    widths = {name: width / 1000 for name, width in aoai211_widths().items()}
     for path in (["PA"], ["PB", "PC"], ["PB", "PD"]):
         assert sum(0.13 / widths[name] for name in path) + 0.13 / 14 <= reference
 
@@ -48,11 +48,11 @@ def test_equal_split_would_take_a_twelfth_column(template):
     _, p = reference_sizes()
     method = size(parse("A + B (C + D)", "P"), p, header=header())
     assert float(method["PB"]) * LENGTH == pytest.approx(3016.6, abs=0.1)
-    widths = {**AOAI211, **{name: to_width(value, LENGTH) for name, value in method.items()}}
+    widths = {**aoai211_widths(), **{name: to_width(value, LENGTH) for name, value in method.items()}}
     counts = {name: split(width, template.wn_max if name[0] == "N" else template.wp_max)[0]
               for name, width in widths.items()}
     assert gate_columns(counts) == 12
-    assert SIZES[NAME]["columns"] == 11
+    assert size_table()[NAME]["columns"] == 11
 
 
 def test_split_rounds_each_finger_up_to_the_grid():
@@ -94,14 +94,14 @@ def test_columns_refuse_garbled_counts(counts):
 
 
 def test_cell_columns_are_the_sum_of_the_larger_finger_counts():
-    size = SIZES[NAME]
+    size = size_table()[NAME]
     inputs = cell(NAME).inputs
     assert size["columns"] == sum(max(size["fingers"]["N" + net], size["fingers"]["P" + net]) for net in inputs)
-    assert size["method"] == AOAI211
+    assert size["method"] == aoai211_widths()
 
 
 def test_table_lists_every_finger():
-    size = SIZES[NAME]
+    size = size_table()[NAME]
     found = Counter((model, gate, width) for _, _, gate, _, _, model, width in cell(NAME).devices)
     expected = Counter()
     for name, count in size["fingers"].items():
@@ -128,7 +128,7 @@ def test_drawn_devices_have_their_table_widths(template, gds_folder):
     assert sorted(box.height() for box in nmos) == table[NMOS]
     assert sorted(box.height() for box in pmos) == table[PMOS]
     assert {box.width() for box in nmos + pmos} == {template.gate_length}
-    assert len({box.center().x for box in nmos}) == SIZES[NAME]["columns"]
+    assert len({box.center().x for box in nmos}) == size_table()[NAME]["columns"]
 
 
 def test_pmos_gates_sit_on_the_nmos_columns(template, gds_folder):
@@ -146,15 +146,15 @@ def test_drawn_width_is_the_table_sites(template, gds_folder):
     top = layout.cell(NAME)
     boundary = db.Region(top.begin_shapes_rec(layout.layer(*template.kit.layer("prBoundary.boundary"))))
     assert boundary.count() == 1
-    assert boundary.bbox() == db.Box(0, 0, SIZES[NAME]["sites"] * template.site_width, template.height)
-    assert cell(NAME).sites == SIZES[NAME]["sites"]
+    assert boundary.bbox() == db.Box(0, 0, size_table()[NAME]["sites"] * template.site_width, template.height)
+    assert cell(NAME).sites == size_table()[NAME]["sites"]
 
 
 def test_layout_refuses_other_finger_counts(monkeypatch, tmp_path):
     # a variant drawn nowhere else, whose table asks two A fingers where the layout draws three
     name = "bijou_aoai211_2"
-    size = {**SIZES[NAME], "fingers": {**SIZES[NAME]["fingers"], "NA": 2}}
-    monkeypatch.setitem(bijou.cells.SIZES, name, size)
+    size = {**size_table()[NAME], "fingers": {**size_table()[NAME]["fingers"], "NA": 2}}
+    monkeypatch.setitem(bijou.cells.size_table(), name, size)
     entry = Cell(name, "aoai211", {"drive": 2}, size["sites"], inputs=("A", "B", "C", "D"), outputs=("Y",))
     with pytest.raises(BuildError, match="bijou_aoai211_2: .*the layout draws"):
         write(entry, tmp_path)
@@ -163,8 +163,8 @@ def test_layout_refuses_other_finger_counts(monkeypatch, tmp_path):
 
 def test_layout_refuses_one_site_less(monkeypatch, tmp_path):
     name = "bijou_aoai211_3"
-    sites = SIZES[NAME]["sites"] - 1
-    monkeypatch.setitem(bijou.cells.SIZES, name, {**SIZES[NAME], "sites": sites})
+    sites = size_table()[NAME]["sites"] - 1
+    monkeypatch.setitem(bijou.cells.size_table(), name, {**size_table()[NAME], "sites": sites})
     entry = Cell(name, "aoai211", {"drive": 3}, sites, inputs=("A", "B", "C", "D"), outputs=("Y",))
     with pytest.raises(BuildError, match=f"bijou_aoai211_3: .*do not fit {sites} sites"):
         write(entry, tmp_path)

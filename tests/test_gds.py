@@ -10,7 +10,7 @@ from bijou.gds import BuildError, main, write
 def oversized(monkeypatch):
     """An inverter whose NMOS is wider than a gate column holds; its variant is drawn nowhere else."""
     name = "bijou_inv_3"
-    monkeypatch.setitem(bijou.cells.SIZES, name, {"wn": 900, "wp": 1400, "fingers": 1, "sites": 3})
+    monkeypatch.setitem(bijou.cells.size_table(), name, {"wn": 900, "wp": 1400, "fingers": 1, "sites": 3})
     cell = Cell(name, "inv", {"drive": 3}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
                 devices=(("MN", "Y", "A", "VSS", "VSS", NMOS, 900), ("MP", "Y", "A", "VDD", "VDD", PMOS, 1400)))
     return cell
@@ -20,7 +20,7 @@ def oversized(monkeypatch):
 def undersized(monkeypatch):
     """An inverter whose NMOS is narrower than a diffusion contact; its variant is drawn nowhere else."""
     name = "bijou_inv_5"
-    monkeypatch.setitem(bijou.cells.SIZES, name, {"wn": 150, "wp": 1400, "fingers": 1, "sites": 3})
+    monkeypatch.setitem(bijou.cells.size_table(), name, {"wn": 150, "wp": 1400, "fingers": 1, "sites": 3})
     cell = Cell(name, "inv", {"drive": 5}, 3, inputs=("A",), outputs=("Y",), logic={"Y": "!A"},
                 devices=(("MN", "Y", "A", "VSS", "VSS", NMOS, 150), ("MP", "Y", "A", "VDD", "VDD", PMOS, 1400)))
     return cell
@@ -36,7 +36,7 @@ def test_a_pcell_error_stops_the_cell(oversized, tmp_path):
 
 def test_the_gds_step_exits_non_zero_and_names_the_cell(oversized, tmp_path, monkeypatch, capsys):
     good = bijou.cells.cell("bijou_fill_1")
-    monkeypatch.setattr(bijou.gds, "CELLS", [good, oversized])
+    monkeypatch.setattr(bijou.gds, "cell_table", lambda: [good, oversized])
     assert main(["--out", str(tmp_path)]) == 1
     error = capsys.readouterr().err
     assert "bijou_inv_3" in error and "does not fit the column" in error
@@ -45,7 +45,7 @@ def test_the_gds_step_exits_non_zero_and_names_the_cell(oversized, tmp_path, mon
 
 
 def test_the_gds_step_passes_on_good_cells(tmp_path, monkeypatch):
-    monkeypatch.setattr(bijou.gds, "CELLS", [bijou.cells.cell("bijou_fill_2")])
+    monkeypatch.setattr(bijou.gds, "cell_table", lambda: [bijou.cells.cell("bijou_fill_2")])
     assert main(["--out", str(tmp_path)]) == 0
     assert (tmp_path / "bijou_fill_2.gds").is_file()
 
@@ -65,14 +65,14 @@ def test_an_out_folder_on_a_file_stops_with_one_line(tmp_path, capsys, below):
 ])
 def test_an_impossible_size_is_the_last_line(entry, cause, request, tmp_path, monkeypatch, capfd):
     impossible = request.getfixturevalue(entry)
-    monkeypatch.setattr(bijou.gds, "CELLS", [bijou.cells.cell("bijou_fill_1"), impossible])
+    monkeypatch.setattr(bijou.gds, "cell_table", lambda: [bijou.cells.cell("bijou_fill_1"), impossible])
     assert main(["--out", str(tmp_path)]) == 1
     assert capfd.readouterr().err.splitlines() == [f"gds: {impossible.name}: {cause}"]
 
 
 def test_each_cell_that_cannot_be_drawn_has_its_line_after_the_count(oversized, undersized, tmp_path, monkeypatch,
                                                                      capfd):
-    monkeypatch.setattr(bijou.gds, "CELLS", [oversized, bijou.cells.cell("bijou_fill_1"), undersized])
+    monkeypatch.setattr(bijou.gds, "cell_table", lambda: [oversized, bijou.cells.cell("bijou_fill_1"), undersized])
     assert main(["--out", str(tmp_path)]) == 1
     lines = capfd.readouterr().err.splitlines()
     assert lines[0] == "gds: 2 of 3 cells could not be drawn"

@@ -7,7 +7,7 @@ import pytest
 
 import bijou.cells
 from bijou import ROOT
-from bijou.cells import LENGTH, NMOS, PMOS, SIZES, cell
+from bijou.cells import LENGTH, NMOS, PMOS, cell, size_table
 from bijou.characterise import liberty, spice
 from bijou.characterise.cells import Result, characterise_switch
 from bijou.characterise.conditions import SLEWS_NS, corner, ramp_ns
@@ -47,7 +47,7 @@ def test_table_holds_eight_fingers_of_14um_and_a_long_pull_down():
     assert len(pmos) == 8 and sum(device[6] for device in pmos) >= 14000
     assert all(device[1:5] == ("VDDV", "SLEEP", "VDD", "VDD") for device in pmos)
     assert [device[1:5] for device in nmos] == [("VDDV", "SLEEP", "VSS", "VSS")]
-    assert (nmos[0][6], entry.lengths[nmos[0][0]]) == (SIZES[NAME]["wn"], SIZES[NAME]["ln"])
+    assert (nmos[0][6], entry.lengths[nmos[0][0]]) == (size_table()[NAME]["wn"], size_table()[NAME]["ln"])
     assert entry.ports == ["SLEEP", "VDD", "VDDV", "VSS"]
     assert (entry.switch, entry.switched) == ("SLEEP", "VDDV")
 
@@ -64,7 +64,7 @@ def test_half_header_holds_four_fingers_of_7um_and_the_same_pull_down():
 
 
 def test_half_header_takes_ten_sites(template):
-    assert cell(HALF).sites == SIZES[HALF]["sites"] == 10
+    assert cell(HALF).sites == size_table()[HALF]["sites"] == 10
     layout, top = build(cell(HALF))
     assert region(layout, top, template, "prBoundary.boundary").bbox().width() == 10 * template.site_width
 
@@ -72,7 +72,7 @@ def test_half_header_takes_ten_sites(template):
 def test_schematic_gives_the_pull_down_its_own_length():
     lines = [line.split() for line in cdl(cell(NAME)).splitlines() if line.startswith("M")]
     lengths = {words[0]: words[7] for words in lines}
-    assert lengths["MN"] == f"l={SIZES[NAME]['ln'] / 1000:g}u"
+    assert lengths["MN"] == f"l={size_table()[NAME]['ln'] / 1000:g}u"
     assert {value for key, value in lengths.items() if key != "MN"} == {f"l={LENGTH / 1000:g}u"}
 
 
@@ -81,7 +81,7 @@ def test_schematic_gives_the_pull_down_its_own_length():
 def test_layout_devices_match_the_table(drawn, template):
     layout, top = drawn
     pmos, nmos = gates(layout, top, template)
-    size = SIZES[top.name]
+    size = size_table()[top.name]
     assert sorted((box.width(), box.height()) for box in pmos) == [(LENGTH, size["wp"])] * size["fingers"]
     assert [(box.width(), box.height()) for box in nmos] == [(size["ln"], size["wn"])]
 
@@ -132,18 +132,18 @@ def test_header_has_its_own_ties(drawn, template):
 
 @pytest.mark.parametrize("name", HEADERS)
 def test_a_finger_too_tall_for_the_pull_down_is_refused(monkeypatch, name):
-    size = dict(SIZES[name])
+    size = dict(size_table()[name])
     size["wp"] += 200
-    monkeypatch.setitem(bijou.cells.SIZES, name, size)
+    monkeypatch.setitem(bijou.cells.size_table(), name, size)
     with pytest.raises(BuildError, match="pull-down is too close to the lowered NWell"):
         build(cell(name))
 
 
 @pytest.mark.parametrize("name, fewer", [(NAME, 13), (HALF, 9)])
 def test_fingers_that_do_not_fit_the_sites_are_refused(monkeypatch, name, fewer):
-    size = dict(SIZES[name])
+    size = dict(size_table()[name])
     size["sites"] = fewer
-    monkeypatch.setitem(bijou.cells.SIZES, name, size)
+    monkeypatch.setitem(bijou.cells.size_table(), name, size)
     with pytest.raises(BuildError, match=f"more than {fewer} sites"):
         build(cell(name))
 

@@ -5,7 +5,7 @@ import pytest
 
 from bijou import ROOT, devices
 from bijou.benches import header as bench
-from bijou.cells import SIZES
+from bijou.cells import size_table
 from bijou.characterise import spice
 from bijou.characterise.conditions import corner, ramp_ns
 
@@ -298,14 +298,14 @@ def test_on_resistance_is_the_n_and_p_linear_figure_scaled_by_width(typical, tmp
     setup, figures, _ = typical
     result = devices.measure_corner(setup.corner, tmp_path / "n_p")
     per_um = bench.ON_DROP_V / (result["currents"]["i_p_linear_ua"] * 1e-6)
-    size = SIZES["bijou_hdrsw_8"]
+    size = size_table()["bijou_hdrsw_8"]
     hand = per_um / (size["fingers"] * size["wp"] / 1000)
     assert figures["on_ohm"] == pytest.approx(hand, rel=0.05)
 
 
 def test_off_current_against_the_lone_fingers(typical):
     setup, figures, _ = typical
-    size = SIZES["bijou_hdrsw_8"]
+    size = size_table()["bijou_hdrsw_8"]
     lines = ["vvdd vdd 0 {vdd}", *(f"xp{k} 0 vdd vdd vdd sg13_lv_pmos w={size['wp']}n l=130n ng=1 pre_layout=0"
                                    for k in range(size["fingers"])),
              ".control", "op", "echo figures $&i(vvdd)", ".endc", ".end"]
@@ -317,7 +317,7 @@ def test_sleep_level_is_the_leakage_into_vddv_through_the_pull_down(typical):
     # every leakage into VDDV held at VSS (from VDD and, through the gates, from SLEEP) times the
     # pull-down's linear resistance; the idle inverters pull VDDV down a little more
     setup, figures, _ = typical
-    size = SIZES["bijou_hdrsw_8"]
+    size = size_table()["bijou_hdrsw_8"]
     header = {"SLEEP": "vdd", "VDD": "vdd", "VDDV": "v", "VSS": "0"}
     ports = spice.ports(setup.netlists.header, "bijou_hdrsw_8")
     lines = ["vvdd vdd 0 {vdd}", "vv v 0 0", f"xh {' '.join(header[p] for p in ports)} bijou_hdrsw_8",
@@ -401,7 +401,7 @@ def test_half_header_on_resistance_is_the_n_and_p_figure_over_7um(half, tmp_path
     setup, figures = half
     result = devices.measure_corner(setup.corner, tmp_path / "n_p")
     per_um = bench.ON_DROP_V / (result["currents"]["i_p_linear_ua"] * 1e-6)
-    size = SIZES[HALF]
+    size = size_table()[HALF]
     assert size["fingers"] * size["wp"] == 7000
     assert figures["on_ohm"] == pytest.approx(per_um / 7.0, rel=0.05)
 

@@ -120,6 +120,21 @@ COMMANDS = ["gds", "lef", "verilog", "schematic", "datasheet", "devices", "chara
             "benches.paths", "benches.rails", "block.latchup", "block.supply",
             "block.platform", "block.report", "block.netlist", "area", "benches.drive"]
 
+# The kit is read after argparse, so a command with a required argument is given a valid one
+# to reach it.
+ARGUMENTS = {
+    "benches.rails": ["bijou_inv_1", "--process", "tt", "--netlist", "cells/inv/bijou_inv_1.cdl"],
+    "benches.drive": ["bijou_inv_1", "--corner", "typ_1p20V_25C"],
+    "block.latchup": ["build/block/results/ihp-sg13g2/matcher/base/6_final.gds"],
+    "block.supply": [str(CASES / "supply_rail.json")],
+    "block.netlist": ["blocks/matcher/matcher.v"],
+}
+
+
+def run_command(command, environment):
+    return subprocess.run([sys.executable, "-m", f"bijou.{command}", *ARGUMENTS.get(command, [])], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
 
 @pytest.mark.parametrize("command", COMMANDS)
 @pytest.mark.parametrize("pdk_root", [None, "empty"])
@@ -127,8 +142,7 @@ def test_a_command_without_the_kit_stops_with_one_line(tmp_path, command, pdk_ro
     environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
     if pdk_root:
         environment["PDK_ROOT"] = str(tmp_path)
-    result = subprocess.run([sys.executable, "-m", f"bijou.{command}"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    result = run_command(command, environment)
     name = command.split(".")[-1]
     problem = f"kit {KIT!r} not found under {tmp_path}" if pdk_root else "PDK_ROOT is not set"
     assert result.returncode != 0

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bijou.cells import CELLS
+from bijou.cells import cell_table
 from bijou.characterise import __main__ as command
 from bijou.characterise import cells, kit_cells, liberty, logic, spice
 from bijou.characterise.conditions import SLEWS_NS, corners, loads_for
@@ -257,7 +257,7 @@ def test_cell_set_option_leaves_our_library_unchanged(tmp_path, monkeypatch, ext
     assert len(set(calls)) == len(calls) and set(calls) == set(default_calls)
     assert {settle for _, _, settle, _, _ in calls} == {spice.SETTLE_NS_PER_PF}
     assert {(loads, slews) for _, _, _, loads, slews in calls} == {(None, SLEWS_NS)}
-    assert {name for name, *_ in calls} == {cell.name for cell in CELLS if cell.outputs}
+    assert {name for name, *_ in calls} == {cell.name for cell in cell_table() if cell.outputs}
 
     written = sorted(path.name for path in (tmp_path / "default").iterdir())
     assert written == sorted(f"bijou_{corner}.lib" for corner in ("typ_1p20V_25C", "slow_1p08V_125C"))

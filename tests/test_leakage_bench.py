@@ -9,7 +9,7 @@ from bijou import ROOT
 from bijou.benches import block as netlist
 from bijou.benches import leakage as bench
 from bijou.block.netlist import read as read_verilog
-from bijou.cells import CELLS, SIZES
+from bijou.cells import cell_table, size_table
 from bijou.characterise import spice
 from bijou.characterise.conditions import corner
 from bijou.characterise.logic import evaluate
@@ -177,9 +177,9 @@ def typical(drawn):
 
 def test_sleep_current_is_the_headers_off_current(typical, tmp_path):
     block, module, figures = typical
-    table = {cell.name: cell for cell in CELLS}
-    fingers = [SIZES[instance.master]["wp"] for instance in module.instances if table[instance.master].switch
-               for _ in range(SIZES[instance.master]["fingers"])]
+    table = {cell.name: cell for cell in cell_table()}
+    fingers = [size_table()[instance.master]["wp"] for instance in module.instances if table[instance.master].switch
+               for _ in range(size_table()[instance.master]["fingers"])]
     pull_ups = [device for device in block.headers if device.model == "sg13_lv_pmos"]
     assert len(pull_ups) == len(fingers) > 0
 
@@ -196,7 +196,7 @@ def test_sleep_current_is_the_headers_off_current(typical, tmp_path):
 
 def routed_levels(module, inputs):
     """{net: level} of the routed netlist evaluated from its input ports with the cell table's logic."""
-    table = {cell.name: cell for cell in CELLS}
+    table = {cell.name: cell for cell in cell_table()}
     levels = dict(inputs)
     waiting = [instance for instance in module.instances if table[instance.master].outputs]
     while waiting:
@@ -217,7 +217,7 @@ def liberty_leakage_pw(module, levels, path):
     library = read_library(path)
     assert name_of(library["leakage_power_unit"]) == "1pW"
     groups = {name_of(group.args[0]): group for group in library.get_groups("cell")}
-    table = {cell.name: cell for cell in CELLS}
+    table = {cell.name: cell for cell in cell_table()}
     total = 0.0
     for instance in module.instances:
         cell = table[instance.master]

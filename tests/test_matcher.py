@@ -5,7 +5,7 @@ import subprocess
 import pytest
 
 from bijou import ROOT
-from bijou.cells import CELLS
+from bijou.cells import cell_table
 
 CASES = ROOT / "tests" / "cases"
 RTL = ROOT / "blocks" / "matcher" / "matcher.v"
@@ -16,7 +16,7 @@ def simulate(folder, rtl=RTL):
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         pytest.fail("iverilog is not installed")
     binary = folder / "bench.vvp"
-    views = [str(cell.view("v")) for cell in CELLS]
+    views = [str(cell.view("v")) for cell in cell_table()]
     compiled = subprocess.run(["iverilog", "-o", str(binary), "-s", "matcher_bench",
                                str(CASES / "matcher_bench.v"), str(rtl), *views], capture_output=True, text=True)
     assert compiled.returncode == 0, compiled.stderr

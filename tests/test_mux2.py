@@ -4,7 +4,7 @@ from liberty.parser import parse_liberty
 
 import bijou.cells
 from bijou import kit_compare, verilog
-from bijou.cells import NMOS, PMOS, SIZES, Cell, cell
+from bijou.cells import NMOS, PMOS, Cell, cell, size_table
 from bijou.characterise import cells, liberty, logic, spice
 from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, corner
 from bijou.gds import BuildError, write
@@ -209,7 +209,8 @@ def test_every_input_is_a_gate_input():
 
 def test_output_inverter_is_at_least_bijou_inv_1():
     output = [(model, width) for name, drain, *_, model, width in cell(NAME).devices if drain == "Y"]
-    assert sorted(output) == sorted([(NMOS, SIZES["bijou_inv_1"]["wn"]), (PMOS, SIZES["bijou_inv_1"]["wp"])])
+    inverter = size_table()["bijou_inv_1"]
+    assert sorted(output) == sorted([(NMOS, inverter["wn"]), (PMOS, inverter["wp"])])
 
 
 def test_drawn_devices_have_their_table_widths(template, gds_folder):
@@ -232,33 +233,33 @@ def test_drawn_width_is_the_table_sites(template, gds_folder):
     layout.read(str(gds_folder / f"{NAME}.gds"))
     top = layout.cell(NAME)
     boundary = db.Region(top.begin_shapes_rec(layout.layer(*template.kit.layer("prBoundary.boundary"))))
-    assert boundary.bbox() == db.Box(0, 0, SIZES[NAME]["sites"] * template.site_width, template.height)
-    assert cell(NAME).sites == SIZES[NAME]["sites"]
+    assert boundary.bbox() == db.Box(0, 0, size_table()[NAME]["sites"] * template.site_width, template.height)
+    assert cell(NAME).sites == size_table()[NAME]["sites"]
 
 
 def variant(monkeypatch, drive, **changes):
     name = f"bijou_mux2_{drive}"
-    monkeypatch.setitem(bijou.cells.SIZES, name, {**SIZES[NAME], **changes})
+    monkeypatch.setitem(bijou.cells.size_table(), name, {**size_table()[NAME], **changes})
     entry = cell(NAME)
-    return Cell(name, "mux2", {"drive": drive}, SIZES[name]["sites"], inputs=entry.inputs, outputs=entry.outputs)
+    return Cell(name, "mux2", {"drive": drive}, size_table()[name]["sites"], inputs=entry.inputs, outputs=entry.outputs)
 
 
 def test_layout_refuses_one_site_less(monkeypatch, tmp_path):
-    entry = variant(monkeypatch, 2, sites=SIZES[NAME]["sites"] - 1)
+    entry = variant(monkeypatch, 2, sites=size_table()[NAME]["sites"] - 1)
     with pytest.raises(BuildError, match="bijou_mux2_2: .*do not fit"):
         write(entry, tmp_path)
     assert not (tmp_path / "bijou_mux2_2.gds").exists()
 
 
 def test_layout_refuses_unequal_nmos(monkeypatch, tmp_path):
-    wn, wp = SIZES[NAME]["pass"]
+    wn, wp = size_table()[NAME]["pass"]
     entry = variant(monkeypatch, 3, **{"pass": (wn - 10, wp)})
     with pytest.raises(BuildError, match="bijou_mux2_3: the NMOS are drawn at one width"):
         write(entry, tmp_path)
 
 
 def test_layout_refuses_pass_gates_too_wide_for_the_crossed_selects(monkeypatch, tmp_path):
-    wn, wp = SIZES[NAME]["pass"]
+    wn, wp = size_table()[NAME]["pass"]
     entry = variant(monkeypatch, 4, **{"pass": (wn, wp + 10)})
     with pytest.raises(BuildError, match="no room between the pass gate diffusions"):
         write(entry, tmp_path)

@@ -1,8 +1,8 @@
 import pytest
 
 from bijou import ROOT
-from bijou.block.netlist import (HEADERS, NetlistError, check_controls, check_headers, column_cells, control_problems,
-                                 count, main, parse, read)
+from bijou.block.netlist import (NetlistError, check_controls, check_headers, column_cells, control_problems, count,
+                                 header_cells, main, parse, read)
 
 CASES = ROOT / "tests" / "cases"
 CONFIG = ROOT / "blocks" / "matcher" / "config.mk"
@@ -23,7 +23,7 @@ def test_synthesised_matcher_has_a_header_for_every_slot(routed_block):
     module = read(routed_block / "1_2_yosys.v")
     slots = column_cells(CONFIG)
     assert check_headers(module, len(slots)) == len(slots)
-    names = {instance.name for instance in module.instances if instance.master in HEADERS}
+    names = {instance.name for instance in module.instances if instance.master in header_cells()}
     assert names == set(slots)
 
 
@@ -35,7 +35,7 @@ def test_routed_matcher_takes_sleep_from_its_port(routed_block):
 # made to fail
 def test_a_missing_header_is_found():
     module = read(CASES / "netlist_header_missing.v")
-    assert count(module, HEADERS) == 2
+    assert count(module, header_cells()) == 2
     with pytest.raises(NetlistError, match=r"2 headers \(bijou_hdrsw_4, bijou_hdrsw_8\), where the always-on column lists 3"):
         check_headers(module, 3)
 

@@ -129,7 +129,7 @@ def test_deck_puts_the_cell_behind_the_switch(extracted):
 def test_hand_ratio_adds_the_header_to_the_pull_up_only():
     found = by_name(bench.single_paths(("A", "B", "C", "D"), *bench.NETWORKS[CELL]))
     header = bench.header_switch(bench.TRANSISTOR)
-    size, reference = bench.SIZES[CELL], bench.SIZES[bench.REFERENCE]
+    size, reference = bench.size_table()[CELL], bench.size_table()[bench.REFERENCE]
     alone = reference["wp"] / (size["fingers"]["PA"] * size["finger"]["PA"])
     assert bench.hand_ratio(CELL, found["pull-up", "A"], header) == pytest.approx(alone + reference["wp"] / 14000)
     for key in (("pull-down", "A-B"), ("pull-down", "A-C-D")):

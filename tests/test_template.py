@@ -6,7 +6,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from bijou.cells import CELLS, SIZES
+from bijou.cells import cell_table, size_table
 from bijou.kit import KIT, RULE_FILE, TECH_LEF, KitError
 from bijou.template import Template, TemplateError
 
@@ -95,8 +95,8 @@ def test_column_holds_kit_inverter_sizes(template, rules, kit_folder):
     assert template.wn_max + template.wp_max == column
     assert template.wn_max >= kit_widths["sg13_lv_nmos"]
     assert template.wp_max >= kit_widths["sg13_lv_pmos"]
-    assert template.wp_max >= SIZES["bijou_inv_1"]["wp"]
-    assert template.wn_max >= SIZES["bijou_inv_1"]["wn"]
+    assert template.wp_max >= size_table()["bijou_inv_1"]["wp"]
+    assert template.wn_max >= size_table()["bijou_inv_1"]["wn"]
 
 
 def test_nwell_edge_from_rules(template, rules):
@@ -114,7 +114,8 @@ def test_check_column_refuses_a_device_5nm_too_wide(template, rules):
 
 # pins
 
-@pytest.mark.parametrize("entry", [entry for entry in CELLS if entry.inputs or entry.outputs], ids=lambda entry: entry.name)
+@pytest.mark.parametrize("entry", [entry for entry in cell_table() if entry.inputs or entry.outputs],
+                         ids=lambda entry: entry.name)
 def test_pins_on_site_centres(template, gds_folder, kit_folder, entry):
     layout, cell = layout_of(gds_folder, entry.name)
     kit = template.kit

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from bijou import ROOT
-from bijou.cells import SIZES, cell
+from bijou.cells import cell, size_table
 from bijou.characterise import cells, liberty, spice
 from bijou.characterise.conditions import LOADS_PF, corners
 from bijou.verilog import model
@@ -96,8 +96,8 @@ def test_tie_layout_is_three_sites_with_the_table_widths(template, rules, gds_fo
     pmos = [polygon.bbox() for polygon in gates.inside(nwell).each()]
     nmos = [polygon.bbox() for polygon in gates.outside(nwell).each()]
 
-    assert [box.height() for box in nmos] == [SIZES[name]["wn"]]
-    assert [box.height() for box in pmos] == [SIZES[name]["wp"]]
+    assert [box.height() for box in nmos] == [size_table()[name]["wn"]]
+    assert [box.height() for box in pmos] == [size_table()[name]["wp"]]
     assert nmos[0].left == pmos[0].left and nmos[0].width() == pmos[0].width() == rules["Gat_a"]
     assert region("prBoundary.boundary").bbox() == db.Box(0, 0, 3 * template.site_width, template.height)
 

@@ -3,7 +3,7 @@ import re
 import klayout.db as db
 
 from bijou import ROOT
-from bijou.cells import CELLS, LENGTH, SIZES, cell
+from bijou.cells import LENGTH, cell, cell_table, size_table
 from bijou.schematic import main as write_schematics
 from bijou.verilog import main as write_models
 
@@ -29,7 +29,8 @@ def test_schematic_sizes_from_the_cell_table(tmp_path):
              for name, drain, gate, source, body, model, width in cell("bijou_inv_1").devices}
     assert devices == table
     assert sorted(device[4] for device in devices.values()) == ["sg13_lv_nmos", "sg13_lv_pmos"]
-    assert (devices["MN"][5], devices["MP"][5]) == (SIZES["bijou_inv_1"]["wn"], SIZES["bijou_inv_1"]["wp"])
+    size = size_table()["bijou_inv_1"]
+    assert (devices["MN"][5], devices["MP"][5]) == (size["wn"], size["wp"])
 
 
 def test_inverter_layout_sizes_match_the_table(template, rules, gds_folder):
@@ -43,8 +44,8 @@ def test_inverter_layout_sizes_match_the_table(template, rules, gds_folder):
     nmos = [polygon.bbox() for polygon in gates.outside(nwell).each()]
 
     assert len(nmos) == 1 and len(pmos) == 1
-    assert nmos[0].height() == SIZES["bijou_inv_1"]["wn"]
-    assert pmos[0].height() == SIZES["bijou_inv_1"]["wp"]
+    assert nmos[0].height() == size_table()["bijou_inv_1"]["wn"]
+    assert pmos[0].height() == size_table()["bijou_inv_1"]["wp"]
     assert nmos[0].width() == rules["Gat_a"]
     assert pmos[0].width() == rules["Gat_a"]
 
@@ -81,7 +82,7 @@ def test_verilog_ports_and_function(tmp_path):
 def test_committed_views_say_they_are_generated():
     views = sorted(path for folder in ("cells", "lef") for path in (ROOT / folder).rglob("*")
                    if path.suffix in GENERATORS)
-    expected = {entry.view(suffix.lstrip(".")) for entry in CELLS for suffix in GENERATORS}
+    expected = {entry.view(suffix.lstrip(".")) for entry in cell_table() for suffix in GENERATORS}
     assert expected <= set(views), f"views missing: {sorted(expected - set(views))}"
     for path in views:
         first = path.read_text().splitlines()[0]

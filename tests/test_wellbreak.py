@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from bijou.cells import CELLS
+from bijou.cells import cell_table
 
 NAME = "bijou_wellbreak"
 
@@ -46,7 +46,7 @@ def test_wellbreak_is_five_sites_with_rails_only(template, gds_folder):
 
 # wells on either side
 
-@pytest.mark.parametrize("entry", [entry for entry in CELLS if entry.name != NAME], ids=lambda entry: entry.name)
+@pytest.mark.parametrize("entry", [entry for entry in cell_table() if entry.name != NAME], ids=lambda entry: entry.name)
 def test_every_nwell_passes_its_sides_by_the_counted_overhang(template, gds_folder, entry):
     layout, top = read(gds_folder, entry.name)
     frame = region(layout, top, template, "prBoundary.boundary").bbox()

@@ -12,6 +12,7 @@ from bijou.benches.drive import BenchError
 from bijou.benches.header import HeaderError, crossing, read_columns, reach
 from bijou.characterise import spice
 from bijou.characterise.conditions import ConditionsError, ramp_ns
+from bijou.kit import command
 from bijou.kit_compare import SLEW_NS
 
 EXTRACTED = ROOT / "build" / "extracted" / f"{netlist.BLOCK}.spice"
@@ -154,6 +155,7 @@ def measure(block, corner_lines, corner, folder):
     return figures, edge
 
 
+@command
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of the specification, where $SIGNOFF_CORNER is not set")

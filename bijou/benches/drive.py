@@ -8,7 +8,7 @@ from pathlib import Path
 from bijou import ROOT, FolderError, check_folder
 from bijou.characterise import spice
 from bijou.characterise.conditions import ConditionsError, Corner, corner as spec_corner
-from bijou.kit import KitError
+from bijou.kit import command
 from bijou.kit_compare import EDGES, EXTRACTED, CompareError, kit_liberty, pair, published, shown, side_by_side
 
 
@@ -44,6 +44,7 @@ def from_environment(environment):
     return corner, Path(environment["SIGNOFF_HEADER"])
 
 
+@command
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
@@ -78,7 +79,7 @@ def main(argv=None, environment=None):
         liberty = args.kit_liberty or kit_liberty(corner.name)
         liberty_worst = published(found, liberty)
         ours_worst, kit_worst = side_by_side(found, corner, folder, header)
-    except (BenchError, CompareError, ConditionsError, FolderError, KitError, ValueError) as problem:
+    except (BenchError, CompareError, ConditionsError, FolderError, ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 

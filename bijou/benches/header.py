@@ -13,6 +13,7 @@ from bijou.benches.drive import BenchError, from_environment
 from bijou.cells import cell as table_entry
 from bijou.characterise import logic, spice
 from bijou.characterise.conditions import ConditionsError, corner as spec_corner, ramp_ns
+from bijou.kit import command
 from bijou.kit_compare import (FANOUT, SLEW_NS, CompareError, attribute, label as arc_label, library_cell, name_of,
                                number, read_library)
 
@@ -479,6 +480,7 @@ def setup_of(args, environment):
     return Setup(corner, tuple(spice.models(corner)), netlists(netlist), Path(folder), header)
 
 
+@command
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of the specification, where $SIGNOFF_CORNER is not set")

@@ -13,6 +13,7 @@ from bijou.benches import block as netlist
 from bijou.benches.drive import BenchError
 from bijou.characterise import spice
 from bijou.characterise.conditions import ConditionsError
+from bijou.kit import command
 
 EXTRACTED = ROOT / "build" / "extracted" / f"{netlist.BLOCK}.spice"
 WORK = ROOT / "build" / "leakage"
@@ -150,6 +151,7 @@ def measure(block, corner_lines, corner, folder):
     return figures, chosen.name
 
 
+@command
 def main(argv=None, environment=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of the specification, where $SIGNOFF_CORNER is not set")

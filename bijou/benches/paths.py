@@ -7,9 +7,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from bijou import ROOT, FolderError, make_folder, write_file
-from bijou.cells import SIZES, cell as table_entry
+from bijou.cells import cell as table_entry, size_table
 from bijou.characterise import logic, spice
 from bijou.characterise.conditions import ConditionsError, corner as spec_corner, corners as spec_corners
+from bijou.kit import command
 from bijou.kit_compare import (EXTRACTED, FAR_LOAD, NEAR_LOAD, SLEW, CompareError, circuit_arcs, loads_of,
                                our_circuit, simulate, simulated_worst)
 from bijou.sizing import parse, paths
@@ -101,7 +102,7 @@ def header_switch(kind):
     nodes = {"SLEEP": "sleep", "VDD": "vdd", "VDDV": spice.VIRTUAL, "VSS": "vss"}
     if sorted(ports) != sorted(nodes):
         raise PathError(f"header {netlist}: ports {' '.join(ports)}, not {' '.join(sorted(nodes))}")
-    size = SIZES.get(HEADER_CELL, {})
+    size = size_table().get(HEADER_CELL, {})
     if "wp" not in size or "fingers" not in size:
         raise PathError(f"{HEADER_CELL} has no PMOS width in the cell table")
     lines = (f".include {netlist.resolve()}", f"xheader {' '.join(nodes[port] for port in ports)} {HEADER_CELL}",
@@ -114,7 +115,8 @@ def hand_ratio(name, path, header=None):
     """The notes' resistance model: a path's resistance over the reference device's is the sum of
     the reference width over each drawn width (the length is the same everywhere), and for a
     pull-up behind a header, the reference width over the header's."""
-    size, reference = SIZES[name], SIZES[REFERENCE]
+    table = size_table()
+    size, reference = table[name], table[REFERENCE]
     kind, reference_width = ("N", reference["wn"]) if path.network == "pull-down" else ("P", reference["wp"])
     total = 0.0
     if header is not None and kind == "P":
@@ -200,6 +202,7 @@ def report(name, tables, header=None):
     return "\n".join(lines), found
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell", nargs="?", default="bijou_aoai211_1")

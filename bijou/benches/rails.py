@@ -13,8 +13,8 @@ from bijou import ROOT
 from bijou.cells import cell as table_entry
 from bijou.characterise import spice
 from bijou.gds import read_cell
-from bijou.kit import KitError
-from bijou.template import TemplateError, default
+from bijou.kit import command
+from bijou.template import default
 
 EXTRACT_FILE = "libs.tech/magic/ihp-sg13g2-extract.tech"
 STYLE = "ngspice"
@@ -215,11 +215,9 @@ def ties(layout, top, kit, metal, frame, template):
 # the measurement
 def measure(name, gds, process, extract=None, netlist=None):
     """(figures, problems): the figures that could be measured, and why the others could not."""
+    template = default()
     try:
-        template = default()
         entry = table_entry(name)
-    except TemplateError as problem:
-        raise MeasureError(str(problem)) from None
     except KeyError as problem:
         raise MeasureError(problem.args[0]) from None
     kit = template.kit
@@ -263,6 +261,7 @@ def measure(name, gds, process, extract=None, netlist=None):
     return figures, problems
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cell")
@@ -281,7 +280,7 @@ def main(argv=None):
         if not process:
             raise MeasureError("no process: give --process or set SIGNOFF_PROCESS")
         figures, problems = measure(args.cell, gds, process, args.extract, netlist)
-    except (MeasureError, KitError) as problem:
+    except MeasureError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from bijou.gds import read_cell
-from bijou.kit import Kit, KitError
+from bijou.kit import Kit, command
 
 # Ties are grown by a polygon inside the circle of the distance, so up to 20 um a figure lies at
 # most three database units (3 nm in our layouts) above the exact distance. It can lie below it
@@ -220,6 +220,7 @@ def box_um(box, layout):
     return f"({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f}) um"
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
@@ -231,7 +232,7 @@ def main(argv=None):
         kit = Kit()
         limits = {kind: kit.rule(rule) for kind, (_, _, rule, _) in KINDS.items()}
         results = measure(args.gds, args.cell, kit)
-    except (LatchupError, KitError) as problem:
+    except LatchupError as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 

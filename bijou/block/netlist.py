@@ -6,11 +6,11 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from bijou.cells import CELLS
+from bijou.cells import cell_table
+from bijou.kit import command
 
 # pins that must come straight from a port: a buffer on them would sit in a gated row
 CONTROL_PINS = ("SLEEP", "SAVE", "RESTORE", "ISO")
-HEADERS = tuple(sorted(cell.name for cell in CELLS if cell.switch))
 
 
 class NetlistError(Exception):
@@ -206,6 +206,11 @@ def read(path, top=None):
         raise NetlistError(f"{path}: {problem}") from None
 
 
+def header_cells():
+    """Names of the library's header switches."""
+    return tuple(sorted(cell.name for cell in cell_table() if cell.switch))
+
+
 def count(module, masters):
     """Instances of any of the masters (one name or several)."""
     masters = (masters,) if isinstance(masters, str) else masters
@@ -214,12 +219,12 @@ def count(module, masters):
 
 def output_pins():
     """{cell: output pins} of the library."""
-    return {cell.name: set(cell.outputs) for cell in CELLS}
+    return {cell.name: set(cell.outputs) for cell in cell_table()}
 
 
 def cell_ports():
     """{cell: every port} of the library."""
-    return {cell.name: set(cell.ports) for cell in CELLS}
+    return {cell.name: set(cell.ports) for cell in cell_table()}
 
 
 def pin_problems(module, ports=None):
@@ -286,9 +291,10 @@ def control_problems(module, pins=CONTROL_PINS, outputs=None):
 
 
 def check_headers(module, expected):
-    found = count(module, HEADERS)
+    headers = header_cells()
+    found = count(module, headers)
     if found != expected:
-        raise NetlistError(f"{module.name} has {found} headers ({', '.join(HEADERS)}), where the always-on column "
+        raise NetlistError(f"{module.name} has {found} headers ({', '.join(headers)}), where the always-on column "
                            f"lists {expected}")
     return found
 
@@ -320,6 +326,7 @@ def column_cells(config):
     return words[1::2]
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("netlist", type=Path)
@@ -334,7 +341,7 @@ def main(argv=None):
     except NetlistError as problem:
         print(f"netlist: {problem}", file=sys.stderr)
         return 1
-    print(f"{module.name}: {count(module, HEADERS)} headers, {controlled} control pins straight from ports")
+    print(f"{module.name}: {count(module, header_cells())} headers, {controlled} control pins straight from ports")
     return 0
 
 

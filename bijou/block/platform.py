@@ -8,8 +8,9 @@ import sys
 from pathlib import Path
 
 from bijou import ROOT, FolderError, make_folder
-from bijou.cells import CELLS
+from bijou.cells import cell_table
 from bijou.gds import read_cell
+from bijou.kit import command
 from bijou.template import default
 
 OUT = ROOT / "build" / "platform" / "bijou"
@@ -115,12 +116,13 @@ def write(out=OUT, gds=GDS, flow_home=None):
     out = Path(out)
     gds = Path(gds)
 
-    lef = merged_lef(SITE_LEF, [cell.view("lef") for cell in CELLS])
-    layouts = [gds / f"{cell.name}.gds" for cell in CELLS]
+    cells = cell_table()
+    lef = merged_lef(SITE_LEF, [cell.view("lef") for cell in cells])
+    layouts = [gds / f"{cell.name}.gds" for cell in cells]
     missing = [shown(path) for path in layouts if not path.is_file()]
     if missing:
         raise PlatformError(f"GDS missing, run make gds: {', '.join(missing)}")
-    for cell, path in zip(CELLS, layouts):
+    for cell, path in zip(cells, layouts):
         read_cell(path, cell.name, PlatformError)
 
     clear(out)
@@ -139,6 +141,7 @@ def write(out=OUT, gds=GDS, flow_home=None):
     return out
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=OUT)

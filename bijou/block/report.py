@@ -11,9 +11,9 @@ from pathlib import Path
 
 from bijou import ROOT, FolderError, make_folder, write_file
 from bijou.block.database import DatabaseError, read
-from bijou.cells import CELLS
 from bijou.block.supply import SupplyError, figure
-from bijou.kit import Kit, KitError
+from bijou.cells import cell_table
+from bijou.kit import Kit, KitError, command
 from bijou.template import TAP_SITES, default
 
 WORK = ROOT / "build" / "block"
@@ -21,7 +21,6 @@ RESULTS = "results/ihp-sg13g2/matcher/base"
 REPORT = ROOT / "reports" / "block.txt"
 EXTRACTED = ROOT / "build" / "extracted" / "matcher.spice"
 TAP = "bijou_tap"
-HEADERS = {cell.name for cell in CELLS if cell.switch}
 WELLBREAK = "bijou_wellbreak"
 FILLS = ("bijou_fill_1", "bijou_fill_2")
 CORNERS = {"typ_1p20V_25C": ROOT / "lib" / "bijou_typ_1p20V_25C.lib",
@@ -110,9 +109,10 @@ def always_on_column(content):
     """
     rows = content["rows"]
     instances = content["instances"]
+    switches = {cell.name for cell in cell_table() if cell.switch}
     breaks = [instance for instance in instances if instance["master"] == WELLBREAK]
     if not breaks:
-        if any(instance["master"] in HEADERS for instance in instances):
+        if any(instance["master"] in switches for instance in instances):
             raise BlockError(f"{content['design']} has headers but no well break")
         return None
     if not rows:
@@ -132,7 +132,7 @@ def always_on_column(content):
     headers = {}
     for instance in instances:
         inside = left <= instance["x"] < left + width
-        if instance["master"] in HEADERS:
+        if instance["master"] in switches:
             if not inside or instance["x"] + instance["width"] > left + width - break_width:
                 raise BlockError(f"header {instance['name']} stands outside the always-on column")
             headers[instance["master"]] = headers.get(instance["master"], 0) + 1
@@ -402,6 +402,7 @@ def report(work=WORK, template=None, extracted=EXTRACTED):
     return "\n".join(lines) + "\n"
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", type=Path, default=WORK, help="the flow's WORK_HOME")

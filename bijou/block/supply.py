@@ -7,12 +7,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from bijou.cells import CELLS
 from bijou.block.database import DatabaseError, read
-from bijou.kit import Kit, KitError
+from bijou.cells import cell_table
+from bijou.kit import Kit, command
 
 NET = "VDDV"
-FUNCTIONS = {cell.name: cell.function for cell in CELLS}
 HEADER = "hdrsw"
 # cells that draw no current from VDDV: the well break and fills have no devices, and a tap's
 # NWell tie carries only well leakage
@@ -216,11 +215,12 @@ def build(content, net=NET, given=None):
                 touch(("overlap", first, second), one.layer, (x0 + x1) / 2, (y0 + y1) / 2)
 
     # headers and gated cells on their rails
+    functions = {cell.name: cell.function for cell in cell_table()}
     cells = {}
     headers = 0
     for instance in require(content, "instances", "the database"):
         name = require(instance, "name", "an instance")
-        function = FUNCTIONS.get(require(instance, "master", f"instance {name}"))
+        function = functions.get(require(instance, "master", f"instance {name}"))
         if function in PASSIVE:
             continue
         x, y = rail_point(instance, rows)
@@ -349,13 +349,14 @@ def load(path):
         raise SupplyError(str(problem)) from None
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("database", type=Path, help="an OpenROAD database (.odb) or its dump by odb_dump.py (.json)")
     args = parser.parse_args(argv)
     try:
         result = figure(load(args.database), given=Kit().resistances)
-    except (SupplyError, KitError) as problem:
+    except SupplyError as problem:
         print(f"supply: {problem}", file=sys.stderr)
         return 1
     print(f"{NET} resistance, farthest cell to the headers: {result.resistance:.2f} ohm ({result.instance}), "

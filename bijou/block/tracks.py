@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from bijou.block.database import DatabaseError, read
+from bijou.kit import command
 
 
 class TrackError(Exception):
@@ -54,6 +55,7 @@ def check(path):
     return not misses, lines
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("database", type=Path, help="an OpenROAD database (.odb)")

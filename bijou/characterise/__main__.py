@@ -12,10 +12,11 @@ from pathlib import Path
 import klayout.db as db
 
 from bijou import ROOT, FolderError, make_folder, write_file
-from bijou.cells import CELLS
+from bijou.cells import cell_table
 from bijou.characterise import cells as characterisation
 from bijou.characterise import conditions, kit_cells, liberty, spice
 from bijou.gds import read_cell
+from bijou.kit import command
 from bijou.template import default
 
 
@@ -62,6 +63,7 @@ def report_text(sections):
     return "\n\n".join([REPORT_HEAD] + ["\n".join(sections[name]) for name in SETS if name in sections]) + "\n"
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlists", type=Path, default=ROOT / "build" / "extracted")
@@ -82,7 +84,7 @@ def main(argv=None):
         table, limits, prefix, out = kit_cells.KIT_CELLS, kit_cells.LIMITS, kit_cells.PREFIX, kit_cells.OUT
         options = kit_cells.options
     else:
-        table, limits, prefix, out = CELLS, conditions.LIMITS, "bijou", ROOT / "lib"
+        table, limits, prefix, out = cell_table(), conditions.LIMITS, "bijou", ROOT / "lib"
         options = lambda cell: {}
     out = args.out or out
 

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from bijou.block import cdl  # noqa: E402
 from bijou.cells import cell  # noqa: E402
+from bijou.kit import command  # noqa: E402
 
 BLOCK = ROOT / "blocks" / "matcher"
 WORK = ROOT / "build" / "studies" / "header_count"
@@ -129,6 +130,7 @@ def table(results):
     return "\n".join(lines) + "\n"
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("variants", nargs="*", choices=[[], *VARIANTS], help="default: every variant")

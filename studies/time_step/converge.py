@@ -11,6 +11,7 @@ from bijou import ROOT
 from bijou.cells import cell as table_cell
 from bijou.characterise import cells, spice
 from bijou.characterise.conditions import SLEWS_NS, corner as spec_corner
+from bijou.kit import command
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 GEAR = ".option method=gear reltol=1e-3 abstol=1e-14 chgtol=1e-16"
@@ -78,6 +79,7 @@ def score(args):
     return 0
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
