@@ -149,6 +149,29 @@ def test_a_command_without_the_kit_stops_with_one_line(tmp_path, command, pdk_ro
     assert result.stderr.splitlines() == [f"{name}: {problem}"]
 
 
+@pytest.mark.parametrize("command", ["gds", "lef", "benches.rails", "block.netlist"])
+def test_a_kit_that_gives_an_impossible_template_stops_with_one_line(tmp_path, fake_kit, kit_folder, command):
+    table = json.loads((kit_folder / RULE_FILE).read_text())
+    table["drc_rules"]["M1_a"] = table["drc_rules"]["M1_e_w"] + 0.05
+    rules = tmp_path / "wide_m1_rules.json"
+    rules.write_text(json.dumps(table))
+    environment = dict(os.environ, PDK_ROOT=str(fake_kit(rules=rules)))
+    result = run_command(command, environment)
+    name = command.split(".")[-1]
+    assert result.returncode != 0
+    assert len(result.stderr.splitlines()) == 1
+    assert re.fullmatch(rf"{name}: rail width \d+ nm is under M1\.a \(\d+ nm\)", result.stderr.strip())
+
+
+def test_importing_the_library_reads_no_kit_and_keeps_the_exception_hook():
+    script = "\n".join(["import sys", "hook = sys.excepthook", "import bijou.cells, bijou.template, bijou.kit",
+                        "assert sys.excepthook is hook", "print('imported')"])
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    result = subprocess.run([sys.executable, "-c", script], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "imported\n" and result.stderr == ""
+
+
 @pytest.mark.parametrize("pdk_root", [None, "empty"])
 def test_make_test_without_the_kit_stops_with_one_line(tmp_path, pdk_root):
     environment = {name: value for name, value in os.environ.items()
