@@ -170,16 +170,26 @@ def main(argv=None):
         return 1
     site.write_text(site_lef())
     print(site)
-    for cell in cell_table():
+
+    # As in the gds step, a cell that cannot be abstracted loses its old LEF, so that no later
+    # step reads a stale abstract, and the others are still written.
+    cells = cell_table()
+    failed = []
+    for cell in cells:
         path = (args.out / f"{cell.name}.lef") if args.out else cell.view("lef")
         try:
             text = abstract(cell, args.gds / f"{cell.name}.gds")
         except LefError as problem:
-            print(f"lef: {problem}", file=sys.stderr)
-            return 1
+            path.unlink(missing_ok=True)
+            failed.append(f"{cell.name}: {problem}")
+            continue
         path.write_text(text)
         print(path)
-    return 0
+    if len(failed) > 1:
+        print(f"lef: {len(failed)} of {len(cells)} cells could not be abstracted", file=sys.stderr)
+    for problem in failed:
+        print(f"lef: {problem}", file=sys.stderr)
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
