@@ -220,6 +220,9 @@ def frame(entry, gds):
 
 def picture(entry, sources, path):
     """The cell's layout as a PNG, with the kit's layer colours."""
+    # KLayout stops with a RuntimeError on a folder of that name
+    if Path(path).is_dir():
+        raise FolderError(f"cannot write {path}: it is a folder")
     box, width, height = frame(entry, sources.gds)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")

@@ -149,3 +149,10 @@ def test_garbled_liberty_fails(tmp_path, gds_folder):
         assert datasheet.main(["--gds", str(gds_folder), "--liberty", str(garbled), "--out", str(out),
                                "bijou_inv_1"]) == 1
         assert not out.exists()
+
+
+def test_a_picture_path_that_is_a_folder_stops_with_one_line(tmp_path, gds_folder, capsys):
+    folder = tmp_path / "bijou_tap.png"
+    folder.mkdir()
+    assert datasheet.main(["--gds", str(gds_folder), "--out", str(tmp_path), "bijou_tap"]) == 1
+    assert capsys.readouterr().err.splitlines() == [f"datasheet: cannot write {folder}: it is a folder"]
