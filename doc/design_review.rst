@@ -5,9 +5,10 @@ Two design reviews of the plan came before any cell was drawn. The first worked 
 operation, limits and mode changes, and the budgets, and reported ten faults, each shown with a
 failing case. The second, made by reading the plan and the specification, added cases 11 to 13,
 a third, on the header and the always-on column, cases 14 to 17, and a fourth, on the sleep
-and the block benches, cases 18 onward, of which 18 and 19 are built. Every case is
-kept here with its fix and the test or run that covers it. Where the covering part is not built
-yet, the row names the build step of the plan that brings it, and signoff/pending holds the item.
+and the block benches, cases 18 onward, of which 18 and 19 are built. A fifth review gave cases
+27 and 28. Every case is kept here with its fix and the test or run that covers it. Where the
+covering part is not built yet, the row names the build step of the plan that brings it, and
+signoff/pending holds the item.
 
 .. list-table::
    :header-rows: 1
@@ -185,6 +186,24 @@ yet, the row names the build step of the plan that brings it, and signoff/pendin
      - bijou_hdrsw_4 and its bench header_4; the leakage bench prints the header's share (3.1% at
        tt and 6.0% at ss on 2026-12-20). The balloons and the isolation cell join the share with
        build steps 10 and 11.
+   * - 27
+     - The repair asked every view command to leave its folder as it was on failure, but the gds
+       step removes a failed cell's old GDS on purpose, so that no later step judges a stale
+       layout. bijou.lef stopped at the first cell it could not abstract and left the old LEF of
+       that cell and of every cell after it.
+     - medium
+     - bijou.lef gets the gds step's rule. Every cell that can be abstracted is written, a failed
+       cell's old LEF is removed, and the command names each failed cell and exits non-zero.
+     - tests/test_lef.py, test_a_cell_that_cannot_be_abstracted_loses_its_old_lef_and_the_next_is_written
+       and test_each_cell_that_cannot_be_abstracted_has_its_line_after_the_count.
+   * - 28
+     - Reading the kit when first used lets argparse run first, so the five commands with a
+       required argument (benches.rails, benches.drive, block.latchup, block.supply and
+       block.netlist) print their usage instead of the kit's one-line error, and the kit test's
+       17 cases would fail.
+     - medium
+     - The test gives those five a valid argument, so that each still reaches the kit.
+     - tests/test_kit.py, test_a_command_without_the_kit_stops_with_one_line.
 
 Found in the work
 -----------------
