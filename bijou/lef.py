@@ -126,6 +126,12 @@ def abstract(cell_entry, gds, template=None):
     if set(pins) != expected:
         raise LefError(f"cell {cell_entry.name} has pins {sorted(pins)} in its layout, but its ports are {sorted(expected)}")
 
+    from bijou import antenna
+    try:
+        figures = antenna.figures(layout, cell, kit)
+    except antenna.AntennaError as problem:
+        raise LefError(str(problem)) from None
+
     lines = [GENERATED.format(name=cell_entry.name), "VERSION 5.8 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "",
              f"MACRO {cell_entry.name}", f"  CLASS {CLASSES.get(cell_entry.function, 'CORE')} ;", "  ORIGIN 0 0 ;",
              f"  FOREIGN {cell_entry.name} 0 0 ;", f"  SIZE {um(outline.width())} BY {um(outline.height())} ;",
@@ -140,6 +146,8 @@ def abstract(cell_entry, gds, template=None):
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if use != "SIGNAL" and rail(pins[net], outline):
             lines.append("    SHAPE ABUTMENT ;")
+        if use == "SIGNAL":
+            lines += antenna.lef_lines(figures[net])
         lines.append("    PORT")
         for metal, rectangles in pins[net].items():
             lines.append(f"      LAYER {metal} ;")

@@ -18,7 +18,7 @@ def lef_pins(text):
     """{pin: {(x1, y1, x2, y2) in nm}} from the Metal1 RECTs of each PIN."""
     pins = {}
     for name, body in re.findall(r"^\s*PIN (\S+)\s*$(.*?)^\s*END \1\s*$", text, re.S | re.M):
-        layers = re.findall(r"LAYER (\S+) ;((?:\s*RECT [^;]*;)*)", body)
+        layers = re.findall(r"^\s*LAYER (\S+) ;((?:\s*RECT [^;]*;)*)", body, re.M)
         assert [layer for layer, _ in layers] == ["Metal1"], f"pin {name} is not on Metal1 alone"
         pins[name] = {tuple(nm(value) for value in rect.split())
                       for rect in re.findall(r"RECT ([^;]*);", layers[0][1])}
@@ -146,7 +146,7 @@ def pin_layers(text, net):
     """{layer: {(x1, y1, x2, y2) in nm}} of one PIN, and whether it is SHAPE ABUTMENT."""
     body = re.search(rf"^\s*PIN {net}\s*$(.*?)^\s*END {net}\s*$", text, re.S | re.M).group(1)
     layers = {layer: {tuple(nm(value) for value in rect.split()) for rect in re.findall(r"RECT ([^;]*);", rects)}
-              for layer, rects in re.findall(r"LAYER (\S+) ;((?:\s*RECT [^;]*;)*)", body)}
+              for layer, rects in re.findall(r"^\s*LAYER (\S+) ;((?:\s*RECT [^;]*;)*)", body, re.M)}
     return layers, "SHAPE ABUTMENT" in body
 
 
