@@ -9,8 +9,9 @@ from bijou import ROOT
 from bijou.block.database import DatabaseError, read
 from bijou.block.netlist import column_cells
 from bijou.block.report import CORNERS as CORNERS_LIB
-from bijou.block.report import (BlockError, always_on_column, cell_areas, check_tap_gap, parse_power, parse_worst, power,
-                                read_flow_time, report, tap_gaps, utilisation, worst_paths)
+from bijou.block.report import (BlockError, always_on_column, antennas, cell_areas, check_tap_gap, parse_antennas,
+                                parse_power, parse_worst, power, read_flow_time, report, tap_gaps, utilisation,
+                                worst_paths)
 from conftest import flow_home
 
 CORNERS = ["typ_1p20V_25C", "slow_1p08V_125C"]
@@ -341,3 +342,48 @@ def test_garbled_power_report_fails():
         parse_power("Total 1.0e-6 x 0 1.0e-6 100%\n")
     with pytest.raises(BlockError, match="no power"):
         parse_power("Total 0 0 0 0 0.0%\n")
+
+
+# antennas
+ANTENNA_LOG = "[INFO ANT-0002] Found {nets} net violations.\n[INFO ANT-0001] Found {pins} pin violations.\n"
+ANTENNA_NET = """Net: {name}
+  Pin:   u1/A (bijou_inv_1)
+    Layer: Metal2
+      Partial area ratio:   25.10
+      Required ratio:   20.00 (Gate area) (VIOLATED)
+
+"""
+
+
+def test_antenna_counts_and_nets_are_read():
+    listing = ANTENNA_NET.format(name="both\\[0\\]") + ANTENNA_NET.format(name="select")
+
+    assert parse_antennas(ANTENNA_LOG.format(nets=2, pins=3), listing) == (2, 3, ["both\\[0\\]", "select"])
+    assert parse_antennas(ANTENNA_LOG.format(nets=0, pins=0), "") == (0, 0, [])
+
+
+def test_garbled_antenna_report_fails():
+    with pytest.raises(BlockError, match="no count of net violations"):
+        parse_antennas("[INFO ANT-0001] Found 0 pin violations.\n", "")
+    with pytest.raises(BlockError, match="no count of net violations"):
+        parse_antennas(ANTENNA_LOG.format(nets="some", pins=0), "")
+    with pytest.raises(BlockError, match="no count of pin violations"):
+        parse_antennas("[INFO ANT-0002] Found 0 net violations.\n", "")
+    with pytest.raises(BlockError, match="no count of net violations"):
+        parse_antennas(ANTENNA_LOG.format(nets=0, pins=0) * 2, "")
+    with pytest.raises(BlockError, match="counted 1 violating nets but its report lists 0"):
+        parse_antennas(ANTENNA_LOG.format(nets=1, pins=1), "garbled\n")
+
+
+def test_antennas_of_a_missing_or_unrouted_database_fail(tmp_path, routed_block):
+    with pytest.raises(BlockError, match="missing for check_antennas"):
+        antennas(tmp_path / "6_final.odb")
+    (tmp_path / "garbled.odb").write_text("garbled\n")
+    with pytest.raises(BlockError, match="check_antennas failed.*not an OpenDB"):
+        antennas(tmp_path / "garbled.odb")
+    with pytest.raises(BlockError, match="check_antennas failed.*ANT-0008"):
+        antennas(routed_block / "3_place.odb")
+
+
+def test_routed_matcher_has_no_antenna_violation(routed_block):
+    assert antennas(routed_block / "6_final.odb") == (0, 0, [])

@@ -1,4 +1,4 @@
-"""Writes reports/block.txt for the routed matcher: cells, utilisation, tap gaps, worst paths, flow time."""
+"""Writes reports/block.txt for the routed matcher: cells, utilisation, tap gaps, antennas, worst paths, flow time."""
 
 import argparse
 import re
@@ -318,6 +318,48 @@ def sleep_figures(netlist, folder, corners=None):
     return {name: (results[("leakage", name)], results[("penalty", name)]) for name in corners}
 
 
+ANTENNA_SCRIPT = """\
+read_db {database}
+check_antennas -report_file {listing}
+"""
+
+
+def parse_antennas(log, listing):
+    """(violating nets, violating pins, net names) from check_antennas' log and its report file."""
+    counts = {}
+    for kind in ("net", "pin"):
+        found = re.findall(rf"Found (\d+) {kind} violations\.", log)
+        if len(found) != 1:
+            raise BlockError(f"check_antennas printed no count of {kind} violations that can be read")
+        counts[kind] = int(found[0])
+    nets = re.findall(r"^Net: (\S+)", listing, re.M)
+    if len(nets) != counts["net"]:
+        raise BlockError(f"check_antennas counted {counts['net']} violating nets but its report lists {len(nets)}")
+    return counts["net"], counts["pin"], nets
+
+
+def antennas(database):
+    """check_antennas on a routed database, by the antenna rules of the technology LEF in it."""
+    openroad = shutil.which("openroad")
+    if openroad is None:
+        raise BlockError("openroad is not installed")
+    database = Path(database).resolve()
+    if not database.is_file():
+        raise BlockError(f"missing for check_antennas: {database}")
+    with tempfile.TemporaryDirectory() as folder:
+        listing = Path(folder) / "antennas.txt"
+        script = Path(folder) / "antennas.tcl"
+        script.write_text(ANTENNA_SCRIPT.format(database=database, listing=listing))
+        result = subprocess.run([openroad, "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                                cwd=folder)
+        log = result.stdout + result.stderr
+        if result.returncode != 0:
+            raise BlockError(f"check_antennas failed: {log.strip().splitlines()[-1:]}")
+        if not listing.is_file():
+            raise BlockError(f"check_antennas wrote no report for {database}")
+        return parse_antennas(log, listing.read_text())
+
+
 def read_flow_time(path):
     """{'seconds', 'cores', 'date'} of the flow run, as make block records them."""
     path = Path(path)
@@ -346,6 +388,7 @@ def report(work=WORK, template=None, extracted=EXTRACTED):
     used = utilisation(content)
     gap, gap_row = tap_gaps(content)
     check_tap_gap(gap, template.tap_pitch_sites)
+    violating, _, _ = antennas(results / "6_final.odb")
     column = always_on_column(content)
     if column:
         try:
@@ -378,7 +421,8 @@ def report(work=WORK, template=None, extracted=EXTRACTED):
                   f"({supply.instance}), with the technology LEF's sheet and via resistances"]
     lines += ["", f"core utilisation, cells, taps and column without fill: {used:.1f}%",
               f"largest tap gap, left edge to left edge: {gap} sites ({gap_row}), "
-              f"template tap pitch {template.tap_pitch_sites} sites", "",
+              f"template tap pitch {template.tap_pitch_sites} sites",
+              f"antenna: {violating} violating nets by check_antennas on the routed block", "",
               "worst path by OpenSTA with lib/ and the flow's SPEF and SDC",
               f"{'corner':<18}{'from':<16}{'to':<8}{'delay (ns)':>11}{'slack (ns)':>12}"]
     for corner, (start, end, delay, slack) in paths.items():
