@@ -178,6 +178,32 @@ code equal the reference. The [[cell]] names no LEF. OpenROAD's write_abstract_l
 block's pins as VIA statements, and signoff's lef check reads only RECT and POLYGON, so that item
 is listed on signoff/pending as a 'tool:' row.
 
+Antennas
+--------
+
+The cells' LEF give the antenna figures that check_antennas and repair_antennas read, in the kit's
+form. Every input carries ``ANTENNAMODEL OXIDE1`` and its ``ANTENNAGATEAREA``, every output its
+``ANTENNADIFFAREA``, both on Metal1 in um2 to four decimals, and the supply pins carry none.
+``bijou/antenna.py`` measures them on the built GDS when ``bijou/lef.py`` writes the abstract. It
+follows each pin's net from its label through the metals and vias, Cont, GatPoly and the source
+and drain regions (Activ less GatPoly). The gate area is the GatPoly over Activ of every gate that
+the net reaches, and the diffusion area is the source and drain Activ that it contacts. A pin
+whose net reaches neither gets no statement. ``python3 -m bijou.antenna`` prints the figures of
+every pin.
+
+By hand, bijou_inv_1's A drives 0.74 um of NMOS and 1.365 um of PMOS at 0.13 um, which makes
+0.27365 um2 (0.2737 in the LEF, against 0.2418 for sg13g2_inv_1). Its Y contacts two drains
+0.34 um long, 0.7157 um2. tests/test_antenna.py holds every input of every cell to the W x L of
+the cell table's devices on it, the header's long pull-down included.
+
+Before these figures, check_antennas saw no gate on a bijou pin and could find nothing. With them
+it finds 0 violating nets and 0 violating pins on the routed matcher (6_final.odb), by the rules
+of the kit's technology LEF. The highest ratio is a cumulative area ratio of 10.49 on Metal2,
+against 200, on code[0] into its bijou_buf_2. The figures are from ``make block JOBS=3
+BLOCK_REPORT=build/block/report.txt`` on 2026-12-20, whose report gives the count as its antenna
+line. The flow itself runs repair_antennas after global and detailed routing. The library has no
+diode cell, so it warns (GRT-0246), and on this block it has nothing to repair.
+
 Density
 -------
 
