@@ -78,8 +78,8 @@ extract`, and writes reports/block.txt (`python3 -m bijou.block.report`). The ma
 one bijou_hdrsw_4 in an always-on column at the core's left edge feeds its VDDV, a count set by the
 sleep current (doc/header.rst). reports/block.txt gives the column's area, the VDDV resistance
 from the farthest cell to the header (`python3 -m bijou.block.supply DATABASE.odb` prints that
-figure alone), the active power by OpenSTA's report_power, and the sleep current and block
-penalty. Those two come from the benches `leakage` and `block_penalty` (`python3 -m
+figure alone), the count of nets that check_antennas flags, the active power by OpenSTA's
+report_power, and the sleep current and block penalty. Those two come from the benches `leakage` and `block_penalty` (`python3 -m
 bijou.benches.leakage --corner CORNER`, `python3 -m bijou.benches.block_penalty --corner CORNER`),
 which simulate the extracted matcher asleep against the same block ungated, and its code-to-match
 delay behind the header against an ideal VDDV. `make latchup` (`python3 -m bijou.block.latchup
