@@ -11,6 +11,7 @@ import klayout.db as db
 
 from bijou import ROOT
 from bijou import gds as gds_file
+from bijou.cells import CELLS
 from bijou.template import default
 
 # conductors from the top metal down, each joined to the next by the cut between them
@@ -131,8 +132,6 @@ def lef_lines(figure):
 
 
 def main(argv=None):
-    from bijou.cells import CELLS
-
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     args = parser.parse_args(argv)
