@@ -11,7 +11,8 @@ import klayout.db as db
 
 from bijou import ROOT
 from bijou import gds as gds_file
-from bijou.cells import CELLS
+from bijou.cells import cell_table
+from bijou.kit import command
 from bijou.template import default
 
 # conductors from the top metal down, each joined to the next by the cut between them
@@ -131,12 +132,14 @@ def lef_lines(figure):
     return lines
 
 
+@command
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds")
     args = parser.parse_args(argv)
+    cells = cell_table()
     print(f"{'cell':<18} {'pin':<6} {'gate um2':>9} {'diffusion um2':>14}")
-    for cell in CELLS:
+    for cell in cells:
         try:
             found = measure(args.gds / f"{cell.name}.gds", cell.name)
         except AntennaError as problem:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from bijou import ROOT, FolderError, make_folder
+from bijou import ROOT, FolderError, antenna, make_folder
 from bijou import gds as gds_file
 from bijou.cells import cell_table
 from bijou.kit import command
@@ -127,7 +127,6 @@ def abstract(cell_entry, gds, template=None):
     if set(pins) != expected:
         raise LefError(f"cell {cell_entry.name} has pins {sorted(pins)} in its layout, but its ports are {sorted(expected)}")
 
-    from bijou import antenna
     try:
         figures = antenna.figures(layout, cell, kit)
     except antenna.AntennaError as problem:

@@ -4,10 +4,10 @@ import klayout.db as db
 import pytest
 
 from bijou.antenna import AntennaError, Figure, lef_lines, measure, um2
-from bijou.cells import CELLS, LENGTH, SIZES, cell
+from bijou.cells import LENGTH, cell, cell_table, size_table
 from bijou.lef import abstract
 
-SIGNAL_CELLS = [entry for entry in CELLS if entry.inputs or entry.outputs]
+SIGNAL_CELLS = [entry for entry in cell_table() if entry.inputs or entry.outputs]
 
 
 def pin_block(text, pin):
@@ -30,7 +30,7 @@ def test_inverter_gate_by_hand(template, gds_folder):
 
 def test_inverter_drain_by_hand(template, gds_folder):
     # both drains reach from the gate to the diffusion edge
-    size = SIZES["bijou_inv_1"]
+    size = size_table()["bijou_inv_1"]
     found = measure(gds_folder / "bijou_inv_1.gds", "bijou_inv_1", template)
 
     assert found["Y"].diffusion == template.diffusion * (size["wn"] + size["wp"])
@@ -38,14 +38,14 @@ def test_inverter_drain_by_hand(template, gds_folder):
 
 
 def test_nand_inputs_reach_two_gates(template, gds_folder):
-    size = SIZES["bijou_nand2_1"]
+    size = size_table()["bijou_nand2_1"]
     found = measure(gds_folder / "bijou_nand2_1.gds", "bijou_nand2_1", template)
 
     assert found["A"].gate == found["B"].gate == (size["wn"] + size["wp"]) * LENGTH
 
 
 def test_inverter_fingers_add_up(template, gds_folder):
-    size = SIZES["bijou_inv_4"]
+    size = size_table()["bijou_inv_4"]
     found = measure(gds_folder / "bijou_inv_4.gds", "bijou_inv_4", template)
 
     assert size["fingers"] == 4
@@ -65,7 +65,7 @@ def test_gates_match_the_cell_table(template, gds_folder, entry):
 
 def test_header_sleep_gets_both_devices(template, gds_folder):
     entry = cell("bijou_hdrsw_8")
-    size = SIZES["bijou_hdrsw_8"]
+    size = size_table()["bijou_hdrsw_8"]
     found = measure(gds_folder / "bijou_hdrsw_8.gds", "bijou_hdrsw_8", template)
 
     assert found["SLEEP"].gate == size["fingers"] * size["wp"] * LENGTH + size["wn"] * size["ln"]

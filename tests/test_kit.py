@@ -115,10 +115,11 @@ def test_technology_lef_without_resistances_fails(tmp_path, fake_kit, kit_folder
         Kit(pdk_root=fake_kit(lef=stripped))
 
 
-# commands that read the kit when they start, through the cell table
+# commands that read the kit when they start, through the cell table or the models
 COMMANDS = ["gds", "lef", "verilog", "schematic", "datasheet", "devices", "characterise", "benches.header",
             "benches.paths", "benches.rails", "block.latchup", "block.supply",
-            "block.platform", "block.report", "block.netlist", "area", "benches.drive"]
+            "block.platform", "block.report", "block.netlist", "area", "benches.drive", "antenna", "block.cdl",
+            "benches.leakage", "benches.block_penalty"]
 
 # The kit is read after argparse, so a command with a required argument is given a valid one
 # to reach it.
@@ -128,6 +129,9 @@ ARGUMENTS = {
     "block.latchup": ["build/block/results/ihp-sg13g2/matcher/base/6_final.gds"],
     "block.supply": [str(CASES / "supply_rail.json")],
     "block.netlist": ["blocks/matcher/matcher.v"],
+    "block.cdl": ["blocks/matcher/matcher.v", "--out", "build/kit_test/matcher.cdl"],
+    "benches.leakage": ["--corner", "typ_1p20V_25C"],
+    "benches.block_penalty": ["--corner", "typ_1p20V_25C"],
 }
 
 

@@ -8,6 +8,7 @@ from bijou import check_folder
 from bijou.benches.drive import from_environment
 from bijou.characterise import spice
 from bijou.characterise.conditions import corner as spec_corner
+from bijou.kit import kit_root
 
 BLOCK = "matcher"
 SWITCHED = "vddv"
@@ -167,6 +168,7 @@ def bus(ports, name):
 def bench_setup(args, environment, extracted, work):
     """(corner, model lines, netlist, work folder) of a block bench, from signoff's environment or
     from --corner; the block read from the netlist."""
+    kit_root()
     if environment.get("SIGNOFF_CORNER"):
         corner, header = from_environment(environment)
         if args.corner and args.corner != corner.name:

@@ -168,7 +168,8 @@ def main(argv=None, environment=None):
     try:
         corner, corner_lines, block, folder = netlist.bench_setup(args, environment, EXTRACTED, WORK)
         figures, edge = measure(block, corner_lines, corner, folder)
-    except (PenaltyError, netlist.BlockError, BenchError, ConditionsError, FolderError, ValueError) as problem:
+    except (PenaltyError, netlist.BlockError, BenchError, ConditionsError, FolderError, spice.SpiceError,
+            ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 

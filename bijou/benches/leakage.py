@@ -166,7 +166,8 @@ def main(argv=None, environment=None):
         spice.set_jobs(args.jobs)
         corner, corner_lines, block, folder = netlist.bench_setup(args, environment, EXTRACTED, WORK)
         figures, chosen = measure(block, corner_lines, corner, folder)
-    except (LeakageError, netlist.BlockError, BenchError, ConditionsError, FolderError, ValueError) as problem:
+    except (LeakageError, netlist.BlockError, BenchError, ConditionsError, FolderError, spice.SpiceError,
+            ValueError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 

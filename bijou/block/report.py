@@ -7,12 +7,16 @@ import subprocess
 import sys
 import tempfile
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from bijou import ROOT, FolderError, make_folder, write_file
+from bijou.benches import block as block_netlist, block_penalty, leakage
 from bijou.block.database import DatabaseError, read
 from bijou.block.supply import SupplyError, figure
 from bijou.cells import cell_table
+from bijou.characterise import spice
+from bijou.characterise.conditions import ConditionsError, corner as spec_corner
 from bijou.kit import Kit, KitError, command
 from bijou.template import TAP_SITES, default
 
@@ -289,11 +293,6 @@ def power(results, design="matcher", corners=None, activity=ACTIVITY):
 
 def sleep_figures(netlist, folder, corners=None):
     """{corner: (leakage figures, penalty figures)} of the extracted block, from the two benches."""
-    from concurrent.futures import ThreadPoolExecutor
-    from bijou.benches import block as block_netlist, block_penalty, leakage
-    from bijou.characterise import spice
-    from bijou.characterise.conditions import ConditionsError, corner as spec_corner
-
     corners = corners or CORNERS
     try:
         block = block_netlist.read(netlist)
