@@ -1,13 +1,14 @@
 """The extracted netlist of a gated block, and the variants of it that the block benches simulate."""
 
+import argparse
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from bijou import check_folder
-from bijou.benches.drive import from_environment
+from bijou import FolderError, ROOT, check_folder
+from bijou.benches.drive import BenchError, from_environment
 from bijou.characterise import spice
-from bijou.characterise.conditions import corner as spec_corner
+from bijou.characterise.conditions import ConditionsError, corner as spec_corner
 from bijou.kit import kit_root
 
 BLOCK = "matcher"
@@ -16,6 +17,7 @@ SLEEP = "sleep"
 SUPPLY = "VDD"
 GROUND = "VSS"
 OPEN_DRAIN = "header_drain_open"
+EXTRACTED = ROOT / "build" / "extracted" / f"{BLOCK}.spice"
 DEVICE_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 
@@ -165,6 +167,16 @@ def bus(ports, name):
     return [found[index] for index in sorted(found)]
 
 
+def arguments(description, work):
+    """The options that every block bench takes."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", help="a corner of the specification, where $SIGNOFF_CORNER is not set")
+    parser.add_argument("--netlist", type=Path, help=f"default: $SIGNOFF_NETLIST, else {EXTRACTED.relative_to(ROOT)}")
+    parser.add_argument("--cell", default=BLOCK, help="the block's subcircuit")
+    parser.add_argument("--folder", type=Path, help=f"default: $SIGNOFF_DIR, else {work.relative_to(ROOT)}/CORNER")
+    return parser
+
+
 def bench_setup(args, environment, extracted, work):
     """(corner, model lines, netlist, work folder) of a block bench, from signoff's environment or
     from --corner; the block read from the netlist."""
@@ -189,3 +201,7 @@ def bench_setup(args, environment, extracted, work):
         lines = spice.models(corner)
     check_folder(Path(folder))
     return corner, lines, read(path, args.cell), Path(folder)
+
+
+# what a block bench's setup may raise, besides its own error
+SETUP_ERRORS = (BlockError, BenchError, ConditionsError, FolderError, spice.SpiceError, ValueError)

@@ -1,21 +1,19 @@
 """The block-penalty bench: the extracted matcher's code-to-match delay behind its headers, against
 the same block on an ideal VDDV."""
 
-import argparse
 import os
 import sys
 from pathlib import Path
 
-from bijou import ROOT, FolderError
+from bijou import ROOT
 from bijou.benches import block as netlist
-from bijou.benches.drive import BenchError
 from bijou.benches.header import HeaderError, crossing, read_columns, reach
 from bijou.characterise import spice
-from bijou.characterise.conditions import ConditionsError, ramp_ns
+from bijou.characterise.conditions import ramp_ns
 from bijou.kit import command
 from bijou.kit_compare import SLEW_NS
 
-EXTRACTED = ROOT / "build" / "extracted" / f"{netlist.BLOCK}.spice"
+EXTRACTED = netlist.EXTRACTED
 WORK = ROOT / "build" / "block_penalty"
 
 # The reference held through the run, bit 7 first, and its complement: every code bit switches
@@ -157,19 +155,14 @@ def measure(block, corner_lines, corner, folder):
 
 @command
 def main(argv=None, environment=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="a corner of the specification, where $SIGNOFF_CORNER is not set")
-    parser.add_argument("--netlist", type=Path, help=f"default: $SIGNOFF_NETLIST, else {EXTRACTED.relative_to(ROOT)}")
-    parser.add_argument("--cell", default=netlist.BLOCK, help="the block's subcircuit")
-    parser.add_argument("--folder", type=Path, help="default: $SIGNOFF_DIR, else build/block_penalty/CORNER")
+    parser = netlist.arguments(__doc__, WORK)
     args = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
 
     try:
         corner, corner_lines, block, folder = netlist.bench_setup(args, environment, EXTRACTED, WORK)
         figures, edge = measure(block, corner_lines, corner, folder)
-    except (PenaltyError, netlist.BlockError, BenchError, ConditionsError, FolderError, spice.SpiceError,
-            ValueError) as problem:
+    except (PenaltyError, *netlist.SETUP_ERRORS) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 

@@ -1,6 +1,5 @@
 """The leakage bench: the extracted matcher asleep behind its headers, against the same block ungated."""
 
-import argparse
 import math
 import os
 import sys
@@ -8,14 +7,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from bijou import ROOT, FolderError
+from bijou import ROOT
 from bijou.benches import block as netlist
-from bijou.benches.drive import BenchError
 from bijou.characterise import spice
-from bijou.characterise.conditions import ConditionsError
 from bijou.kit import command
 
-EXTRACTED = ROOT / "build" / "extracted" / f"{netlist.BLOCK}.spice"
+EXTRACTED = netlist.EXTRACTED
 WORK = ROOT / "build" / "leakage"
 
 # The reference word that the block holds while it sleeps, bit 7 first, and load low. Each code
@@ -153,11 +150,7 @@ def measure(block, corner_lines, corner, folder):
 
 @command
 def main(argv=None, environment=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", help="a corner of the specification, where $SIGNOFF_CORNER is not set")
-    parser.add_argument("--netlist", type=Path, help=f"default: $SIGNOFF_NETLIST, else {EXTRACTED.relative_to(ROOT)}")
-    parser.add_argument("--cell", default=netlist.BLOCK, help="the block's subcircuit")
-    parser.add_argument("--folder", type=Path, help="default: $SIGNOFF_DIR, else build/leakage/CORNER")
+    parser = netlist.arguments(__doc__, WORK)
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     args = parser.parse_args(argv)
     environment = os.environ if environment is None else environment
@@ -166,8 +159,7 @@ def main(argv=None, environment=None):
         spice.set_jobs(args.jobs)
         corner, corner_lines, block, folder = netlist.bench_setup(args, environment, EXTRACTED, WORK)
         figures, chosen = measure(block, corner_lines, corner, folder)
-    except (LeakageError, netlist.BlockError, BenchError, ConditionsError, FolderError, spice.SpiceError,
-            ValueError) as problem:
+    except (LeakageError, *netlist.SETUP_ERRORS) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
 
