@@ -223,9 +223,9 @@ vias and bus are not in the on-resistance, and the slow corner has 75 ohm of mar
 There is no penalty row for the half header. bijou_aoai211_1 is sized for one bijou_hdrsw_8, and
 behind one bijou_hdrsw_4 it slows by about what two cells sharing one bijou_hdrsw_8 do (8.18% and
 11.54% in the sweep above). At the slow corner that is past the 10% that the locked row asks of
-bijou_hdrsw_8, so a half header suits rows off the block's critical paths, and its penalty in a
-block is measured by the block-penalty bench. The matcher has one bijou_hdrsw_4 (Header count
-and drive of the matcher).
+bijou_hdrsw_8, so a half header suits rows off the block's critical paths. The matcher still takes
+one bijou_hdrsw_4 for the whole block, because its sleep current allows no more, and its penalty
+there is the block-penalty bench's figure (Header count and drive of the matcher).
 
 The tests hold the half header's on-resistance within 5% of the n and p bench's linear PMOS
 figure for 1 um divided by 7, and its off current at 0.4 to 0.6 times bijou_hdrsw_8's.
