@@ -185,6 +185,20 @@ MUX2_SIZES = {
     "pass": (INVERTER["NA"], 850),
 }
 
+# The xor drives through the same output inverter. Its second branch is a clocked inverter of
+# B_bar, the mux's D1 inverter and second pass gate with their common node folded into two series
+# stacks, which takes a contacted node and its Metal1 out of the middle of the cell. The clocked
+# inverter and the pass gate take the mux's pass gate PMOS, because the A_bar gate contact of the
+# clocked inverter sits under its own PMOS and the B_bar stack beside it. The A and B inverters
+# take the mux's select and data widths.
+XOR2_SIZES = {
+    "output": (INVERTER["NA"], INVERTER["PA"]),
+    "select": (INVERTER["NA"], 1100),
+    "data": (INVERTER["NA"], 1100),
+    "clocked": (INVERTER["NA"], 850),
+    "pass": (INVERTER["NA"], 850),
+}
+
 # device widths in nm of one finger, fingers, and the width in sites
 # bijou_nand2_1: series NMOS 1480 by the method, drawn 770; PMOS 1365, drawn 1365
 # bijou_nor2_1: NMOS 740, drawn 740; series PMOS 2725 by the method, drawn 1430
@@ -192,6 +206,7 @@ MUX2_SIZES = {
 #   740, and B 1110 as 2 of 555; PMOS A 1510 as 2 fingers of 755, B 2860 as 2 of 1430, and C, D
 #   3195 as 3 of 1065; 11 gate columns on 14 sites
 # bijou_mux2_1: (NMOS, PMOS) of each stage, see MUX2_SIZES
+# bijou_xor2_1: (NMOS, PMOS) of each stage, see XOR2_SIZES
 @cache
 def size_table():
     """{name: device sizes} of each cell that has devices."""
@@ -209,6 +224,7 @@ def size_table():
         "bijou_hdrsw_4": {"wp": HEADER_FINGER, "fingers": 4, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 10},
         "bijou_hdrsw_8": {"wp": HEADER_FINGER, "fingers": 8, "wn": PULL_DOWN[0], "ln": PULL_DOWN[1], "sites": 14},
         "bijou_mux2_1": {**MUX2_SIZES, "sites": 10},
+        "bijou_xor2_1": {**XOR2_SIZES, "sites": 9},
     }
 
 
@@ -273,6 +289,28 @@ def mux2_devices(name):
     return tuple(devices)
 
 
+def xor2_devices(name):
+    """The A and B inverters onto A_bar and B_bar, a transmission gate passing B_bar onto `xnor` while
+    A is low, a clocked inverter of B_bar onto `xnor` while A is high, and the output inverter."""
+    size = size_table()[name]
+    devices = []
+    for label, drain, gate, stage in (("A", "A_bar", "A", "select"), ("B", "B_bar", "B", "data")):
+        wn, wp = size[stage]
+        devices += [(f"MN{label}", drain, gate, "VSS", "VSS", NMOS, wn),
+                    (f"MP{label}", drain, gate, "VDD", "VDD", PMOS, wp)]
+    wn, wp = size["pass"]
+    devices += [("MNT", "xnor", "A_bar", "B_bar", "VSS", NMOS, wn),
+                ("MPT", "xnor", "A", "B_bar", "VDD", PMOS, wp)]
+    wn, wp = size["clocked"]
+    devices += [("MNC", "xnor", "A", "stack_n", "VSS", NMOS, wn),
+                ("MNS", "stack_n", "B_bar", "VSS", "VSS", NMOS, wn),
+                ("MPC", "xnor", "A_bar", "stack_p", "VDD", PMOS, wp),
+                ("MPS", "stack_p", "B_bar", "VDD", "VDD", PMOS, wp)]
+    wn, wp = size["output"]
+    devices += [("MNY", "Y", "xnor", "VSS", "VSS", NMOS, wn), ("MPY", "Y", "xnor", "VDD", "VDD", PMOS, wp)]
+    return tuple(devices)
+
+
 @cache
 def cell_table():
     """Every cell of the library, in the order of its views."""
@@ -306,6 +344,9 @@ def cell_table():
         Cell("bijou_mux2_1", "mux2", {"drive": 1}, table["bijou_mux2_1"]["sites"],
              inputs=("D0", "D1", "S"), outputs=("Y",), logic={"Y": "(S & D1) | (!S & D0)"},
              devices=mux2_devices("bijou_mux2_1"), description="Two-input multiplexer, Y = D1 when S is high, else D0"),
+        Cell("bijou_xor2_1", "xor2", {"drive": 1}, table["bijou_xor2_1"]["sites"],
+             inputs=("A", "B"), outputs=("Y",), logic={"Y": "A ^ B"},
+             devices=xor2_devices("bijou_xor2_1"), description="Two-input exclusive OR, Y = A ^ B"),
         Cell("bijou_tiehi", "tie", {"level": 1}, 3, outputs=("HI",), logic={"HI": "1"},
              devices=(("MN", "hold", "hold", "VSS", "VSS", NMOS, table["bijou_tiehi"]["wn"]),
                       ("MP", "HI", "hold", "VDD", "VDD", PMOS, table["bijou_tiehi"]["wp"])),
