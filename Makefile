@@ -32,7 +32,7 @@ views: gds
 	$(PYTHON) -m bijou.lef --gds build/gds --out $(VIEWS)/lef
 
 # the kit cells that the drive benches simulate beside ours
-KIT_TWINS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_mux2_1
+KIT_TWINS := sg13g2_inv_1 sg13g2_inv_4 sg13g2_buf_2 sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_mux2_1 sg13g2_xor2_1
 
 # the library's cells; the routed block is extracted by make block
 LIBRARY_CELLS = $$($(PYTHON) -c 'from bijou.cells import cell_table; print(*(cell.name for cell in cell_table()))')

@@ -56,6 +56,7 @@ TWINS = {
     "bijou_hdrsw_4": None,
     "bijou_hdrsw_8": None,
     "bijou_mux2_1": "sg13g2_mux2_1",
+    "bijou_xor2_1": "sg13g2_xor2_1",
 }
 NO_TWIN = "none, the kit's cells are tapped"
 NO_TWINS = {"bijou_hdrsw_4": "none, the kit has no power switch",
@@ -76,11 +77,13 @@ KIT_LOGIC = {
     "sg13g2_nand2_1": {"Y": "!(A & B)"},
     "sg13g2_nor2_1": {"Y": "!(A | B)"},
     "sg13g2_mux2_1": {"X": "(S & A1) | (!S & A0)"},
+    "sg13g2_xor2_1": {"X": "A ^ B"},
 }
 
 # our pin for each pin of a kit cell that names its pins otherwise
 PIN_MAPS = {
     "sg13g2_mux2_1": {"D0": "A0", "D1": "A1", "S": "S", "Y": "X"},
+    "sg13g2_xor2_1": {"A": "A", "B": "B", "Y": "X"},
 }
 
 

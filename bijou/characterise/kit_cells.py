@@ -57,6 +57,7 @@ KIT_CELLS = [
     KitCell("sg13g2_nand2_1", ("A", "B"), ("Y",), {"Y": "!(A & B)"}, 1),
     KitCell("sg13g2_nor2_1", ("A", "B"), ("Y",), {"Y": "!(A | B)"}, 1),
     KitCell("sg13g2_mux2_1", ("A0", "A1", "S"), ("X",), {"X": "(S & A1) | (!S & A0)"}, 1),
+    KitCell("sg13g2_xor2_1", ("A", "B"), ("X",), {"X": "A ^ B"}, 1),
 ]
 
 
