@@ -346,7 +346,7 @@ def cell_table():
              devices=mux2_devices("bijou_mux2_1"), description="Two-input multiplexer, Y = D1 when S is high, else D0"),
         Cell("bijou_xor2_1", "xor2", {"drive": 1}, table["bijou_xor2_1"]["sites"],
              inputs=("A", "B"), outputs=("Y",), logic={"Y": "A ^ B"},
-             devices=xor2_devices("bijou_xor2_1"), description="Two-input exclusive OR, Y = A ^ B"),
+             devices=xor2_devices("bijou_xor2_1"), description="Two-input exclusive OR"),
         Cell("bijou_tiehi", "tie", {"level": 1}, 3, outputs=("HI",), logic={"HI": "1"},
              devices=(("MN", "hold", "hold", "VSS", "VSS", NMOS, table["bijou_tiehi"]["wn"]),
                       ("MP", "HI", "hold", "VDD", "VDD", PMOS, table["bijou_tiehi"]["wp"])),
