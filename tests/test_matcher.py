@@ -35,7 +35,8 @@ def test_match_is_code_equal_to_reference(tmp_path):
 
 def test_a_swapped_compare_input_is_caught(tmp_path):
     broken = tmp_path / "matcher.v"
-    broken.write_text(RTL.read_text().replace(".B(code_in[5]), .C(reference_in[5])", ".B(code_in[5]), .C(code_in[5])"))
+    broken.write_text(RTL.read_text().replace("code_in != reference_in",
+                                              "code_in != {reference_in[7:6], code_in[5], reference_in[4:0]}"))
     assert broken.read_text() != RTL.read_text()
     vectors, wrong, _ = simulate(tmp_path, broken)
     assert vectors == 131072
@@ -44,7 +45,7 @@ def test_a_swapped_compare_input_is_caught(tmp_path):
 
 def test_a_swapped_select_input_is_caught(tmp_path):
     broken = tmp_path / "matcher.v"
-    broken.write_text(RTL.read_text().replace(".D0(reference_in[3]), .D1(code_in[3])", ".D0(code_in[3]), .D1(reference_in[3])"))
+    broken.write_text(RTL.read_text().replace("load_in ? code_in : reference_in", "load_in ? reference_in : code_in"))
     assert broken.read_text() != RTL.read_text()
     vectors, wrong, _ = simulate(tmp_path, broken)
     assert vectors == 131072

@@ -22,6 +22,7 @@ export CORE_AREA = 2.88 3.36 45.12 23.52
 export DONT_BUFFER_PORTS = 1
 export GPL_TIMING_DRIVEN = 0
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
+export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/release_spares.tcl
 
 # always-on column at the core's left edge: a slot at the start of each row, then the well break;
 # each entry of the cell list is a row and an instance. The one header stands in a middle row.
