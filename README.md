@@ -142,24 +142,26 @@ the machine.
 
 ## State
 
-In the CI run on a clean clone of 8faf878 on 2026-12-20 (8 cores, empty HOME), `signoff run
-signoff/bijou.toml` ends SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, rebuilt,
-logic, liberty, arcs and faults pass for the fourteen cells, routed passes on the gated matcher
-with its always-on column, the drive rows of the six cells with a kit twin and the header's rows
-are met, and every other failure is on signoff/pending with its reason. `signoff run
-signoff/kit_reference.toml` ends SIGNOFF PASS. The pending list also names every cell, bench, spec
-row and fault of the plan that is not built yet, and no release is cut while it holds a row.
+In the CI run on a clean clone of aceb8cc on 2026-12-20 (8 cores, empty HOME), `signoff run
+signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, rebuilt,
+logic, liberty, arcs and faults pass for the fifteen cells and the routed matcher, which is a
+signoff cell of its own. The drive rows of the six cells with a kit twin, the header's rows and the
+matcher's locked leakage row (16.7 at the slow corner, against at least 10) are met. routed passes
+every item but the use of bijou_hdrsw_8, which the matcher's sleep current leaves out, and every
+other failure is on signoff/pending with its reason. `signoff run signoff/kit_reference.toml` ends
+SIGNOFF PASS. The pending list also names every cell, bench, spec row and fault of the plan that is
+not built yet, and no release is cut while it holds a row.
 
-The same run took 367 s of wall time and 1336 s of CPU time, against the plan's 45 minutes and
-3 hours:
+The same run took 617 s of wall time and 1759 s of CPU time, against the plan's 45 minutes and
+3 hours. Two other jobs shared the machine during the run, which slowed the block flow most:
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| library views and the venv | 28 | 28 |
-| extraction and characterisation, 2 corners | 67 | 459 |
-| kit reference | 40 | 261 |
-| block flow and latch-up | 40 | 45 |
-| unit tests (595) | 125 | 173 |
-| signoff run, both configurations | 64 | 360 |
-| area report | 3 | 10 |
-| total | 367 | 1336 |
+| library views and the venv | 23 | 23 |
+| extraction and characterisation, 2 corners | 60 | 364 |
+| kit reference | 84 | 245 |
+| block flow, its report and latch-up | 135 | 342 |
+| unit tests (730) | 205 | 274 |
+| signoff run, both configurations | 107 | 502 |
+| area report | 3 | 9 |
+| total | 617 | 1759 |
