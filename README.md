@@ -144,8 +144,9 @@ the machine.
 
 In the CI run on a clean clone of aceb8cc on 2026-12-20 (8 cores, empty HOME), `signoff run
 signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, rebuilt,
-logic, liberty, arcs and faults pass for the fifteen cells and the routed matcher, which is a
-signoff cell of its own. The drive rows of the six cells with a kit twin, the header's rows and the
+logic, liberty, arcs and faults pass for the fifteen cells, and drc, lvs, pex, original and logic
+pass for the routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). The
+drive rows of the six cells with a kit twin, the header's rows and the
 matcher's locked leakage row (16.7 at the slow corner, against at least 10) are met. routed passes
 every item but the use of bijou_hdrsw_8, which the matcher's sleep current leaves out, and every
 other failure is on signoff/pending with its reason. `signoff run signoff/kit_reference.toml` ends
