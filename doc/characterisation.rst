@@ -79,7 +79,9 @@ kit's published Liberty is read too and printed beside the simulation, for the r
 
 The figures below are from the drive benches of ``signoff run signoff/bijou.toml`` in the CI build
 of a clean clone of 6507920 on 2026-12-20, with the characteriser's present step rule, in kohm.
-The kit's mux has other pin names (A0, A1, S, X), so the bench maps D0, D1 and Y onto them.
+The kit's mux has other pin names (A0, A1, S, X), so the bench maps D0, D1 and Y onto them. The
+xor2_1 rows are from ``python3 -m bijou.benches.drive bijou_xor2_1`` on 2026-12-20, which gave the
+same ratios as its bench in ``signoff run`` that day, and the bench maps Y onto the kit's X.
 
 =========  ===============  ====================  ====================  =====  =====
 Cell       Corner           Rise, ours / kit      Fall, ours / kit      Rise   Fall
@@ -97,10 +99,14 @@ nor2_1     typ_1p20V_25C    4.523 / 5.743         2.210 / 2.210         0.788  1
 nor2_1     slow_1p08V_125C  7.120 / 9.039         3.669 / 3.666         0.788  1.001
 mux2_1     typ_1p20V_25C    2.274 / 2.760         2.207 / 2.211         0.824  0.998
 mux2_1     slow_1p08V_125C  3.572 / 4.326         3.685 / 3.689         0.826  0.999
+xor2_1     typ_1p20V_25C    2.274 / 5.749         2.210 / 4.071         0.396  0.543
+xor2_1     slow_1p08V_125C  3.573 / 9.042         3.690 / 6.761         0.395  0.546
 =========  ===============  ====================  ====================  =====  =====
 
 The fall ratios sit at 1.00 because our NMOS widths are the kit's (nand2_1 draws 0.77 um against the
-kit's 0.74). The rise ratios of 0.79 to 0.83 come from the wider PMOS. Read from the two Liberty
+kit's 0.74). The rise ratios of 0.79 to 0.83 come from the wider PMOS. The xor is the exception:
+bijou_xor2_1 drives Y from its output inverter, while the worst paths of sg13g2_xor2_1 pass two
+devices in series on both edges, hence its ratios of 0.40 and 0.55. Read from the two Liberty
 files instead, as the first drive table of reports/area.txt does, our cells would look 1 to 15%
 better, because the kit's published tables are that much slower than its own cells in ngspice
 (the table's last column, ``make area`` on 2026-12-20). The signed-off ratio is the simulated one.
@@ -110,7 +116,7 @@ The kit's cells as a reference
 
 To measure the characteriser itself we run it on the kit's own cells and compare the result with
 the kit's published tables. ``make kit-reference`` extracts sg13g2_inv_1, inv_4, buf_2, nand2_1,
-nor2_1 and mux2_1 from the kit's layouts with ``signoff extract signoff/kit_reference.toml``, with capacitance
+nor2_1, mux2_1 and xor2_1 from the kit's layouts with ``signoff extract signoff/kit_reference.toml``, with capacitance
 only as for our own cells, and characterises them with ``python3 -m bijou.characterise --cells
 kit`` into build/kit_reference/. The thresholds, input ramp, decks and runner are our library's.
 The pins, functions, arcs and load axes are checked against the kit's Liberty before any run, and
@@ -147,7 +153,10 @@ cells in ngspice. No cause of that bias was found in our characteriser. The mux 
 within about 1.5% at the median. The kit's non_unate S to X group of sg13g2_mux2_1 is an exact copy
 of its ``(!A0 * A1)`` group, not the slower side state, which is up to 47% slower at the fastest
 slew and lightest load. The sign-off compares our default group with the slower of the kit's two
-``when`` groups, so the copy does not enter the medians. The six kit cells take 38 ngspice runs,
+``when`` groups, so the copy does not enter the medians. sg13g2_xor2_1 joined the reference later. In
+``make kit-reference`` and ``signoff run signoff/kit_reference.toml`` of 2026-12-20 with it, the
+run passed with medians over all entries of 2.68% (typical) and 2.21% (slow), and the xor's own
+medians were 2.29% and 1.84%. The six kit cells take 38 ngspice runs,
 34 s of wall time and 224 s of CPU time on 8 jobs (``make bench`` on 2026-12-20).
 
 Budget

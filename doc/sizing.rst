@@ -291,6 +291,49 @@ edges. The cell is 10 sites, 16.128 um2, 0.889 of sg13g2_mux2_1's 18.144 um2. Ni
 about 55 nm too narrow for the two full-height pin wires and the D0 pin. Its drive rows are met at
 both corners (doc/characterisation.rst).
 
+bijou_xor2_1
+------------
+
+bijou_xor2_1 takes A and B each through an inverter, onto A_bar and B_bar. A transmission gate
+passes B_bar onto the node xnor while A is low, and a clocked inverter of B_bar drives xnor while A
+is high, so xnor is !(A ^ B) and the output inverter gives Y = A ^ B. Every input that a port
+reaches is a gate input (design review, case 11), and both levels of xnor are driven through a
+full CMOS path, so Y swings to both rails.
+
+The clocked inverter is the mux's D1 inverter and second transmission gate with their common node
+folded into the series stacks, still 12 transistors. We first drew the mux with D0 = B and D1
+driven from B_bar inside. In that drawing B_bar has to reach the D1 inverter's gate across the
+select pair and across the contacted node between the D1 inverter and its pass gate, whose Metal1
+joins NMOS to PMOS, while the only two ways past that node, the lanes along the bottom of the NMOS
+and the top of the PMOS, already carry A and A_bar. The clocked inverter's stack node needs no
+contact, so B_bar runs along the bottom of the NMOS from its inverter to the clocked inverter's
+gate, and A and A_bar reach the select columns across the middle from the A inverter.
+
+================================  ========  ========  ==============================================
+Stage                             NMOS      PMOS      Why
+                                  (um)      (um)
+================================  ========  ========  ==============================================
+Output inverter                   0.74      1.365     as bijou_inv_1, since it alone drives Y
+A and B inverters                 0.74      1.10      as the mux's select and data inverters
+Pass gate and clocked inverter    0.74      0.85      as the mux's pass gates, so that 1.23 um is left
+                                                      between the diffusions for the crossed A and
+                                                      A_bar gates; the clocked inverter's B_bar PMOS
+                                                      shares its diffusion and the A_bar gate pad
+================================  ========  ========  ==============================================
+
+The columns are, left to right, the A inverter, the clocked inverter's B_bar and A/A_bar gates,
+the pass gate's A_bar/A gates, the B inverter and the output inverter, with A_bar's drain at the
+left edge and Y at the right. The cell is 9 sites, 4.32 um wide and 14.515 um2, equal to
+sg13g2_xor2_1 and so within the locked area goal; the drawing takes 4.295 um of it. Eight sites
+(3.84 um) do not hold it. Six gate columns beside seven contacted diffusions need 3.72 um at the
+contacted pitch (Cnt.f and Cnt.a, 0.51 um from contact to contact) with the PMOS kept pSD.c from
+both sides. That leaves 0.12 um, and the drawing needs more in five places: the xnor node closes
+round the pass gate in a Metal1 column of its own, and Metal1 passes a contact column at M1.b
+(0.34 um between centres against the contacted 0.255 um) where xnor climbs to the top lane, where
+it comes down beside B_bar's and the VDD contacts and where it meets the output gate beside Y's
+contact. The gate pads of the B_bar and A columns and of the two select pairs also stand side by
+side at Gat.b.
+
 Header switch
 -------------
 

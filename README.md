@@ -21,6 +21,7 @@ extraction, abutment, LEF and logic against the transistors.
 | bijou_nor2_1 | Y = !(A \| B) | 4 | 6.4512 | sg13g2_nor2_1 (7.2576) |
 | bijou_aoai211_1 | Y = !(A (B + C D)), sized by its worst paths behind one header | 14 | 22.5792 | sg13g2_a21oi_1 and sg13g2_nand2b_1 together (18.144) |
 | bijou_mux2_1 | Y = S ? D1 : D0, transmission gates behind input inverters | 10 | 16.128 | sg13g2_mux2_1 (18.144) |
+| bijou_xor2_1 | Y = A ^ B, a transmission gate and a clocked inverter behind input inverters | 9 | 14.5152 | sg13g2_xor2_1 (14.5152) |
 | bijou_tiehi | HI = 1 | 3 | 4.8384 | sg13g2_tiehi (7.2576) |
 | bijou_tielo | LO = 0 | 3 | 4.8384 | sg13g2_tielo (7.2576) |
 | bijou_hdrsw_4 | header switch of four fingers, half the off current of bijou_hdrsw_8 | 10 | 16.128 | none, the kit has no power switch |
