@@ -10,9 +10,9 @@ from bijou import ROOT
 CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = ROOT / "lib" / "bijou_typ_1p20V_25C.lib"
 
-# cells that yosys and abc map the comparator to (11 bijou_inv_1, 16 bijou_nand2_1, 15 bijou_nor2_1),
-# counted in the run of 2026-12-19 with Yosys 0.69
-EXPECTED_CELLS = 42
+# cells that yosys and abc map the comparator to (8 bijou_xor2_1, 5 bijou_nor2_1, 2 bijou_nand2_1),
+# counted in the run of 2026-12-20 with Yosys 0.69, once the library held bijou_xor2_1
+EXPECTED_CELLS = 15
 
 
 def synthesise(folder):
