@@ -119,8 +119,8 @@ signoff/pending holds the item.
        only, VDDV falls to 5.1 uV (tt) and 71 uV (ss). bijou_mux2_1: tests/test_mux2.py,
        test_every_input_is_a_gate_input, and the same study rerun on its extracted netlist on
        2026-12-20 with D0, D1 and S held at 1, where VDDV settles at 5.1 uV (tt) and 71 uV (ss).
-       bijou_xor2_1's own test (build step 8); leakage and retention benches with code at all ones
-       (build step 10).
+       bijou_xor2_1: tests/test_xor2.py, test_every_input_reaches_only_gates. Leakage and retention
+       benches with code at all ones (build step 10).
    * - 12
      - match has no isolation. On wake-up the slave latches power up in any state, the compare
        sees equal values before RESTORE, and match can pulse high as VDDV rises.
