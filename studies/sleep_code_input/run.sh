@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Sleep with the code bits held high: a gate input, a bare transmission gate and the extracted
-# bijou_mux2_1, at tt and ss
+# bijou_mux2_1 and bijou_xor2_1, at tt and ss
 set -euo pipefail
 
 study=$(cd "$(dirname "$0")" && pwd)
@@ -11,9 +11,10 @@ export PDK_ROOT
 export PDK=ihp-sg13g2
 spiceinit="$PDK_ROOT/$PDK/libs.tech/ngspice/.spiceinit"
 [ -f "$spiceinit" ] || { echo "no $spiceinit" >&2; exit 1; }
-# the mux as signoff extract writes it, after make extract
-mux_netlist="$root/build/extracted/bijou_mux2_1.spice"
-[ -f "$mux_netlist" ] || { echo "no $mux_netlist; run make extract" >&2; exit 1; }
+# the mux and the xor as signoff extract writes them, after make extract
+for cell in bijou_mux2_1 bijou_xor2_1; do
+    [ -f "$root/build/extracted/$cell.spice" ] || { echo "no $root/build/extracted/$cell.spice; run make extract" >&2; exit 1; }
+done
 
 # corner name, model section, temperature, supply
 corners=("tt mos_tt 25 1.2" "ss mos_ss 125 1.08")
@@ -33,9 +34,9 @@ for corner in "${corners[@]}"; do
     folder="$run_folder/$name"
     mkdir -p "$folder"
     cp "$spiceinit" "$folder/.spiceinit"
-    cp "$mux_netlist" "$folder/bijou_mux2_1.spice"
+    cp "$root/build/extracted/bijou_mux2_1.spice" "$root/build/extracted/bijou_xor2_1.spice" "$folder/"
 
-    for deck in code_into_gate code_into_pass_gate code_into_mux; do
+    for deck in code_into_gate code_into_pass_gate code_into_mux code_into_xor; do
         cp "$study/$deck.sp" "$folder/$deck.sp"
         replace_once "$folder/$deck.sp" ".lib cornerMOSlv.lib mos_tt" ".lib cornerMOSlv.lib $section"
         replace_once "$folder/$deck.sp" ".temp 25" ".temp $temperature"
