@@ -305,3 +305,29 @@ Found in the work
        begins inside the block's.
      - tests/test_cdl.py, test_a_port_joined_to_a_port_is_refused; tests/test_leakage_bench.py and
        tests/test_block_penalty.py with tests/cases/block_without_ends.spice.
+   * - bijou_xor2_1 drawn with two transmission gates could not be routed in Metal1 within 9
+       sites: B_bar had to cross the select pair and the buffered B's Metal1, and the only lanes
+       past carried A and A_bar.
+     - medium
+     - While A is high a clocked inverter of B_bar drives the inner node in place of the second
+       transmission gate. Its stack node needs no contact, which frees a lane. Both levels stay
+       driven and every input still reaches gates only.
+     - tests/test_xor2.py (inputs on gates only, full swing at 0.3 pF at both corners); lvs and
+       logic of bijou_xor2_1 in `signoff run`; studies/xor, whose row for the drawn cell is 6%
+       (tt) and 14% (ss) slower at FO4 than the two-gate schematic.
+   * - With the compare written as behaviour the matcher no longer used bijou_aoai211_1 or the
+       tie cells, and spare cells added for them were removed by the flow's eliminate_dead_logic
+       at the floorplan, so ``routed`` failed uses/ for those cells.
+     - medium
+     - The spares and their tie cells are dont_touch before the floorplan and released after it
+       (blocks/matcher/dont_touch.tcl and release_spares.tcl), because global_connect skips a
+       dont_touch instance.
+     - ``signoff run`` of the block, routed uses/ of every row cell but bijou_hdrsw_8.
+   * - Advances in CMOS Circuits finds the four-stage tree of 2-input gates the fastest 8-input AND.
+       With the library's cells and 13.5 fF of load, the two-stage shape of two 4-input NANDs and a
+       NOR is as fast at tt and 12% faster at ss.
+     - low
+     - The library has no 4-input NAND, so the matcher keeps the four-stage tree, which synthesis
+       maps from the behaviour.
+     - studies/and8 on 2026-12-20.
+
