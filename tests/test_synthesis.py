@@ -11,7 +11,7 @@ CASES = Path(__file__).resolve().parent / "cases"
 LIBERTY = ROOT / "lib" / "bijou_typ_1p20V_25C.lib"
 
 # cells that yosys and abc map the comparator to (8 bijou_xor2_1, 5 bijou_nor2_1, 2 bijou_nand2_1),
-# counted in the run of 2026-12-20 with Yosys 0.69, once the library had bijou_xor2_1
+# counted in the run of 2026-12-20 with Yosys 0.69, once the library held bijou_xor2_1
 EXPECTED_CELLS = 15
 
 

@@ -21,6 +21,7 @@ extraction, abutment, LEF and logic against the transistors.
 | bijou_nor2_1 | Y = !(A \| B) | 4 | 6.4512 | sg13g2_nor2_1 (7.2576) |
 | bijou_aoai211_1 | Y = !(A (B + C D)), sized by its worst paths behind one header | 14 | 22.5792 | sg13g2_a21oi_1 and sg13g2_nand2b_1 together (18.144) |
 | bijou_mux2_1 | Y = S ? D1 : D0, transmission gates behind input inverters | 10 | 16.128 | sg13g2_mux2_1 (18.144) |
+| bijou_xor2_1 | Y = A ^ B, a transmission gate and a clocked inverter behind input inverters | 9 | 14.5152 | sg13g2_xor2_1 (14.5152) |
 | bijou_tiehi | HI = 1 | 3 | 4.8384 | sg13g2_tiehi (7.2576) |
 | bijou_tielo | LO = 0 | 3 | 4.8384 | sg13g2_tielo (7.2576) |
 | bijou_hdrsw_4 | header switch of four fingers, half the off current of bijou_hdrsw_8 | 10 | 16.128 | none, the kit has no power switch |
@@ -142,24 +143,27 @@ the machine.
 
 ## State
 
-In the CI run on a clean clone of 8faf878 on 2026-12-20 (8 cores, empty HOME), `signoff run
-signoff/bijou.toml` ends SIGNOFF OPEN: lock, drc, abutment, lvs, pex, lef, original, rebuilt,
-logic, liberty, arcs and faults pass for the fourteen cells, routed passes on the gated matcher
-with its always-on column, the drive rows of the six cells with a kit twin and the header's rows
-are met, and every other failure is on signoff/pending with its reason. `signoff run
-signoff/kit_reference.toml` ends SIGNOFF PASS. The pending list also names every cell, bench, spec
-row and fault of the plan that is not built yet, and no release is cut while it holds a row.
+In the CI run on a clean clone of aceb8cc on 2026-12-20 (8 cores, empty HOME), `signoff run
+signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, rebuilt,
+logic, liberty, arcs and faults pass for the fifteen cells, and drc, lvs, pex, original and logic
+pass for the routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). The
+drive rows of the six cells with a kit twin, the header's rows and the
+matcher's locked leakage row (16.7 at the slow corner, against at least 10) are met. routed passes
+every item but the use of bijou_hdrsw_8, which the matcher's sleep current leaves out, and every
+other failure is on signoff/pending with its reason. `signoff run signoff/kit_reference.toml` ends
+SIGNOFF PASS. The pending list also names every cell, bench, spec row and fault of the plan that is
+not built yet, and no release is cut while it holds a row.
 
-The same run took 367 s of wall time and 1336 s of CPU time, against the plan's 45 minutes and
-3 hours:
+The same run took 617 s of wall time and 1759 s of CPU time, against the plan's 45 minutes and
+3 hours. Two other jobs shared the machine during the run, which slowed the block flow most:
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| library views and the venv | 28 | 28 |
-| extraction and characterisation, 2 corners | 67 | 459 |
-| kit reference | 40 | 261 |
-| block flow and latch-up | 40 | 45 |
-| unit tests (595) | 125 | 173 |
-| signoff run, both configurations | 64 | 360 |
-| area report | 3 | 10 |
-| total | 367 | 1336 |
+| library views and the venv | 23 | 23 |
+| extraction and characterisation, 2 corners | 60 | 364 |
+| kit reference | 84 | 245 |
+| block flow, its report and latch-up | 135 | 342 |
+| unit tests (730) | 205 | 274 |
+| signoff run, both configurations | 107 | 502 |
+| area report | 3 | 9 |
+| total | 617 | 1759 |
