@@ -113,13 +113,27 @@ final GDS, checks the tracks and writes ``reports/block.txt`` with ``python3 -m 
 (``BLOCK_REPORT=`` names another file). It fails when any step fails. The flow runs on ``nproc`` cores with ``OR_SEED = 1``, and two
 runs gave the same databases.
 
-The die is the smallest on the site grid that places and routes, 6 rows of 88 sites. The study
-in studies/die narrowed the core for every row count from 10 to 5 until detailed placement
+The compare is written as behaviour in matcher.v (``match_low = code_in != reference_in``), and
+synthesis maps it onto eight bijou_xor2_1 and a tree of 2-input NORs and NANDs: a NOR of each pair
+of differences, a NAND of each pair of those, a NOR and an inverter, which a bijou_inv_4 follows
+as the port driver. That is the four-stage tree of 2-input gates of the 8-input AND study
+(studies/and8), the fastest shape that the library's cells can build. The select mux is behaviour
+too and maps onto eight bijou_mux2_1. The input buffers, the header and the port driver are
+instantiated, and so are one spare bijou_aoai211_1 and one spare bijou_inv_1 with their inputs on
+the tie cells. They are there for a later change of the logic, and they also place every row cell
+in the block, which the ``routed`` check asks. Nothing drives from them, so the floorplan's
+eliminate_dead_logic would remove them. dont_touch.tcl sets them dont_touch before the floorplan
+and release_spares.tcl (``POST_FLOORPLAN_TCL``) takes the flag off after it, because global_connect
+skips a dont_touch instance and would leave its supply pins open.
+
+The die is the smallest on the site grid that places and routes, 5 rows of 85 sites. The study
+in studies/die narrowed the core for every row count from 10 to 4 until detailed placement
 failed, and its README gives every size tried and where it failed. Every size that placed also
-routed with 0 violations, so the free sites set the die, not the routing. Fewer, wider rows win,
-because the always-on column and the end taps cost every row the same. The chosen core is full
-(the placer fills 96% of its free sites), and its six rows give the column six slots, so the
-registers and the isolation cell, which need ten slots with the header, will make it grow again.
+routed with 0 violations, so the free sites set the die, not the routing. Fewer, wider rows win
+down to 5, because the always-on column and the end taps cost every row the same. The chosen core
+is full (global placement finds a least feasible density of 0.94), and its five rows give the
+column five slots, so the registers and the isolation cell, which need ten slots with the header,
+will make it grow again.
 
 The figures below are from the make block run of 2026-12-20 on 8 cores (reports/block.txt). The
 sleep figures come from the leakage and block_penalty benches on the extracted block, and the
@@ -129,32 +143,33 @@ times a 10 ns period of the SDC's clock, load and sleep held.
 ======================================  ===========================================
 Item                                    Value
 ======================================  ===========================================
-Die, core                               48.00 x 26.88 um, 42.24 x 20.16 um in 6 rows
-Instances, fill included                96
-Always-on column                        1 bijou_hdrsw_4, 6 well breaks, 145.15 um2 (17.0% of the core)
-Core utilisation, cells, taps, column   87.1%
-Largest tap gap                         71 sites (pitch 83)
-VDDV resistance, farthest cell          45.56 ohm to the header
-Detailed routing                        0 violations after 2 iterations
-Worst path, typical and slow corner     0.448 ns and 0.740 ns
-Active power, typical and slow corner   9.24 uW and 7.40 uW
+Die, core                               46.56 x 23.52 um, 40.8 x 16.8 um in 5 rows
+Instances, fill included                80
+Always-on column                        1 bijou_hdrsw_4, 5 well breaks, 120.96 um2 (17.6% of the core)
+Core utilisation, cells, taps, column   85.4%
+Largest tap gap                         68 sites (pitch 83)
+VDDV resistance, farthest cell          45.45 ohm to the header
+Detailed routing                        0 violations
+Antennas, check_antennas                0 violating nets
+Worst path, typical and slow corner     0.477 ns and 0.783 ns
+Active power, typical and slow corner   7.91 uW and 6.39 uW
 Asleep, typical and slow corner         0.259 nA and 2.69 nA
-Ungated, typical and slow corner        8.39 nA and 44.8 nA (32.4 and 16.7 times)
-Block penalty, rise and fall, typical   26.4% and 35.2%
-Block penalty, rise and fall, slow      28.0% and 38.1%
-Flow wall time                          28 s
+Ungated, typical and slow corner        7.35 nA and 43.9 nA (28.4 and 16.3 times)
+Block penalty, rise and fall, typical   21.2% and 29.0%
+Block penalty, rise and fall, slow      22.1% and 30.9%
+Flow wall time                          26 s
 ======================================  ===========================================
 
 The column is as wide as the header (10 sites) and the well break (5 sites) in every row, whether
 its slot holds a cell or not. Its share of the core falls as the rows grow longer.
 
-The VDDV resistance from the farthest cell to the one header is 45.6 ohm, against the header's
+The VDDV resistance from the farthest cell to the one header is 45.5 ohm, against the header's
 289 ohm at the typical corner. It adds about a sixth to what the farthest cell sees, and the block
 penalty, measured on the extracted block with its wiring capacitance but without wire resistance,
 leaves it out.
 
 ``make latchup`` finds the farthest Activ 9.73 um from its tie on this block. ``signoff run
-signoff/bijou.toml`` (signoff 1.6c, 2026-12-20) matches the extracted matcher to its CDL on 487
+signoff/bijou.toml`` (signoff 1.6c, 2026-12-20) matches the extracted matcher to its CDL on 370
 devices and 29 ports, and its ``routed`` item passes the kit's DRC deck and LVS with every row
 cell in use but bijou_hdrsw_8, which the sleep current leaves out of this block (signoff/pending).
 

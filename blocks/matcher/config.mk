@@ -10,10 +10,10 @@ export PLATFORM_DIR = $(PROJECT_DIR)/build/platform/bijou
 export VERILOG_FILES = $(BLOCK_DIR)/matcher.v
 export SDC_FILE = $(BLOCK_DIR)/matcher.sdc
 
-# die of 100 sites by 8 rows, core of 88 sites by 6 rows, both on the site grid: the smallest that
+# die of 97 sites by 7 rows, core of 85 sites by 5 rows, both on the site grid: the smallest that
 # places and routes (studies/die)
-export DIE_AREA = 0 0 48.00 26.88
-export CORE_AREA = 2.88 3.36 45.12 23.52
+export DIE_AREA = 0 0 46.56 23.52
+export CORE_AREA = 2.88 3.36 43.68 20.16
 
 # No port buffers from the flow: a buffer on sleep would sit on VDDV and hold the headers half on
 # in sleep. The data inputs have their buffers in the RTL, and match has its own driver there.
@@ -27,7 +27,7 @@ export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/release_spares.tcl
 # always-on column at the core's left edge: a slot at the start of each row, then the well break;
 # each entry of the cell list is a row and an instance. The one header stands in a middle row.
 export ALWAYS_ON_COLUMN_SITES = 10
-export ALWAYS_ON_COLUMN_CELLS = 3 header_0
+export ALWAYS_ON_COLUMN_CELLS = 2 header_0
 
 # no pins on the left edge, where the column's VDD strap and spine stand
 export PLACE_PINS_ARGS = -exclude left:*
