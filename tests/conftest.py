@@ -18,9 +18,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 
 def matcher_floorplan(folder, commands, site_lef=None, environment=None, verilog=None):
-    """The matcher's floorplan (or that of another netlist of it) on the bijou site, ten rows of 72
-    sites, then the given OpenROAD commands, saved in folder/floorplan.odb; returns the database,
-    the exit status and the output."""
+    """A floorplan of the matcher's cells (tests/cases/matcher_cells.v, or another structural
+    netlist of it) on the bijou site, ten rows of 72 sites, then the given OpenROAD commands, saved
+    in folder/floorplan.odb; returns the database, the exit status and the output."""
     from bijou.kit import TECH_LEF, kit_root
     from bijou.block.platform import SITE_LEF, merged_lef
 
@@ -34,7 +34,7 @@ def matcher_floorplan(folder, commands, site_lef=None, environment=None, verilog
         f"read_lef {kit_root() / TECH_LEF}",
         f"read_lef {lef}",
         f"read_liberty {ROOT / 'lib' / 'bijou_typ_1p20V_25C.lib'}",
-        f"read_verilog {verilog or ROOT / 'blocks' / 'matcher' / 'matcher.v'}",
+        f"read_verilog {verilog or ROOT / 'tests' / 'cases' / 'matcher_cells.v'}",
         "link_design matcher",
         "initialize_floorplan -die_area {0 0 40.32 40.32} -core_area {2.88 3.36 37.44 36.96} -site bijou_site",
         commands,

@@ -19,8 +19,8 @@ def slots(names):
 
 
 def with_headers(folder, header, count):
-    """The matcher's RTL with `count` headers of one cell in place of its own."""
-    source = (ROOT / "blocks" / "matcher" / "matcher.v").read_text()
+    """The structural matcher of the test cases with `count` headers of one cell in place of its own."""
+    source = (ROOT / "tests" / "cases" / "matcher_cells.v").read_text()
     pattern = re.compile(r"^\s*\(\* keep \*\) bijou_hdrsw_\d+ header_\d+ \(\.SLEEP\(sleep\)\);\n", re.M)
     found = list(pattern.finditer(source))
     assert found, "matcher.v holds no header line"

@@ -128,8 +128,8 @@ ARGUMENTS = {
     "benches.drive": ["bijou_inv_1", "--corner", "typ_1p20V_25C"],
     "block.latchup": ["build/block/results/ihp-sg13g2/matcher/base/6_final.gds"],
     "block.supply": [str(CASES / "supply_rail.json")],
-    "block.netlist": ["blocks/matcher/matcher.v"],
-    "block.cdl": ["blocks/matcher/matcher.v", "--out", "build/kit_test/matcher.cdl"],
+    "block.netlist": [str(CASES / "matcher_cells.v")],
+    "block.cdl": [str(CASES / "matcher_cells.v"), "--out", "build/kit_test/matcher.cdl"],
     "benches.leakage": ["--corner", "typ_1p20V_25C"],
     "benches.block_penalty": ["--corner", "typ_1p20V_25C"],
 }
