@@ -143,27 +143,28 @@ the machine.
 
 ## State
 
-In the CI run on a clean clone of aceb8cc on 2026-12-20 (8 cores, empty HOME), `signoff run
-signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, abutment, lvs, pex, lef, original, rebuilt,
-logic, liberty, arcs and faults pass for the fifteen cells, and drc, lvs, pex, original and logic
-pass for the routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). The
-drive rows of the six cells with a kit twin, the header's rows and the
-matcher's locked leakage row (16.7 at the slow corner, against at least 10) are met. routed passes
-every item but the use of bijou_hdrsw_8, which the matcher's sleep current leaves out, and every
-other failure is on signoff/pending with its reason. `signoff run signoff/kit_reference.toml` ends
-SIGNOFF PASS. The pending list also names every cell, bench, spec row and fault of the plan that is
-not built yet, and no release is cut while it holds a row.
+In the CI run on a clean clone of b47da89 on 2026-12-20 (8 cores, empty HOME), `signoff run
+signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, lvs, pex, lef, original, rebuilt, logic, liberty,
+arcs and faults pass for the sixteen cells, and drc, lvs, pex, original and logic pass for the
+routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). The area goals and
+drive rows of the seven cells with a kit twin, the header's rows and the matcher's locked leakage
+row (16.3 at the slow corner, against at least 10) are met. routed passes every item but the use
+of bijou_hdrsw_8, which the matcher's sleep current leaves out, abutment finds one marker where it
+stacks two well breaks out of line (a 'tool:' row), and every other failure is on signoff/pending
+with its reason. `signoff run signoff/kit_reference.toml` ends SIGNOFF PASS. The pending list also
+names every cell, bench, spec row and fault of the plan that is not built yet, and no release is
+cut while it holds a row.
 
-The same run took 617 s of wall time and 1759 s of CPU time, against the plan's 45 minutes and
-3 hours. Two other jobs shared the machine during the run, which slowed the block flow most:
+The same run took 649 s of wall time and 2263 s of CPU time, against the plan's 45 minutes and
+3 hours:
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| library views and the venv | 23 | 23 |
-| extraction and characterisation, 2 corners | 60 | 364 |
-| kit reference | 84 | 245 |
-| block flow, its report and latch-up | 135 | 342 |
-| unit tests (730) | 205 | 274 |
-| signoff run, both configurations | 107 | 502 |
-| area report | 3 | 9 |
-| total | 617 | 1759 |
+| library views and the venv | 25 | 25 |
+| extraction and characterisation, 2 corners | 82 | 573 |
+| kit reference | 80 | 499 |
+| block flow, its report and latch-up | 87 | 141 |
+| unit tests (751) | 240 | 318 |
+| signoff run, both configurations | 131 | 690 |
+| area report | 4 | 17 |
+| total | 649 | 2263 |
