@@ -146,9 +146,9 @@ the machine.
 In the CI run on a clean clone of b47da89 on 2026-12-20 (8 cores, empty HOME), `signoff run
 signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, lvs, pex, lef, original, rebuilt, logic, liberty,
 arcs and faults pass for the sixteen cells, and drc, lvs, pex, original and logic pass for the
-routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). The area goals and
-drive rows of the seven cells with a kit twin, the header's rows and the matcher's locked leakage
-row (16.3 at the slow corner, against at least 10) are met. routed passes every item but the use
+routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). Every area goal of
+a drawn cell, the drive rows of the seven cells with a kit twin, the header's rows and the
+matcher's locked leakage row (16.3 at the slow corner, against at least 10) are met. routed passes every item but the use
 of bijou_hdrsw_8, which the matcher's sleep current leaves out, abutment finds one marker where it
 stacks two well breaks out of line (a 'tool:' row), and every other failure is on signoff/pending
 with its reason. `signoff run signoff/kit_reference.toml` ends SIGNOFF PASS. The pending list also
