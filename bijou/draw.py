@@ -105,6 +105,18 @@ class Drawing:
             self.box("pSD.drawing", 0, t.nwell_edge, width, top)
         return width
 
+    def stage_widths(self, name, size, stages):
+        """(NMOS width, [PMOS width of each stage]) of a cell whose stages share one NMOS width,
+        each pair checked against a gate column."""
+        widths = {size[stage][0] for stage in stages}
+        if len(widths) != 1:
+            raise ValueError(f"{name}: the NMOS are drawn at one width, not {sorted(widths)}")
+        wn = widths.pop()
+        wp = [size[stage][1] for stage in stages]
+        for width_p in wp:
+            self.template.check_column(wn, width_p)
+        return wn, wp
+
     def logic_row(self, sites):
         """The row of a tapless logic cell, with its well labels; returns its width and site centres."""
         width = self.row(sites)

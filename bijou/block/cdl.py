@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from bijou import FolderError, write_file
-from bijou.block.netlist import NetlistError, read
+from bijou.block.netlist import NetlistError, alias_roots, read
 from bijou.cells import cell_table
 from bijou.kit import command
 
@@ -55,15 +55,7 @@ def schematic(module, netlist_name):
 
     # Nets joined by assigns take one name, a port's where there is one. A CDL subcircuit cannot
     # join two of its ports, so a netlist that does is refused.
-    group = {}
-
-    def find(name):
-        while group.get(name, name) != name:
-            name = group[name]
-        return name
-
-    for left, right in module.aliases:
-        group[find(left)] = find(right)
+    find = alias_roots(module)
     members = {}
     for name in {name for pair in module.aliases for name in pair}:
         members.setdefault(find(name), set()).add(name)

@@ -253,11 +253,8 @@ def check_pins(module):
         raise NetlistError(f"{module.name}: {'; '.join(problems)}")
 
 
-def control_problems(module, pins=CONTROL_PINS, outputs=None):
-    """Every control pin that is not driven by an input port alone, as (instance, pin, reason)."""
-    outputs = outputs if outputs is not None else output_pins()
-
-    # nets joined by assigns, each group named by its members
+def alias_roots(module):
+    """A function from a net to the one name of its group of nets joined by assigns."""
     group = {}
 
     def find(net):
@@ -267,6 +264,14 @@ def control_problems(module, pins=CONTROL_PINS, outputs=None):
 
     for left, right in module.aliases:
         group[find(left)] = find(right)
+    return find
+
+
+def control_problems(module, pins=CONTROL_PINS, outputs=None):
+    """Every control pin that is not driven by an input port alone, as (instance, pin, reason)."""
+    outputs = outputs if outputs is not None else output_pins()
+
+    find = alias_roots(module)
 
     drivers = {}
     for instance in module.instances:

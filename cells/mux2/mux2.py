@@ -28,13 +28,7 @@ class Mux2(BijouCell):
         t = drawing.template
         name = self.variant_name()
         size = sizes(name)
-        wn = {size[stage][0] for stage in STAGES}
-        if len(wn) != 1:
-            raise ValueError(f"{name}: the NMOS are drawn at one width, not {sorted(wn)}")
-        wn = wn.pop()
-        wp = [size[stage][1] for stage in STAGES]
-        for width_p in wp:
-            t.check_column(wn, width_p)
+        wn, wp = drawing.stage_widths(name, size, STAGES)
         width, centres = drawing.logic_row(size["sites"])
         half = t.contact // 2
         half_gate = t.gate_length // 2

@@ -29,13 +29,7 @@ class Xor2(BijouCell):
         t = drawing.template
         name = self.variant_name()
         size = sizes(name)
-        wn = {size[stage][0] for stage in STAGES}
-        if len(wn) != 1:
-            raise ValueError(f"{name}: the NMOS are drawn at one width, not {sorted(wn)}")
-        wn = wn.pop()
-        wp = [size[stage][1] for stage in STAGES]
-        for width_p in wp:
-            t.check_column(wn, width_p)
+        wn, wp = drawing.stage_widths(name, size, STAGES)
         if len(set(wp[1:4])) != 1:
             raise ValueError(f"{name}: the clocked inverter and the pass gate share one PMOS width")
         width, centres = drawing.logic_row(size["sites"])
