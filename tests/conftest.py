@@ -135,3 +135,15 @@ def routed_block():
         flow_home()
         subprocess.run(["make", "block", "BLOCK_REPORT=build/block/report.txt"], cwd=ROOT, check=True)
     return folder
+
+
+def size_variant(monkeypatch, base, drive, **changes):
+    """A drive of the cell `base` with some of its sizes changed, for the PCell to refuse."""
+    from bijou.cells import Cell, cell, size_table
+
+    entry = cell(base)
+    name = f"bijou_{entry.function}_{drive}"
+    monkeypatch.setitem(size_table(), name, {**size_table()[base], **changes})
+    return Cell(name, entry.function, {"drive": drive}, size_table()[name]["sites"], inputs=entry.inputs,
+                outputs=entry.outputs)
+

@@ -2,12 +2,12 @@ import klayout.db as db
 import pytest
 from liberty.parser import parse_liberty
 
-import bijou.cells
 from bijou import kit_compare, verilog
-from bijou.cells import NMOS, PMOS, Cell, cell, size_table
+from bijou.cells import NMOS, PMOS, cell, size_table
 from bijou.characterise import cells, liberty, logic, spice
 from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, corner
 from bijou.gds import BuildError, write
+from conftest import size_variant
 
 NAME = "bijou_mux2_1"
 TWIN = "sg13g2_mux2_1"
@@ -238,10 +238,7 @@ def test_drawn_width_is_the_table_sites(template, gds_folder):
 
 
 def variant(monkeypatch, drive, **changes):
-    name = f"bijou_mux2_{drive}"
-    monkeypatch.setitem(bijou.cells.size_table(), name, {**size_table()[NAME], **changes})
-    entry = cell(NAME)
-    return Cell(name, "mux2", {"drive": drive}, size_table()[name]["sites"], inputs=entry.inputs, outputs=entry.outputs)
+    return size_variant(monkeypatch, NAME, drive, **changes)
 
 
 def test_layout_refuses_one_site_less(monkeypatch, tmp_path):

@@ -1,12 +1,12 @@
 import klayout.db as db
 import pytest
 
-import bijou.cells
 from bijou import kit_compare
-from bijou.cells import NMOS, PMOS, Cell, cell, size_table
+from bijou.cells import NMOS, PMOS, cell, size_table
 from bijou.characterise import liberty, logic, spice
 from bijou.characterise.conditions import SLEWS_NS, corner, loads_for
 from bijou.gds import BuildError, write
+from conftest import size_variant
 
 NAME = "bijou_xor2_1"
 TWIN = "sg13g2_xor2_1"
@@ -122,10 +122,7 @@ def test_pin_labels_lie_on_site_centres(template, gds_folder):
 
 
 def variant(monkeypatch, drive, **changes):
-    name = f"bijou_xor2_{drive}"
-    monkeypatch.setitem(bijou.cells.size_table(), name, {**size_table()[NAME], **changes})
-    entry = cell(NAME)
-    return Cell(name, "xor2", {"drive": drive}, size_table()[name]["sites"], inputs=entry.inputs, outputs=entry.outputs)
+    return size_variant(monkeypatch, NAME, drive, **changes)
 
 
 def test_layout_refuses_one_site_less(monkeypatch, tmp_path):
