@@ -214,9 +214,10 @@ the cell table's devices on it, the header's long pull-down included.
 Before these figures, check_antennas saw no gate on a bijou pin and could find nothing. With them
 it finds 0 violating nets and 0 violating pins on the routed matcher (6_final.odb), by the rules
 of the kit's technology LEF. The highest ratio is a cumulative area ratio of 10.49 on Metal2,
-against 200, on code[0] into its bijou_buf_2. The figures are from ``make block JOBS=3
-BLOCK_REPORT=build/block/report.txt`` on 2026-12-20, whose report gives the count as its antenna
-line. The flow itself runs repair_antennas after global and detailed routing. The library has no
+against 200, on code[0] into its bijou_buf_2. Those figures are from ``make block JOBS=3
+BLOCK_REPORT=build/block/report.txt`` on 2026-12-20, on the six-row matcher whose compare was still
+built from bijou_nand2_1 and bijou_aoai211_1. On the block as it is now, the make block run of the
+same day gives 0 violating nets again, in the antenna line of reports/block.txt. The flow itself runs repair_antennas after global and detailed routing. The library has no
 diode cell, so it warns (GRT-0246), and on this block it has nothing to repair.
 
 Density
