@@ -183,8 +183,8 @@ signoff/pending holds the item.
      - high
      - bijou_hdrsw_4 comes with the sleep step; the always-on share of the sleep current is held to
        a tenth of the ungated block.
-     - bijou_hdrsw_4 and its bench header_4; the leakage bench prints the header's share (3.1% at
-       tt and 6.0% at ss on 2026-12-20). The balloons and the isolation cell join the share with
+     - bijou_hdrsw_4 and its bench header_4; the leakage bench prints the header's share (3.5% at
+       tt and 6.1% at ss in the make block run of 2026-12-20, reports/block.txt). The balloons and the isolation cell join the share with
        build steps 10 and 11.
    * - 27
      - The repair asked every view command to leave its folder as it was on failure, but the gds
