@@ -143,7 +143,7 @@ the machine.
 
 ## State
 
-In the CI run on a clean clone of b47da89 on 2026-12-20 (8 cores, empty HOME), `signoff run
+In the CI run on a clean clone of 7cc1dd7 on 2026-12-20 (8 cores, empty HOME), `signoff run
 signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, lvs, pex, lef, original, rebuilt, logic, liberty,
 arcs and faults pass for the sixteen cells, and drc, lvs, pex, original and logic pass for the
 routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). Every area goal of
@@ -155,16 +155,16 @@ with its reason. `signoff run signoff/kit_reference.toml` ends SIGNOFF PASS. The
 names every cell, bench, spec row and fault of the plan that is not built yet, and no release is
 cut while it holds a row.
 
-The same run took 649 s of wall time and 2263 s of CPU time, against the plan's 45 minutes and
+The same run took 561 s of wall time and 1905 s of CPU time, against the plan's 45 minutes and
 3 hours:
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| library views and the venv | 25 | 25 |
-| extraction and characterisation, 2 corners | 82 | 573 |
-| kit reference | 80 | 499 |
-| block flow, its report and latch-up | 87 | 141 |
-| unit tests (751) | 240 | 318 |
-| signoff run, both configurations | 131 | 690 |
-| area report | 4 | 17 |
-| total | 649 | 2263 |
+| library views and the venv | 31 | 32 |
+| extraction and characterisation, 2 corners | 70 | 506 |
+| kit reference | 54 | 348 |
+| block flow, its report and latch-up | 68 | 110 |
+| unit tests (751) | 222 | 302 |
+| signoff run, both configurations | 112 | 588 |
+| area report | 4 | 19 |
+| total | 561 | 1905 |
