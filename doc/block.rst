@@ -135,7 +135,7 @@ is full (global placement finds a least feasible density of 0.94), and its five 
 column five slots, so the registers and the isolation cell, which need ten slots with the header,
 will make it grow again.
 
-The figures below are from the make block run of 2026-12-20 on 8 cores (reports/block.txt). The
+The figures below are from the make block run of 2026-12-21 on 8 cores (reports/block.txt). The
 sleep figures come from the leakage and block_penalty benches on the extracted block, and the
 active power from OpenSTA's report_power on the flow's SPEF with every data input toggling 0.1
 times a 10 ns period of the SDC's clock, load and sleep held.
@@ -151,13 +151,13 @@ Largest tap gap                         68 sites (pitch 83)
 VDDV resistance, farthest cell          45.45 ohm to the header
 Detailed routing                        0 violations
 Antennas, check_antennas                0 violating nets
-Worst path, typical and slow corner     0.477 ns and 0.783 ns
-Active power, typical and slow corner   7.91 uW and 6.39 uW
+Worst path, typical and slow corner     0.480 ns and 0.787 ns
+Active power, typical and slow corner   7.93 uW and 6.41 uW
 Asleep, typical and slow corner         0.259 nA and 2.69 nA
 Ungated, typical and slow corner        7.35 nA and 43.9 nA (28.4 and 16.3 times)
 Block penalty, rise and fall, typical   21.2% and 29.0%
 Block penalty, rise and fall, slow      22.1% and 30.9%
-Flow wall time                          26 s
+Flow wall time                          56 s
 ======================================  ===========================================
 
 The column is as wide as the header (10 sites) and the well break (5 sites) in every row, whether

@@ -15,10 +15,16 @@ Arcs and runs
 The arcs come from the cell table's logic function. For each output and input, every state of the
 other inputs that lets the input through is a side state, and each side state gets one ngspice
 run. A run sweeps the whole 7 x 7 table (input slew by output load) in one process, with
-``alterparam`` and ``alter`` between points, so the models load once. In each point the input
-rises and then falls, and the output answers both edges, so one run gives the rise and the fall
-of the arc. The table of an arc is the entry-by-entry worst of its side states. A point whose
-output has not settled within 1% of a rail at the end of its window stops the run with an error.
+``alterparam`` and ``alter`` between points, so the models load once. Each point takes two
+transients, one in which the input rises and one in which it falls, so one run gives the rise and
+the fall of the arc. Each transient starts from the operating point with the input at its level
+before the edge, as in a sleeping node whose inputs have been held for milliseconds, and as the
+sign-off's arcs check sets up its edges. This matters where a side state leaves an inner node
+with no path to a rail. In bijou_aoai211_1 with B low and C and D high, the node between MPB and
+the MPC/MPD pair keeps the charge of an earlier edge for more than 20 ns, so a rise of Y that
+closely follows a fall is faster than one from the settled state. The table of an arc is the
+entry-by-entry worst of its side states. A point whose output has not settled within 1% of a rail
+at the end of its window stops the run with an error.
 
 The arc decks use trapezoidal integration with a truncation tolerance (trtol) of 0.01, and the step
 is capped at a quarter of the slower of a quarter of the input ramp and the load's time scale
@@ -77,30 +83,29 @@ slope of the 50% delay between those loads, and for each edge the worst arc and 
 taken on both sides. The specification bounds ``rise_over_kit`` and ``fall_over_kit`` at 1.10. The
 kit's published Liberty is read too and printed beside the simulation, for the record only.
 
-The figures below are from the drive benches of ``signoff run signoff/bijou.toml`` in the CI build
-of a clean clone of 6507920 on 2026-12-20, with the characteriser's present step rule, in kohm.
-The kit's mux has other pin names (A0, A1, S, X), so the bench maps D0, D1 and Y onto them. The
-xor2_1 rows are from ``python3 -m bijou.benches.drive bijou_xor2_1`` on 2026-12-20, which gave the
-same ratios as its bench in ``signoff run`` that day, and the bench maps Y onto the kit's X.
+The figures below are from ``python3 -m bijou.benches.drive CELL`` at each corner on 2026-12-21,
+with the characteriser's present step rule and decks, in kohm. The kit's mux has other pin names
+(A0, A1, S, X), so the bench maps D0, D1 and Y onto them, and the xor's bench maps Y onto the kit's
+X.
 
 =========  ===============  ====================  ====================  =====  =====
 Cell       Corner           Rise, ours / kit      Fall, ours / kit      Rise   Fall
                                                                         ratio  ratio
 =========  ===============  ====================  ====================  =====  =====
-inv_1      typ_1p20V_25C    2.297 / 2.761         2.211 / 2.210         0.832  1.000
+inv_1      typ_1p20V_25C    2.297 / 2.760         2.211 / 2.210         0.832  1.000
 inv_1      slow_1p08V_125C  3.566 / 4.318         3.667 / 3.666         0.826  1.000
-inv_4      typ_1p20V_25C    0.575 / 0.690         0.553 / 0.553         0.833  1.000
+inv_4      typ_1p20V_25C    0.575 / 0.691         0.553 / 0.553         0.832  1.000
 inv_4      slow_1p08V_125C  0.892 / 1.080         0.917 / 0.917         0.826  1.000
-buf_2      typ_1p20V_25C    1.134 / 1.377         1.097 / 1.097         0.823  1.001
-buf_2      slow_1p08V_125C  1.783 / 2.160         1.834 / 1.837         0.825  0.999
-nand2_1    typ_1p20V_25C    2.296 / 2.761         3.896 / 4.069         0.831  0.957
-nand2_1    slow_1p08V_125C  3.568 / 4.318         6.461 / 6.756         0.826  0.956
-nor2_1     typ_1p20V_25C    4.523 / 5.743         2.210 / 2.210         0.788  1.000
-nor2_1     slow_1p08V_125C  7.120 / 9.039         3.669 / 3.666         0.788  1.001
-mux2_1     typ_1p20V_25C    2.274 / 2.760         2.207 / 2.211         0.824  0.998
-mux2_1     slow_1p08V_125C  3.572 / 4.326         3.685 / 3.689         0.826  0.999
-xor2_1     typ_1p20V_25C    2.274 / 5.749         2.210 / 4.071         0.396  0.543
-xor2_1     slow_1p08V_125C  3.573 / 9.042         3.690 / 6.761         0.395  0.546
+buf_2      typ_1p20V_25C    1.134 / 1.377         1.097 / 1.097         0.823  1.000
+buf_2      slow_1p08V_125C  1.783 / 2.160         1.835 / 1.836         0.825  0.999
+nand2_1    typ_1p20V_25C    2.295 / 2.762         3.896 / 4.069         0.831  0.957
+nand2_1    slow_1p08V_125C  3.568 / 4.319         6.461 / 6.756         0.826  0.956
+nor2_1     typ_1p20V_25C    4.522 / 5.742         2.210 / 2.210         0.788  1.000
+nor2_1     slow_1p08V_125C  7.118 / 9.037         3.669 / 3.666         0.788  1.001
+mux2_1     typ_1p20V_25C    2.274 / 2.760         2.207 / 2.208         0.824  1.000
+mux2_1     slow_1p08V_125C  3.572 / 4.325         3.684 / 3.687         0.826  0.999
+xor2_1     typ_1p20V_25C    2.274 / 5.747         2.210 / 4.071         0.396  0.543
+xor2_1     slow_1p08V_125C  3.571 / 9.041         3.690 / 6.761         0.395  0.546
 =========  ===============  ====================  ====================  =====  =====
 
 The fall ratios sit at 1.00 because our NMOS widths are the kit's (nand2_1 draws 0.77 um against the
@@ -133,39 +138,36 @@ that still holds every point of the kit's. The window after each edge is also 50
 25, because at the slow corner the kit's sg13g2_nor2_1, with its two 1.12 um PMOS in series, is
 still 2% from VDD at the end of the shorter window at 0.3 pF.
 
-The figures below are from ``make kit-reference`` in the CI build of a clean clone of 6507920 and
-``signoff run signoff/kit_reference.toml`` on that build, on 2026-12-20, which passed logic,
-liberty, arcs and reference. The median over the kit's own points, its sign and each cell's median
-over all its points were worked out from models/reference.CORNER.csv of the same run.
+The figures below are from ``make bench`` and ``signoff run signoff/kit_reference.toml`` on its
+output, on 2026-12-21, which passed logic, liberty, arcs and reference for the seven kit cells. The
+median over the kit's own points, its sign and each cell's median over all its points were worked
+out from models/reference.CORNER.csv of the same run.
 
 =================  =======  ===========  ==================  ==================  ==============
 Corner             Entries  Median, all  Median, kit points  Signed, kit points  Furthest cell
 =================  =======  ===========  ==================  ==================  ==============
-typ_1p20V_25C      3840     2.86%        2.12%               -1.3%               inv_4, 6.90%
-slow_1p08V_125C    3840     2.40%        1.65%               -0.8%               inv_4, 5.35%
+typ_1p20V_25C      5760     2.60%        2.05%               -1.5%               inv_4, 6.90%
+slow_1p08V_125C    5760     2.15%        1.58%               -0.9%               inv_4, 5.35%
 =================  =======  ===========  ==================  ==================  ==============
 
 At the added points the kit's value is itself interpolated, so the median over all entries carries
-the kit grid's own interpolation error too. For the five cells other than the mux our delays are
-about 3% faster than the kit's at the median, most at middle slews (about 5% at 0.64 ns), which
-agrees with the drive comparison above, where the kit's published tables are slower than its own
-cells in ngspice. No cause of that bias was found in our characteriser. The mux on its own lies
-within about 1.5% at the median. The kit's non_unate S to X group of sg13g2_mux2_1 is an exact copy
-of its ``(!A0 * A1)`` group, not the slower side state, which is up to 47% slower at the fastest
-slew and lightest load. The sign-off compares our default group with the slower of the kit's two
-``when`` groups, so the copy does not enter the medians. sg13g2_xor2_1 joined the reference later. In
-``make kit-reference`` and ``signoff run signoff/kit_reference.toml`` of 2026-12-20 with it, the
-run passed with medians over all entries of 2.68% (typical) and 2.21% (slow), and the xor's own
-medians were 2.29% and 1.84%. The six kit cells take 38 ngspice runs,
-34 s of wall time and 224 s of CPU time on 8 jobs (``make bench`` on 2026-12-20).
+the kit grid's own interpolation error too. For the five cells other than the mux and the xor our
+delays are about 2% faster than the kit's at the median, most at middle slews at the slow corner
+(about 4% at 0.64 ns), which agrees with the drive comparison above, where the kit's published
+tables are slower than its own cells in ngspice. No cause of that bias was found in our
+characteriser. The mux and the xor on their own lie within about 1.5% and 2.2% at the median. The
+kit's non_unate S to X group of sg13g2_mux2_1 is an exact copy of its ``(!A0 * A1)`` group, not
+the slower side state, which is up to 47% slower at the fastest slew and lightest load. The
+sign-off compares our default group with the slower of the kit's two ``when`` groups, so the copy
+does not enter the medians.
 
 Budget
 ------
 
 ``make bench`` writes reports/characterisation.txt, with the run count, the wall time and the CPU
 time (user plus system of ngspice and Python) of the library and of the kit reference. Its run of
-2026-12-20 on 8 cores with 8 jobs characterised the ten logic and switch cells at both corners in
-68 ngspice runs, 52 s of wall time and 349 s of CPU time, and the six kit cells in 38 runs, 34 s
-and 224 s. The same two steps with the former step rule took 2506 s and 1772 s of CPU time at
-1a6e2fa (studies/time_step). bijou_aoai211_1 and bijou_mux2_1, with ten and eight side states,
+2026-12-21 on 8 cores with 8 jobs characterised the twelve logic, tie and switch cells at both
+corners in 82 ngspice runs, 158 s of wall time and 1028 s of CPU time, and the seven kit cells in
+48 runs, 139 s and 797 s. The ten cells and six kit cells of that time took 2506 s and 1772 s of
+CPU time with the former step rule at 1a6e2fa (studies/time_step). bijou_aoai211_1 and bijou_mux2_1, with ten and eight side states,
 still set the wall time once the jobs outnumber the runs.

@@ -331,3 +331,8 @@ Found in the work
        maps from the behaviour.
      - studies/and8 on 2026-12-20.
 
+   * - bijou_aoai211_1's A to Y rise_transition was taken 1.1 ns after A rose, while the MPB
+       node held charge, 15% short of the settled edge.
+     - medium
+     - Each table edge starts from its own operating point.
+     - tests/test_settled_edge.py, both corners.

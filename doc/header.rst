@@ -290,8 +290,8 @@ VDDV then dips to 0.97 V and 0.88 V, and the gates that drive match's fall run o
 supply. Two bijou_hdrsw_4 and one bijou_hdrsw_8 are the same PMOS width, and their penalties differ by
 0.3 points at most. Since the study the compare has moved to bijou_xor2_1, and the block as built
 draws less through its header at a code edge: its penalty is 21.2% (rise) and 29.0% (fall) at the
-typical corner and 22.1% and 30.9% at the slow one, and its worst path takes 0.78 ns at the slow
-corner by OpenSTA (reports/block.txt, make block of 2026-12-20). A 31% penalty still leaves over
+typical corner and 22.1% and 30.9% at the slow one, and its worst path takes 0.79 ns at the slow
+corner by OpenSTA (reports/block.txt, make block of 2026-12-21). A 31% penalty still leaves over
 4 ns of the 6 ns that matcher.sdc gives the compare. A decap on VDDV would lower the penalty without leaking in sleep, since VDDV is
 then at VSS (build step 13). signoff/bijou.toml holds the penalty to at most 50% in a row of the
 project's own, matcher_block_penalty_pct, so that a weak or broken header fails.

@@ -33,10 +33,12 @@ def inverter_arc():
 
 
 def point_lines(figures=None):
-    """ngspice output of a whole table sweep, every point settled."""
+    """ngspice output of a whole table sweep, every point settled: a line for each window of a point,
+    with the figures of spice.MEASURES that end in its number."""
     figures = figures or (lambda row, column: [1e-10, 1.1e-10, 8e-11, 9e-11, -4e-15, 4e-15, 1e-16, -5e-14, 6e-8, VDD])
-    return [" ".join(["point", str(row), str(column), *(f"{value:g}" for value in figures(row, column))])
-            for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF))]
+    return [" ".join(["point", str(row), str(column), str(window),
+                      *(f"{value:g}" for value in figures(row, column)[window - 1::2])])
+            for row in range(len(SLEWS_NS)) for column in range(len(LOADS_PF)) for window in (1, 2)]
 
 
 def test_axis_value_just_past_the_last_point_is_refused():
@@ -142,7 +144,7 @@ def test_missing_model_path_fails(tmp_path, monkeypatch):
 def test_missing_point_fails():
     lines = point_lines()
     assert len(spice.parse_points("\n".join(lines), VDD)) == len(SLEWS_NS) * len(LOADS_PF)
-    for index in (0, 24, len(lines) - 1):
+    for index in (0, 24, 49, len(lines) - 1):
         with pytest.raises(spice.SpiceError):
             spice.parse_points("\n".join(lines[:index] + lines[index + 1:]), VDD)
     with pytest.raises(spice.SpiceError):
@@ -156,7 +158,7 @@ def test_garbled_point_fails():
     for word in ("failed", "1.2.3", "nan", "inf"):
         garbled = lines[:]
         words = garbled[10].split()
-        words[3] = word
+        words[4] = word
         garbled[10] = " ".join(words)
         with pytest.raises(spice.SpiceError):
             spice.parse_points("\n".join(garbled), VDD)
@@ -169,6 +171,15 @@ def test_garbled_point_fails():
     garbled[10] = "point 1 3"
     with pytest.raises(spice.SpiceError):
         spice.parse_points("\n".join(garbled), VDD)
+
+    # a window other than the rise and the fall
+    for window in ("0", "3", "x"):
+        garbled = lines[:]
+        words = garbled[10].split()
+        words[3] = window
+        garbled[10] = " ".join(words)
+        with pytest.raises(spice.SpiceError):
+            spice.parse_points("\n".join(garbled), VDD)
 
     # twice
     with pytest.raises(spice.SpiceError):
@@ -224,7 +235,7 @@ def test_ngspice_failure_fails(tmp_path, inverter_netlist):
     # ngspice ends well but a meas finds no crossing: no figures, never empty ones
     silent = ["bijou failed meas", "vin a 0 pwl(0 0 1n 1)", "rload a 0 1k", ".control", "set num_threads=1",
               "tran 10p 2n", "meas tran d1 trig v(a) val=5 rise=1 targ v(a) val=0.5 fall=1",
-              "echo point 0 0 $&d1", "quit", ".endc", ".end", ""]
+              "echo point 0 0 1 $&d1", "quit", ".endc", ".end", ""]
     output = spice.run("\n".join(silent), tmp_path / "silent", "silent")
     with pytest.raises(spice.SpiceError):
         spice.parse_points(output, VDD)
@@ -238,7 +249,26 @@ def test_input_ramp_is_the_slew_over_sixty_percent(inverter_netlist):
 
     deck = spice.arc_deck("bijou_inv_1", inverter_netlist, corner(TYPICAL), inverter_arc(), ())
     ramps = [line for line in deck.splitlines() if line.startswith("alterparam ramp=")]
-    assert ramps[::len(LOADS_PF)] == [f"alterparam ramp={slew / 0.6:.6g}n" for slew in SLEWS_NS]
+    # two windows a point
+    assert ramps[::2 * len(LOADS_PF)] == [f"alterparam ramp={slew / 0.6:.6g}n" for slew in SLEWS_NS]
+
+
+def test_each_edge_starts_from_its_own_operating_point(inverter_netlist):
+    # The input source has one edge, from the level "before" to "after". Each transient computes
+    # its operating point with the input at "before", so no edge follows an earlier one.
+    deck = spice.arc_deck("bijou_inv_1", inverter_netlist, corner(TYPICAL), inverter_arc(), ())
+    (source,) = [line for line in deck.splitlines() if line.startswith("vin ")]
+    assert source == "vin a 0 pwl(0 {before} {edge} {before} {edge+ramp} {after})"
+    runs = deck.split("\nreset\n")[1:]
+    assert len(runs) == 2 * len(SLEWS_NS) * len(LOADS_PF)
+    for index, run in enumerate(runs):
+        window = index % 2 + 1
+        before, after, edge = (VDD, 0, "fall") if window == 2 else (0, VDD, "rise")
+        settings = deck.split("\nreset\n")[index].splitlines()
+        assert f"alterparam before={before:g}" in settings and f"alterparam after={after:g}" in settings
+        assert sum(line.startswith("tran ") for line in run.splitlines()) == 1
+        assert f"trig v(a) val={VDD / 2:g} {edge}=1" in run
+        assert f"echo point {index // 2 // len(LOADS_PF)} {index // 2 % len(LOADS_PF)} {window} " in run
 
 
 def second_simulation(folder, netlist, slew_ns, load_pf):
@@ -283,8 +313,8 @@ def test_one_point_against_a_second_simulation(tmp_path, inverter_netlist):
 
 
 def test_point_outside_the_table_fails():
-    line = "point 7 0 " + " ".join(["1e-11"] * 8) + " 0 0"
+    line = "point 7 0 1 " + " ".join(["1e-11"] * 4) + " 0"
     with pytest.raises(spice.SpiceError, match="outside the table"):
         spice.parse_points(line, 1.2)
-    with pytest.raises(spice.SpiceError, match="no row and column"):
-        spice.parse_points("point x 0 " + " ".join(["1e-11"] * 8) + " 0 0", 1.2)
+    with pytest.raises(spice.SpiceError, match="no row, column and window"):
+        spice.parse_points("point x 0 1 " + " ".join(["1e-11"] * 4) + " 0", 1.2)

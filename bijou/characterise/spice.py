@@ -26,8 +26,8 @@ STEPS_PER_EDGE = 4
 LEAST_STEP_NS = 1e-4
 SETTLE_NS_PER_PF = 25.0   # window after an edge, beyond 1 ns and the ramp
 
-# figures of a table point, in the order echoed: delays, slews, input charges, supply charges, and
-# the output at the end of each window
+# figures of a table point as parse_points gives them: delays, slews, input charges, supply
+# charges, and the output at the end of each window; 1 is the input's rise, 2 its fall
 MEASURES = ("delay1", "delay2", "slew1", "slew2", "charge1", "charge2", "energy1", "energy2", "level1", "level2")
 
 
@@ -90,7 +90,11 @@ def instance(cell, netlist, supply="vdd"):
 
 
 def timing(slew, load, settle_ns_per_pf=SETTLE_NS_PER_PF):
-    """Edge times of one table point, in ns: ramp, first edge, second edge, end, longest step."""
+    """Edge times of one table point, in ns: ramp, first edge, second edge, end, longest step.
+
+    The arc deck runs each edge alone, from the first edge to the second; the studies' decks, with
+    both edges in one transient, run to the end.
+    """
     ramp = ramp_ns(slew)
     settle = 1.0 + ramp + settle_ns_per_pf * load
     second = START_NS + ramp + settle
@@ -103,9 +107,10 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, h
              settle_ns_per_pf=SETTLE_NS_PER_PF, switch=None):
     """One ngspice deck that sweeps every slew and load of the table for one arc and side state.
 
-    The input rises at the first edge and falls at the second; the output answers each in turn.
-    A header file, where given, stands in for the corner's model lines. A switch, where given, is
-    the deck lines of a header switch from vdd to VIRTUAL, and the cell's VDD is then on VIRTUAL.
+    Each point takes two transients, one for the input's rise and one for its fall, and each
+    starts from the operating point with the input at its level before the edge. A header file,
+    where given, stands in for the corner's model lines. A switch, where given, is the deck lines
+    of a header switch from vdd to VIRTUAL, and the cell's VDD is then on VIRTUAL.
     """
     vdd = corner.vdd
     first_out, second_out = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
@@ -114,8 +119,8 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, h
     lines = [f"bijou {cell} {arc.input} to {arc.output} at {corner.name}", *setup,
              *instance(cell, netlist, VIRTUAL if switch else "vdd"), *(switch or [])]
     lines += [f"v{node(name)} {node(name)} 0 {level * vdd:g}" for name, level in side]
-    lines += [".param ramp=1n first=1n second=2n",
-              f"vin {pin} 0 pwl(0 0 {{first}} 0 {{first+ramp}} {vdd:g} {{second}} {vdd:g} {{second+ramp}} 0)",
+    lines += [".param ramp=1n edge=1n before=0 after=1",
+              f"vin {pin} 0 pwl(0 {{before}} {{edge}} {{before}} {{edge+ramp}} {{after}})",
               f"cload {out} 0 1f",
               ARC_OPTIONS,
               ".control", "set num_threads=1"]
@@ -125,29 +130,26 @@ def arc_deck(cell, netlist, corner, arc, side, loads=LOADS_PF, slews=SLEWS_NS, h
     clash = sorted(set(MEASURES) & {node(port) for port in ports(netlist, cell)})
     if clash:
         raise SpiceError(f"{cell} has a port named as a measurement of the deck: {', '.join(clash)}")
-    delay1, delay2, slew1, slew2, charge1, charge2, energy1, energy2, level1, level2 = MEASURES
 
-    def slew(edge, name):
-        start, stop = (low, high) if edge == "rise" else (high, low)
-        return f"meas tran {name} trig v({out}) val={start:g} {edge}=1 targ v({out}) val={stop:g} {edge}=1"
-
+    # the input's rise is window 1, its fall window 2
+    windows = ((1, 0, vdd, "rise", first_out), (2, vdd, 0, "fall", second_out))
     for row, slew_ns in enumerate(slews):
         for column, load_pf in enumerate(loads):
-            ramp, first, second, end, step = timing(slew_ns, load_pf, settle_ns_per_pf)
-            lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam first={first:.6g}n", f"alterparam second={second:.6g}n",
-                      "reset", f"alter cload {load_pf:.6g}p",
-                      f"tran {step / 10:.6g}n {end:.6g}n 0 {step:.6g}n",
-                      f"meas tran {delay1} trig v({pin}) val={half:g} rise=1 targ v({out}) val={half:g} {first_out}=1",
-                      f"meas tran {delay2} trig v({pin}) val={half:g} fall=1 targ v({out}) val={half:g} {second_out}=1",
-                      slew(first_out, slew1), slew(second_out, slew2),
-                      f"meas tran {charge1} integ i(vin) from={first:.6g}n to={second:.6g}n",
-                      f"meas tran {charge2} integ i(vin) from={second:.6g}n to={end:.6g}n",
-                      f"meas tran {energy1} integ i(vvdd) from={first:.6g}n to={second:.6g}n",
-                      f"meas tran {energy2} integ i(vvdd) from={second:.6g}n to={end:.6g}n",
-                      f"meas tran {level1} find v({out}) at={second:.6g}n",
-                      f"meas tran {level2} find v({out}) at={end - step:.6g}n",
-                      f"echo point {row} {column} {' '.join(f'$&{name}' for name in MEASURES)}",
-                      "destroy all"]
+            ramp, edge, stop, _, step = timing(slew_ns, load_pf, settle_ns_per_pf)
+            for window, before, after, input_edge, output_edge in windows:
+                delay, slew, charge, energy, level = (f"{name}{window}" for name in ("delay", "slew", "charge", "energy", "level"))
+                start, finish = (low, high) if output_edge == "rise" else (high, low)
+                lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam edge={edge:.6g}n",
+                          f"alterparam before={before:g}", f"alterparam after={after:g}",
+                          "reset", f"alter cload {load_pf:.6g}p",
+                          f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n",
+                          f"meas tran {delay} trig v({pin}) val={half:g} {input_edge}=1 targ v({out}) val={half:g} {output_edge}=1",
+                          f"meas tran {slew} trig v({out}) val={start:g} {output_edge}=1 targ v({out}) val={finish:g} {output_edge}=1",
+                          f"meas tran {charge} integ i(vin) from={edge:.6g}n to={stop:.6g}n",
+                          f"meas tran {energy} integ i(vvdd) from={edge:.6g}n to={stop:.6g}n",
+                          f"meas tran {level} find v({out}) at={stop - step:.6g}n",
+                          f"echo point {row} {column} {window} $&{delay} $&{slew} $&{charge} $&{energy} $&{level}",
+                          "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -197,31 +199,38 @@ def number(text, where):
 
 
 def parse_points(output, vdd, where="ngspice", slews=SLEWS_NS, loads=LOADS_PF):
-    """{(row, column): the ten figures of a point}, every point of the table present and settled."""
-    points = {}
+    """{(row, column): the ten figures of a point, in the order of MEASURES}, every window of every
+    point of the table present and settled."""
+    windows = {}
     for line in output.splitlines():
         words = line.split()
         if not words or words[0] != "point":
             continue
-        if len(words) != 13:
+        if len(words) != 9:
             raise SpiceError(f"{where}: a table point lacks figures: {line.strip()!r}")
-        if not (words[1].isdigit() and words[2].isdigit()):
-            raise SpiceError(f"{where}: a table point has no row and column: {line.strip()!r}")
-        row, column = int(words[1]), int(words[2])
-        if row >= len(slews) or column >= len(loads):
-            raise SpiceError(f"{where}: point {row} {column} lies outside the table")
-        values = [number(word, where) for word in words[3:]]
-        if (row, column) in points:
-            raise SpiceError(f"{where}: point {row} {column} appears twice")
-        points[row, column] = values
-    missing = [(row, column) for row in range(len(slews)) for column in range(len(loads))
-               if (row, column) not in points]
+        if not all(word.isdigit() for word in words[1:4]):
+            raise SpiceError(f"{where}: a table point has no row, column and window: {line.strip()!r}")
+        row, column, window = (int(word) for word in words[1:4])
+        if row >= len(slews) or column >= len(loads) or window not in (1, 2):
+            raise SpiceError(f"{where}: point {row} {column} window {window} lies outside the table")
+        if (row, column, window) in windows:
+            raise SpiceError(f"{where}: point {row} {column} window {window} appears twice")
+        windows[row, column, window] = [number(word, where) for word in words[4:]]
+    missing = [(row, column, window) for row in range(len(slews)) for column in range(len(loads))
+               for window in (1, 2) if (row, column, window) not in windows]
     if missing:
-        raise SpiceError(f"{where}: {len(missing)} table points are missing, the first at slew {missing[0][0]} load {missing[0][1]}")
-    for (row, column), values in points.items():
-        first, second = values[8], values[9]
-        if min(abs(first), abs(first - vdd)) > SETTLED * vdd or min(abs(second), abs(second - vdd)) > SETTLED * vdd:
-            raise SpiceError(f"{where}: the output had not settled at slew {row} load {column}")
+        row, column, window = missing[0]
+        raise SpiceError(f"{where}: {len(missing)} table windows are missing, the first at slew {row} load {column} window {window}")
+
+    # the two windows' figures interleaved, delay1 delay2 slew1 slew2 and so on
+    points = {}
+    for row in range(len(slews)):
+        for column in range(len(loads)):
+            values = [value for pair in zip(windows[row, column, 1], windows[row, column, 2]) for value in pair]
+            first, second = values[8], values[9]
+            if min(abs(first), abs(first - vdd)) > SETTLED * vdd or min(abs(second), abs(second - vdd)) > SETTLED * vdd:
+                raise SpiceError(f"{where}: the output had not settled at slew {row} load {column}")
+            points[row, column] = values
     return points
 
 

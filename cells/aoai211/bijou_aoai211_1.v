@@ -15,8 +15,8 @@ module bijou_aoai211_1 (A, B, C, D, Y, VDD, VSS);
   specify
     (A => Y) = (0.108, 0.109);
     (B => Y) = (0.121, 0.130);
-    (C => Y) = (0.122, 0.123);
-    (D => Y) = (0.127, 0.124);
+    (C => Y) = (0.125, 0.123);
+    (D => Y) = (0.130, 0.124);
   endspecify
 endmodule
 `endcelldefine

@@ -11,7 +11,7 @@ module bijou_nor2_1 (A, B, Y, VDD, VSS);
   assign Y = !(A | B);
 
   specify
-    (A => Y) = (0.161, 0.109);
+    (A => Y) = (0.163, 0.109);
     (B => Y) = (0.161, 0.106);
   endspecify
 endmodule

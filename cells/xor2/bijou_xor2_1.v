@@ -12,7 +12,7 @@ module bijou_xor2_1 (A, B, Y, VDD, VSS);
 
   specify
     (A => Y) = (0.165, 0.222);
-    (B => Y) = (0.202, 0.251);
+    (B => Y) = (0.203, 0.251);
   endspecify
 endmodule
 `endcelldefine
