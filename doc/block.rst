@@ -155,10 +155,14 @@ Worst path, typical and slow corner     0.480 ns and 0.787 ns
 Active power, typical and slow corner   7.93 uW and 6.41 uW
 Asleep, typical and slow corner         0.259 nA and 2.69 nA
 Ungated, typical and slow corner        7.35 nA and 43.9 nA (28.4 and 16.3 times)
-Block penalty, rise and fall, typical   21.2% and 29.0%
-Block penalty, rise and fall, slow      22.1% and 30.9%
+Block penalty, rise and fall, typical   21.2% and 29.0%, code on ideal 0.33 ns ramps
+Block penalty, rise and fall, slow      22.1% and 30.9%, code on ideal 0.33 ns ramps
 Flow wall time                          56 s
 ======================================  ===========================================
+
+The block penalty holds for code driven from ideal sources on 0.33 ns ramps (20 to 80%), with
+match alone loaded. Sharper input edges, such as a bijou_buf_2 driver gives, make the penalty
+larger.
 
 The column is as wide as the header (10 sites) and the well break (5 sites) in every row, whether
 its slot holds a cell or not. Its share of the core falls as the rows grow longer.

@@ -336,3 +336,8 @@ Found in the work
      - medium
      - Each table edge starts from its own operating point.
      - tests/test_settled_edge.py, both corners.
+   * - The block penalty read as the header's cost for the block as its SDC drives it, but its
+       bench drives code on ideal 0.33 ns ramps.
+     - low
+     - The documents say so, and that sharper edges raise it.
+     - doc/block.rst, doc/header.rst.

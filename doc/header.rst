@@ -241,16 +241,16 @@ over the headers' width, and every header added for speed gives some of it back.
 
 Two benches on the routed matcher as ``signoff extract`` writes it measure the choice. The bench
 ``leakage`` (``bijou/benches/leakage.py``) takes the operating point of the block asleep, SLEEP
-high and VDDV settled, and of the same block ungated. For the ungated block the devices that
-SLEEP gates (the header fingers and the pull-down) are taken out of the netlist and its inner net
-vddv is joined to VDD. The code is held at all zeros and then at all ones, the reference at
-10100101 and load low, and the figure ``ungated_over_gated`` is the ungated current over the
-sleep current for the worse of the two codes. The headers' share is measured on a VDD net of
-their own. The bench ``block_penalty`` (``bijou/benches/block_penalty.py``) drives every code
-bit at once from 01011010 to the reference 10100101 and back, with 13.5 fF on match as
-matcher.sdc loads it, and takes the delay from code to match through half of VDD behind the
-header and on the same block with VDDV on an ideal supply. Its figure ``penalty_pct`` is the
-larger of the rise and the fall penalty.
+high and VDDV settled, and of the same block ungated. For the ungated block the devices that SLEEP
+gates (the header fingers and the pull-down) are taken out of the netlist and its inner net vddv is
+joined to VDD. The code is held at all zeros and then at all ones, the reference at 10100101 and
+load low, and the figure ``ungated_over_gated`` is the ungated current over the sleep current for
+the worse of the two codes. The headers' share is measured on a VDD net of their own. The bench
+``block_penalty`` (``bijou/benches/block_penalty.py``) drives every code bit at once from 01011010
+to the reference 10100101 and back, from ideal sources on 0.3294 ns ramps (20 to 80%), with 13.5 fF
+on match as matcher.sdc loads it and no other output loaded, and takes the delay from code to match
+through half of VDD behind the header and on the same block with VDDV on an ideal supply. Its
+figure ``penalty_pct`` is the larger of the rise and the fall penalty.
 
 Each variant below was routed on the same die (40.32 um square, 10 rows) and measured with both
 benches at both corners by ``studies/header_count/run.py`` on 2026-12-20
@@ -284,17 +284,19 @@ one, within the tenth that the plan allows. The retention flip-flops' balloons a
 cell will add to it (design review, case 19).
 
 The penalty is what remains. The fall of match is slower than its rise behind the header, by 35.5%
-at the typical corner and 38.4% at the slow one, because every code bit switches at once and
-the whole compare tree draws its charge through one 289 ohm switch (425 ohm at the slow corner).
-VDDV then dips to 0.97 V and 0.88 V, and the gates that drive match's fall run on the lowered
-supply. Two bijou_hdrsw_4 and one bijou_hdrsw_8 are the same PMOS width, and their penalties differ by
-0.3 points at most. Since the study the compare has moved to bijou_xor2_1, and the block as built
-draws less through its header at a code edge: its penalty is 21.2% (rise) and 29.0% (fall) at the
-typical corner and 22.1% and 30.9% at the slow one, and its worst path takes 0.79 ns at the slow
-corner by OpenSTA (reports/block.txt, make block of 2026-12-21). A 31% penalty still leaves over
-4 ns of the 6 ns that matcher.sdc gives the compare. A decap on VDDV would lower the penalty without leaking in sleep, since VDDV is
-then at VSS (build step 13). signoff/bijou.toml holds the penalty to at most 50% in a row of the
-project's own, matcher_block_penalty_pct, so that a weak or broken header fails.
+at the typical corner and 38.4% at the slow one, because every code bit switches at once and the
+whole compare tree draws its charge through one 289 ohm switch (425 ohm at the slow corner). VDDV
+then dips to 0.97 V and 0.88 V, and the gates that drive match's fall run on the lowered supply.
+Two bijou_hdrsw_4 and one bijou_hdrsw_8 are the same PMOS width, and their penalties differ by 0.3
+points at most. Since the study the compare has moved to bijou_xor2_1, and the block as built draws
+less through its header at a code edge: its penalty is 21.2% (rise) and 29.0% (fall) at the typical
+corner and 22.1% and 30.9% at the slow one, with code on ideal 0.33 ns ramps. Sharper input edges,
+such as a bijou_buf_2 driver gives, make the penalty larger. The worst path takes 0.79 ns at the
+slow corner by OpenSTA (reports/block.txt, make block of 2026-12-21). A 31% penalty still leaves
+over 4 ns of the 6 ns that matcher.sdc gives the compare. A decap on VDDV would lower the penalty
+without leaking in sleep, since VDDV is then at VSS (build step 13). signoff/bijou.toml holds the
+penalty to at most 50% in a row of the project's own, matcher_block_penalty_pct, so that a weak or
+broken header fails.
 
 The matcher therefore has one bijou_hdrsw_4, in a slot in the middle row of the always-on column.
 The other rows keep their slots and well breaks, which the retention flip-flops and the isolation
