@@ -168,7 +168,7 @@ def test_full_swing_at_the_largest_load(extracted, tmp_path, name):
                 deck = spice.arc_deck(NAME, extracted / f"{NAME}.spice", where, part, side, (load,), (SLEWS_NS[0],))
                 output = spice.run(deck, tmp_path / label, label)
                 figures = spice.parse_points(output, where.vdd, label, (SLEWS_NS[0],), (load,))[0, 0]
-                # the input rises first and falls second; each level is read at the end of its window
+                # window 1 is the input's rise and window 2 its fall; each level is read at the end of its window
                 after_rise, after_fall = figures[8], figures[9]
                 high, low = (after_rise, after_fall) if part.sense == "positive_unate" else (after_fall, after_rise)
                 assert high >= (1 - SWING) * where.vdd, f"{label}: high Y {high:.4f} V"
