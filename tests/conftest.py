@@ -17,6 +17,25 @@ from bijou.template import Template
 CASES = Path(__file__).resolve().parent / "cases"
 
 
+def kit_models():
+    """The kit's ngspice corner library, for decks written apart from the characteriser's."""
+    return Path(os.environ["PDK_ROOT"]) / bijou.kit.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
+def hand_deck(folder, lines, count):
+    """Runs a deck written apart from the characteriser's in its own folder and returns the
+    figures of its one line that begins with "result", which must hold count numbers."""
+    folder.mkdir(parents=True)
+    shutil.copyfile(kit_models().parent.parent / ".spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text("\n".join(lines))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+                         env=dict(os.environ, PDK=bijou.kit.KIT, OMP_NUM_THREADS="1"))
+    assert run.returncode == 0, run.stdout + run.stderr
+    results = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("result")]
+    assert len(results) == 1 and len(results[0]) == count, run.stdout
+    return [float(word) for word in results[0]]
+
+
 def matcher_floorplan(folder, commands, site_lef=None, environment=None, verilog=None):
     """A floorplan of the matcher's cells (tests/cases/matcher_cells.v, or another structural
     netlist of it) on the bijou site, ten rows of 72 sites, then the given OpenROAD commands, saved

@@ -1,8 +1,6 @@
-import os
 import shutil
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
@@ -10,6 +8,7 @@ from bijou import ROOT
 from bijou.cells import cell
 from bijou.characterise import cells, logic, spice
 from bijou.characterise.conditions import LOADS_PF, SLEWS_NS, check_axis, corner, ramp_ns
+from conftest import hand_deck, kit_models
 
 TYPICAL = "typ_1p20V_25C"
 VDD = 1.2
@@ -154,14 +153,17 @@ def test_missing_point_fails():
 def test_garbled_point_fails():
     lines = point_lines()
 
-    # a figure that is not a number
-    for word in ("failed", "1.2.3", "nan", "inf"):
+    def with_word(position, word):
         garbled = lines[:]
         words = garbled[10].split()
-        words[4] = word
+        words[position] = word
         garbled[10] = " ".join(words)
+        return "\n".join(garbled)
+
+    # a figure that is not a number
+    for word in ("failed", "1.2.3", "nan", "inf"):
         with pytest.raises(spice.SpiceError):
-            spice.parse_points("\n".join(garbled), VDD)
+            spice.parse_points(with_word(4, word), VDD)
 
     # too few figures, as ngspice echoes a failed meas
     garbled = lines[:]
@@ -174,12 +176,8 @@ def test_garbled_point_fails():
 
     # a window other than the rise and the fall
     for window in ("0", "3", "x"):
-        garbled = lines[:]
-        words = garbled[10].split()
-        words[3] = window
-        garbled[10] = " ".join(words)
         with pytest.raises(spice.SpiceError):
-            spice.parse_points("\n".join(garbled), VDD)
+            spice.parse_points(with_word(3, window), VDD)
 
     # twice
     with pytest.raises(spice.SpiceError):
@@ -259,12 +257,13 @@ def test_each_edge_starts_from_its_own_operating_point(inverter_netlist):
     deck = spice.arc_deck("bijou_inv_1", inverter_netlist, corner(TYPICAL), inverter_arc(), ())
     (source,) = [line for line in deck.splitlines() if line.startswith("vin ")]
     assert source == "vin a 0 pwl(0 {before} {edge} {before} {edge+ramp} {after})"
-    runs = deck.split("\nreset\n")[1:]
-    assert len(runs) == 2 * len(SLEWS_NS) * len(LOADS_PF)
-    for index, run in enumerate(runs):
+    # each part ends with the settings of the next transient and begins with the one before
+    parts = deck.split("\nreset\n")
+    assert len(parts) == 1 + 2 * len(SLEWS_NS) * len(LOADS_PF)
+    for index, (settings, run) in enumerate(zip(parts, parts[1:])):
         window = index % 2 + 1
         before, after, edge = (VDD, 0, "fall") if window == 2 else (0, VDD, "rise")
-        settings = deck.split("\nreset\n")[index].splitlines()
+        settings = settings.splitlines()
         assert f"alterparam before={before:g}" in settings and f"alterparam after={after:g}" in settings
         assert sum(line.startswith("tran ") for line in run.splitlines()) == 1
         assert f"trig v(a) val={VDD / 2:g} {edge}=1" in run
@@ -273,12 +272,9 @@ def test_each_edge_starts_from_its_own_operating_point(inverter_netlist):
 
 def second_simulation(folder, netlist, slew_ns, load_pf):
     """A plain transient of the netlist with one rising input ramp: (delay to the falling output in ns, input charge in C)."""
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder.mkdir(parents=True)
-    shutil.copyfile(kit / ".spiceinit", folder / ".spiceinit")
     start, ramp, stop = 0.5, slew_ns / 0.6, 12.0
     deck = ["bijou_inv_1 at one table point",
-            f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_tt", ".temp 25",
+            f".lib {kit_models()} mos_tt", ".temp 25",
             f".include {netlist}",
             "xdut a y vdd vss bijou_inv_1", f"vsupply vdd 0 {VDD}", "vground vss 0 0",
             f"vin a 0 pwl(0 0 {start}n 0 {start + ramp:.6g}n {VDD})", f"cload y 0 {load_pf}p",
@@ -287,13 +283,7 @@ def second_simulation(folder, netlist, slew_ns, load_pf):
             f"meas tran charge integ i(vin) from={start - 0.1}n to={stop}n",
             f"meas tran final find v(y) at={stop - 0.01}n",
             "echo result $&delay $&charge $&final", "quit", ".endc", ".end", ""]
-    (folder / "point.sp").write_text("\n".join(deck))
-    run = subprocess.run(["ngspice", "-b", "point.sp"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stdout + run.stderr
-    results = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("result")]
-    assert len(results) == 1 and len(results[0]) == 3, run.stdout
-    delay, charge, final = (float(word) for word in results[0])
+    delay, charge, final = hand_deck(folder, deck, 3)
     assert abs(final) < 0.01 * VDD, f"output at {final} V, not settled"
     return delay * 1e9, charge
 

@@ -1,14 +1,10 @@
-import os
-import shutil
-import subprocess
-from pathlib import Path
-
 import pytest
 
 from bijou import ROOT
 from bijou.characterise import spice
 from bijou.characterise.conditions import corner
 from bijou.kit_compare import library_arcs, library_cell, read_library
+from conftest import hand_deck, kit_models
 
 NAME = "bijou_aoai211_1"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -21,31 +17,20 @@ def settled_rise(folder, netlist, where):
     The deck is written apart from the characteriser's: A is high through the operating point, so
     the node between MPB and the MPC/MPD pair starts where leakage leaves it.
     """
-    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    folder.mkdir(parents=True)
-    shutil.copyfile(kit / ".spiceinit", folder / ".spiceinit")
     vdd = where.vdd
-    levels = {"a": vdd, "b": 0, "c": vdd, "d": vdd}
     start, ramp, stop = 0.5, SLEW_NS / 0.6, 6.0
     nodes = [port.lower() for port in spice.ports(netlist, NAME)]
     deck = [f"{NAME} A falling from a settled state at {where.name}",
-            f".lib {kit / 'models' / 'cornerMOSlv.lib'} mos_{where.process}", f".temp {where.temp:g}",
+            f".lib {kit_models()} mos_{where.process}", f".temp {where.temp:g}",
             f".include {netlist}", f"xdut {' '.join(nodes)} {NAME}",
             f"vsupply vdd 0 {vdd}", "vground vss 0 0",
-            f"va a 0 pwl(0 {vdd} {start}n {vdd} {start + ramp:.6g}n 0)",
-            *[f"v{pin} {pin} 0 {level}" for pin, level in levels.items() if pin != "a"],
+            f"va a 0 pwl(0 {vdd} {start}n {vdd} {start + ramp:.6g}n 0)", "vb b 0 0", f"vc c 0 {vdd}", f"vd d 0 {vdd}",
             f"cload y 0 {LOAD_PF}p",
             ".control", "set num_threads=1", f"tran 0.1p {stop}n 0 0.2p",
             f"meas tran rise trig v(y) val={0.2 * vdd:g} rise=1 targ v(y) val={0.8 * vdd:g} rise=1",
             f"meas tran final find v(y) at={stop - 0.01}n",
             "echo result $&rise $&final", "quit", ".endc", ".end", ""]
-    (folder / "edge.sp").write_text("\n".join(deck))
-    run = subprocess.run(["ngspice", "-b", "edge.sp"], cwd=folder, capture_output=True, text=True,
-                         env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert run.returncode == 0, run.stdout + run.stderr
-    results = [line.split()[1:] for line in run.stdout.splitlines() if line.startswith("result")]
-    assert len(results) == 1 and len(results[0]) == 2, run.stdout
-    rise, final = (float(word) for word in results[0])
+    rise, final = hand_deck(folder, deck, 2)
     assert final > 0.99 * vdd, f"Y at {final} V, not settled high"
     return rise * 1e9
 
