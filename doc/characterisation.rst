@@ -21,8 +21,8 @@ the fall of the arc. Each transient starts from the operating point with the inp
 before the edge, as in a sleeping node whose inputs have been held for milliseconds, and as the
 sign-off's arcs check sets up its edges. This matters where a side state leaves an inner node
 with no path to a rail. In bijou_aoai211_1 with B low and C and D high, the node between MPB and
-the MPC/MPD pair keeps the charge of an earlier edge for more than 20 ns, so a rise of Y that
-closely follows a fall is faster than one from the settled state. The table of an arc is the
+the MPC/MPD pair moves only by leakage and keeps the charge of an earlier edge long after it, so
+a rise of Y that closely follows a fall is faster than one from the settled state. The table of an arc is the
 entry-by-entry worst of its side states. A point whose output has not settled within 1% of a rail
 at the end of its window stops the run with an error.
 

@@ -332,10 +332,10 @@ Found in the work
      - studies/and8 on 2026-12-20.
 
    * - bijou_aoai211_1's A to Y rise_transition was taken 1.1 ns after A rose, while the MPB
-       node held charge, 15% short of the settled edge.
+       node held charge.
      - medium
      - Each table edge starts from its own operating point.
-     - tests/test_settled_edge.py, both corners.
+     - tests/test_settled_edge.py, both corners, 15% short on the former Liberty.
    * - The block penalty read as the header's cost for the block as its SDC drives it, but its
        bench drives code on ideal 0.33 ns ramps.
      - low
