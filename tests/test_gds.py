@@ -1,3 +1,4 @@
+import klayout.db as db
 import pytest
 
 import bijou.cells
@@ -77,3 +78,29 @@ def test_each_cell_that_cannot_be_drawn_has_its_line_after_the_count(oversized, 
     lines = capfd.readouterr().err.splitlines()
     assert lines[0] == "gds: 2 of 3 cells could not be drawn"
     assert [line.split(":")[1].strip() for line in lines[1:]] == ["bijou_inv_3", "bijou_inv_5"]
+
+
+def wide_runs(metal, width, run):
+    """Edges of the Metal1 that M1.e counts as wide (past width) that are longer than run."""
+    half = width // 2
+    wide = metal.merged().sized(-half).sized(half)
+    return [edge for edge in wide.edges().each() if edge.length() > run]
+
+
+def test_wide_runs_finds_a_bar_just_past_both_limits(rules):
+    width, run = rules["M1_e_w"], rules["M1_e_cr"]
+    bar = lambda wide, long: db.Region(db.Box(0, 0, wide, long))
+    assert len(wide_runs(bar(width + rules["grid"], run + rules["grid"]), width, run)) == 2
+    assert wide_runs(bar(width + rules["grid"], run), width, run) == []
+    assert wide_runs(bar(width, 2 * run), width, run) == []
+
+
+@pytest.mark.parametrize("name", [cell.name for cell in bijou.cells.cell_table()])
+def test_no_wide_metal1_runs_past_the_wide_spacing_run(template, rules, gds_folder, name):
+    """The pin edges of two neighbours stand 0.19 um apart, which meets M1.b but not M1.e."""
+    layout = db.Layout()
+    layout.read(str(gds_folder / f"{name}.gds"))
+    metal = db.Region(layout.cell(name).begin_shapes_rec(layout.layer(*template.kit.layer("Metal1.drawing"))))
+    assert not metal.is_empty()
+    runs = wide_runs(metal, rules["M1_e_w"], rules["M1_e_cr"])
+    assert runs == [], f"{name}: wide Metal1 edges longer than M1.e's run: {[str(edge) for edge in runs]}"
