@@ -341,3 +341,9 @@ Found in the work
      - low
      - The documents say so, and that sharper edges raise it.
      - doc/block.rst, doc/header.rst.
+   * - bijou_tiehi's and bijou_tielo's output pin and drain strap were one 0.45 um wide bar over the
+       drain column (1.28 and 1.025 um) at the pin margin, so two mirrored ties stood 0.19 um apart,
+       under M1.e's 0.22 um.
+     - medium
+     - The pin bar meets the drain strap only over its two tracks, 0.63 um, within M1.e's run.
+     - tests/test_gds.py, every cell's wide Metal1 within M1.e's run.

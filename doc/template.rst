@@ -39,6 +39,11 @@ Signal pins are vertical Metal1 bars of the pin width centred on a site centre. 
 least two Metal1 tracks with room for a Via1 pad on each, so the router can reach it from two
 Metal2 positions. Tracks 1 and 7 lie too close to the rails for a pad, so pins use tracks 2 to 6.
 
+A pin's outer edge lies 0.095 um inside the cell side, so the pins of two neighbours can stand
+0.19 um apart. That meets M1.b but not M1.e. No cell therefore has Metal1 wider than 0.30 um over a
+run of more than 1.0 um. Where a pin bar meets a contact strap beside it, as in the tie cells, the
+two touch only over the pin's own tracks (0.63 um).
+
 Gate column
 -----------
 

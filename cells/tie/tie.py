@@ -38,6 +38,8 @@ class Tie(BijouCell):
         drain_x = right - t.activ_enclosure - t.contact // 2
 
         # output device against its own rail, the pin over the two free tracks nearest it
+        # The pin bar meets the drain strap only over those two tracks. The joint is wider than
+        # M1.e's width and its outer edge lies at the pin margin, so it must not run past M1.e's run.
         free = [y for y in t.tracks if t.rail_width // 2 + t.metal_space <= y - t.via_pad // 2
                 and y + t.via_pad // 2 <= t.height - t.rail_width // 2 - t.metal_space]
         if high:
@@ -48,9 +50,10 @@ class Tie(BijouCell):
             tracks = free[:2]
         pin_bottom = tracks[0] - t.via_pad // 2
         pin_top = tracks[1] + t.via_pad // 2
+        drawing.metal(output, centres[2] - t.pin_width // 2, pin_bottom, centres[2] + t.pin_width // 2, pin_top)
         low, top = drawing.inner_column(drain_x, device.y1, device.y2)
-        pin = drawing.metal(output, drain_x - strap, min(low - endcap, pin_bottom),
-                            centres[2] + t.pin_width // 2, max(top + endcap, pin_top))
+        drain_strap = drawing.metal(output, drain_x - strap, min(low - endcap, pin_bottom),
+                                    drain_x + strap, max(top + endcap, pin_top))
         low, top = drawing.contact_column(source_x, device.y1, device.y2)
         if high:
             drawing.metal("VDD", source_x - strap, low - endcap, source_x + strap, t.height)
@@ -63,11 +66,11 @@ class Tie(BijouCell):
             diode_wide = wn
             diode_top = t.nmos_top
             contact_bottom = diode_top + t.poly_contact_to_activ
-            if contact_bottom + t.contact + endcap + t.metal_space > pin.y1:
+            if contact_bottom + t.contact + endcap + t.metal_space > drain_strap.y1:
                 raise ValueError("the gate contact of the diode NMOS does not clear the output")
             diode = drawing.box("Activ.drawing", left, diode_top - diode_wide, right, diode_top)
         else:
-            contact_bottom = max(pin.y2 + t.metal_space + endcap,
+            contact_bottom = max(drain_strap.y2 + t.metal_space + endcap,
                                  t.pmos_bottom - t.poly_contact_to_activ - t.contact)
             diode_bottom = contact_bottom + t.contact + t.poly_contact_to_activ
             if diode_bottom + wp > t.pmos_top:
