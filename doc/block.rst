@@ -135,7 +135,7 @@ is full (global placement finds a least feasible density of 0.94), and its five 
 column five slots, so the registers and the isolation cell, which need ten slots with the header,
 will make it grow again.
 
-The figures below are from the make block run of 2026-12-21 on 8 cores (reports/block.txt). The
+The figures below are from the make block run of 2026-12-24 on 8 cores (reports/block.txt). The
 sleep figures come from the leakage and block_penalty benches on the extracted block, and the
 active power from OpenSTA's report_power on the flow's SPEF with every data input toggling 0.1
 times a 10 ns period of the SDC's clock, load and sleep held.
@@ -151,13 +151,13 @@ Largest tap gap                         68 sites (pitch 83)
 VDDV resistance, farthest cell          45.45 ohm to the header
 Detailed routing                        0 violations
 Antennas, check_antennas                0 violating nets
-Worst path, typical and slow corner     0.480 ns and 0.787 ns
+Worst path, typical and slow corner     0.480 ns and 0.786 ns
 Active power, typical and slow corner   7.93 uW and 6.41 uW
 Asleep, typical and slow corner         0.259 nA and 2.69 nA
 Ungated, typical and slow corner        7.35 nA and 43.9 nA (28.4 and 16.3 times)
-Block penalty, rise and fall, typical   21.2% and 29.0%, code on ideal 0.33 ns ramps
-Block penalty, rise and fall, slow      22.1% and 30.9%, code on ideal 0.33 ns ramps
-Flow wall time                          56 s
+Block penalty, rise and fall, typical   21.1% and 29.0%, code on ideal 0.33 ns ramps
+Block penalty, rise and fall, slow      22.0% and 30.9%, code on ideal 0.33 ns ramps
+Flow wall time                          36 s
 ======================================  ===========================================
 
 The block penalty holds for code driven from ideal sources on 0.33 ns ramps (20 to 80%), with

@@ -289,10 +289,10 @@ whole compare tree draws its charge through one 289 ohm switch (425 ohm at the s
 then dips to 0.97 V and 0.88 V, and the gates that drive match's fall run on the lowered supply.
 Two bijou_hdrsw_4 and one bijou_hdrsw_8 are the same PMOS width, and their penalties differ by 0.3
 points at most. Since the study the compare has moved to bijou_xor2_1, and the block as built draws
-less through its header at a code edge: its penalty is 21.2% (rise) and 29.0% (fall) at the typical
-corner and 22.1% and 30.9% at the slow one, with code on ideal 0.33 ns ramps. Sharper input edges,
+less through its header at a code edge: its penalty is 21.1% (rise) and 29.0% (fall) at the typical
+corner and 22.0% and 30.9% at the slow one, with code on ideal 0.33 ns ramps. Sharper input edges,
 such as a bijou_buf_2 driver gives, make the penalty larger. The worst path takes 0.79 ns at the
-slow corner by OpenSTA (reports/block.txt, make block of 2026-12-21). A 31% penalty still leaves
+slow corner by OpenSTA (reports/block.txt, make block of 2026-12-24). A 31% penalty still leaves
 over 4 ns of the 6 ns that matcher.sdc gives the compare. A decap on VDDV would lower the penalty
 without leaking in sleep, since VDDV is then at VSS (build step 13). signoff/bijou.toml holds the
 penalty to at most 50% in a row of the project's own, matcher_block_penalty_pct, so that a weak or

@@ -61,4 +61,4 @@ and match are taken as launched and captured by registers outside the block, 2 n
 on either side (set_input_delay and set_output_delay), so the compare has 6 ns. Inputs are driven
 like a bijou_buf_2 output and match is loaded with 13.5 fF, four bijou_inv_1 inputs. The worst path
 takes 0.48 ns at the typical corner and 0.79 ns at the slow one (reports/block.txt, make block of
-2026-12-21).
+2026-12-24).
