@@ -143,7 +143,7 @@ the machine.
 
 ## State
 
-In the CI run on a clean clone of 29cc889 on 2026-12-21 (8 cores, empty HOME), `signoff run
+In the CI run on a clean clone of 7b95b38 on 2026-12-24 (8 cores, empty HOME), `signoff run
 signoff/bijou.toml` ends SIGNOFF OPEN. lock, drc, lvs, pex, lef, original, rebuilt, logic, liberty,
 arcs and faults pass for the sixteen cells, and drc, lvs, pex, original and logic pass for the
 routed matcher, which is a signoff cell of its own with no LEF (a 'tool:' row). Every area goal of
@@ -155,21 +155,21 @@ with its reason. `signoff run signoff/kit_reference.toml` ends SIGNOFF PASS. The
 names every cell, bench, spec row and fault of the plan that is not built yet, and no release is
 cut while it holds a row.
 
-The same run took 1082 s of wall time and 3681 s of CPU time, against the plan's 45 minutes and
+The same run took 563 s of wall time and 2020 s of CPU time, against the plan's 45 minutes and
 3 hours:
 
 | Step | Wall (s) | CPU (s) |
 |---|---|---|
-| library views and the venv | 50 | 50 |
-| extraction and characterisation, 2 corners | 158 | 1055 |
-| kit reference | 129 | 769 |
-| block flow, its report and latch-up | 107 | 167 |
-| unit tests (754) | 422 | 540 |
-| signoff run, both configurations | 208 | 1067 |
-| area report | 8 | 33 |
-| total | 1082 | 3681 |
+| library views and the venv | 21 | 20 |
+| extraction and characterisation, 2 corners | 83 | 572 |
+| kit reference | 57 | 395 |
+| block flow, its report and latch-up | 66 | 105 |
+| unit tests (771) | 218 | 291 |
+| signoff run, both configurations | 113 | 618 |
+| area report | 5 | 19 |
+| total | 563 | 2020 |
 
-The run of 7cc1dd7 on 2026-12-20 took 561 s and 1905 s. The unit tests and the sign-off, which
-the change in between barely touches, also took about 1.9 times as long, so most of the rise is
-the machine's. Starting each table edge from its own operating point adds about a sixth to the
-characterisation's CPU time (measured with both decks on 2026-12-21).
+The run of 29cc889 on 2026-12-21, with 17 fewer tests, took 1082 s and 3681 s. Each of its steps
+took 1.6 to 2.4 times as long, so the difference is the machine's. Starting each
+table edge from its own operating point adds about a sixth to the characterisation's CPU time
+(measured with both decks on 2026-12-21).
