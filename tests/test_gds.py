@@ -3,6 +3,7 @@ import pytest
 
 import bijou.cells
 import bijou.gds
+from bijou.antenna import layer_region
 from bijou.cells import NMOS, PMOS, Cell
 from bijou.gds import BuildError, main, write
 
@@ -83,7 +84,7 @@ def test_each_cell_that_cannot_be_drawn_has_its_line_after_the_count(oversized, 
 def wide_runs(metal, width, run):
     """Edges of the Metal1 that M1.e counts as wide (past width) that are longer than run."""
     half = width // 2
-    wide = metal.merged().sized(-half).sized(half)
+    wide = metal.sized(-half).sized(half)
     return [edge for edge in wide.edges().each() if edge.length() > run]
 
 
@@ -100,7 +101,7 @@ def test_no_wide_metal1_runs_past_the_wide_spacing_run(template, rules, gds_fold
     """The pin edges of two neighbours stand 0.19 um apart, which meets M1.b but not M1.e."""
     layout = db.Layout()
     layout.read(str(gds_folder / f"{name}.gds"))
-    metal = db.Region(layout.cell(name).begin_shapes_rec(layout.layer(*template.kit.layer("Metal1.drawing"))))
+    metal = layer_region(layout, layout.cell(name), template.kit, "Metal1.drawing")
     assert not metal.is_empty()
     runs = wide_runs(metal, rules["M1_e_w"], rules["M1_e_cr"])
     assert runs == [], f"{name}: wide Metal1 edges longer than M1.e's run: {[str(edge) for edge in runs]}"
