@@ -170,6 +170,6 @@ The same run took 563 s of wall time and 2020 s of CPU time, against the plan's 
 | total | 563 | 2020 |
 
 The run of 29cc889 on 2026-12-21, with 17 fewer tests, took 1082 s and 3681 s. Each of its steps
-took 1.6 to 2.4 times as long, so the difference is the machine's. Starting each
-table edge from its own operating point adds about a sixth to the characterisation's CPU time
-(measured with both decks on 2026-12-21).
+took 1.6 to 2.4 times as long, so the difference is the machine's. Starting each table edge from
+its own operating point adds about a sixth to the characterisation's CPU time (measured with both
+decks on 2026-12-21).
